@@ -1,0 +1,33 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/camtide.toml
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all rtl test pytest safety signoff pulse clean
+
+all: rtl
+
+rtl: build/seq_cosim.vvp
+
+build/seq_cosim.vvp: rtl/seq.sv benches/seq_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+test: rtl pytest safety signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+safety: rtl
+	$(PYTHON) scripts/safety.py
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+pulse: rtl
+	$(SIGNOFF) sim $(CONFIG) pulse_hi --corner tt
+	$(PYTHON) scripts/plot_pulse.py build/signoff/camtide/spec/pulse_hi/tt/pulse.txt doc/pulse_tt.png
+
+clean:
+	rm -rf build

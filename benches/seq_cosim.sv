@@ -1,0 +1,40 @@
+// Sequencer with its default pulse lengths, for co-simulation in the whole-circuit testbenches.
+`timescale 1ns / 1ps
+
+module seq_cosim (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       en,
+    input  wire       range_sel,
+    input  wire [3:0] amp,
+    output wire       pd,
+    output wire       cath,
+    output wire       anod,
+    output wire       dis,
+    output wire       rng,
+    output wire [9:0] therm,
+    output wire       cfg_err
+);
+
+  seq sequencer (
+      .clk,
+      .rst_n,
+      .en,
+      .amp,
+      .range_sel,
+      .wake_cycles(8'd3),
+      .phase_cycles(10'd100),
+      .gap_cycles(8'd20),
+      .settle_cycles(4'd2),
+      .discharge_cycles(13'd2500),
+      .period_cycles(14'd5000),
+      .pd,
+      .cath,
+      .anod,
+      .dis,
+      .rng,
+      .therm,
+      .cfg_err
+  );
+
+endmodule

@@ -1,0 +1,127 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import pulse_figures
+import pulses
+import waveform
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "pulse_figures.py"
+
+
+def figures(wave, ratio=10):
+    found = {}
+    for name, value in pulse_figures.figures(wave, ratio):
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def test_balanced_full_scale_pulse():
+    found = figures(pulses.make())
+    cath, anod = found["q_phase_nc"]
+    assert cath == pytest.approx(150.0, abs=0.1)   # 100.5 us less half of the 1 us ramp
+    assert anod == pytest.approx(150.0, abs=0.1)
+    assert found["mismatch_pct"] == [pytest.approx(0, abs=0.1)]
+    assert found["fs_error_pct"] == [pytest.approx(0, abs=0.01)] * 2
+    assert found["overhead_ua"] == [pytest.approx(351, abs=0.5)]   # 200 uA + 150 uA DAC + 1 uA
+
+
+def test_dac_at_half_doubles_the_error():
+    found = figures(pulses.make(dac=75e-6))
+    assert found["fs_error_pct"] == [pytest.approx(100, abs=0.01)] * 2
+
+
+@pytest.mark.parametrize("cath, anod, sign", [(1.5e-3, 1.47e-3, 1), (1.47e-3, 1.5e-3, -1)])
+def test_mismatch_sign_follows_the_larger_phase(cath, anod, sign):
+    mismatch = figures(pulses.make(cath=cath, anod=anod))["mismatch_pct"][0]
+    assert mismatch == pytest.approx(sign * 2.02, abs=0.1)
+
+
+@pytest.mark.parametrize("cath_spike, anod_spike", [(0.15e-3, 0.0), (0.0, 0.3e-3)])
+def test_overshoot_of_each_phase_in_order(cath_spike, anod_spike):
+    found = figures(pulses.make(cath_spike=cath_spike, anod_spike=anod_spike))
+    assert found["overshoot_pct"] == [pytest.approx(cath_spike / 1.5e-3 * 100, abs=0.01),
+                                      pytest.approx(anod_spike / 1.5e-3 * 100, abs=0.01)]
+
+
+def test_wakeup_runs_from_pd_falling():
+    found = figures(pulses.make(settle_at=9.0e-6))
+    assert found["wakeup_us"] == [pytest.approx(9.0 - 2.5, abs=0.06)]
+
+
+def test_low_range_ratio_is_one():
+    wave = pulses.make(cath=150e-6, anod=150e-6, dac=150e-6)
+    assert figures(wave, ratio=1)["fs_error_pct"] == [pytest.approx(0, abs=0.01)] * 2
+    # the high range's ratio on a low-range pulse must read far off
+    assert figures(wave, ratio=10)["fs_error_pct"] == [pytest.approx(-90, abs=0.01)] * 2
+
+
+def test_reversed_polarity_fails():
+    wave = pulses.make()
+    wave["ie"] = -wave["ie"]
+    with pytest.raises(waveform.WaveformError, match="not in its direction"):
+        pulse_figures.figures(wave, 10)
+
+
+def test_swapped_phase_commands_fail():
+    wave = pulses.make()
+    wave["v(cath)"], wave["v(anod)"] = wave["v(anod)"], wave["v(cath)"]
+    with pytest.raises(waveform.WaveformError):
+        pulse_figures.figures(wave, 10)
+
+
+def test_discharge_probe_reads_the_double_layer():
+    found = figures(pulses.make(vdl_end=-3e-3))
+    assert found["vdl_discharge_mv"] == [pytest.approx(-3.0, abs=1e-6)]
+
+
+def run(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+
+
+def test_file_round_trip(tmp_path):
+    path = pulses.write(tmp_path / "pulse.txt", pulses.make())
+    done = run("--range", "hi", path)
+    assert done.returncode == 0, done.stderr
+    assert "mismatch_pct = " in done.stdout
+    assert done.stdout.count("q_phase_nc = ") == 2
+
+
+def test_missing_file_fails(tmp_path):
+    done = run("--range", "hi", tmp_path / "absent.txt")
+    assert done.returncode == 1
+    assert "cannot read" in done.stderr
+
+
+def test_garbled_value_fails(tmp_path):
+    path = pulses.write(tmp_path / "pulse.txt", pulses.make())
+    lines = path.read_text().split("\n")
+    lines[50] = lines[50].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    assert run("--range", "hi", path).returncode == 1
+
+
+def test_short_row_fails(tmp_path):
+    path = pulses.write(tmp_path / "pulse.txt", pulses.make())
+    lines = path.read_text().split("\n")
+    lines[70] = " ".join(lines[70].split()[:-1])
+    path.write_text("\n".join(lines))
+    done = run("--range", "hi", path)
+    assert done.returncode == 1
+    assert "fields" in done.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    wave = pulses.make()
+    path = pulses.write(tmp_path / "pulse.txt", wave, [name for name in wave if name != "idac"])
+    done = run("--range", "hi", path)
+    assert done.returncode == 1
+    assert "idac" in done.stderr
+
+
+def test_run_cut_before_discharge_probe_fails():
+    wave = {name: values[: int(235e-6 / pulses.STEP)] for name, values in pulses.make().items()}
+    with pytest.raises(waveform.WaveformError, match="discharge probe"):
+        pulse_figures.figures(wave, 10)
