@@ -12,7 +12,7 @@ rtl: build/seq_cosim.vvp
 
 build/seq_cosim.vvp: rtl/seq.sv benches/seq_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
 test: rtl pytest safety signoff
 

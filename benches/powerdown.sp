@@ -12,7 +12,9 @@ Camtide power-down supply current
 vvdd vdd 0 pwl(0 0 2u {vdd})
 vvdac vdac 0 pwl(0 0 2u {vdd})
 vvddl vddl 0 pwl(0 0 2u {vddl})
-vlogic vddlb 0 pwl(0 0 2u {vddl})
+vlogic vddlbs 0 pwl(0 0 2u {vddl})
+rlogic vddlbs vddlb 2
+clogic vddlb 0 20p
 
 * LOGIC INPUTS
 * SLEEP: PD high, every other input low, each through a kit buffer on its own rail.

@@ -17,13 +17,15 @@
 vvdd vdd 0 pwl(0 0 2u {vdd})
 vvdac vdac 0 pwl(0 0 2u {vdd})
 vvddl vddl 0 pwl(0 0 2u {vddl})
-vlogic vddlb 0 pwl(0 0 2u {vddl})
+vlogic vddlbs 0 pwl(0 0 2u {vddl})
+rlogic vddlbs vddlb 2
+clogic vddlb 0 20p
 
 * SEQUENCER
 .model seqmod d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_cosim.vvp"]
 .model clockmod d_osc cntl_array=[-1 1] freq_array=[1Meg 1Meg]
 .model tologic adc_bridge in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=1n fall_delay=1n
-.model toanalog dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n input_load=1f
+.model toanalog dac_bridge out_low=0 out_high={vddl} t_rise=5n t_fall=5n input_load=1f
 aclk 0 clk clockmod
 vrst rstv 0 pwl(0 0 9.5u 0 9.51u {vddl})
 ven env 0 {vddl}
@@ -68,10 +70,10 @@ cdl dl e2 0.5u
 rshunt dl e2 25k
 
 .save v(pd) v(cath) v(anod) v(dis) i(vie) i(vvdd) i(vvdac) i(vvddl) v(e1) v(e2) v(dl)
-.save v(xdut.snk) v(xdut.xcore.snk)
+.save v(xdut.xcore.snk) v(xdut.pbias) v(xdut.nbias) v(xdut.vddlok)
 
 .control
-tran 20n 270u
+tran 0.2u 270u
 let ie = i(vie)
 let idd = -i(vvdd)
 let idac = -i(vvdac)
@@ -80,5 +82,5 @@ let vdl = v(dl) - v(e2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata pulse.txt v(pd) v(cath) v(anod) v(dis) ie idd idac iddl v(e1) v(e2) vdl
+wrdata pulse.txt v(pd) v(cath) v(anod) v(dis) ie idd idac iddl v(e1) v(e2) vdl v(xdut.xcore.snk)
 .endc

@@ -27,7 +27,7 @@ XMN6 GATE PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ loop gate clamp
 
 * START-UP
 XMP7 SENSE PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ ref unit
-XMN7 SENSE KICK VSS VSS sg13_hv_nmos w=0.45u l=20u ng=1 $ weaker than MP7 once the loop runs
+XMN7 SENSE VDD VSS VSS sg13_hv_nmos w=0.45u l=100u ng=1 $ about 2 uA, half the loop's unit current
 XMN8 SENSE PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ sense reset
 XMP9 KICKP PDH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ NOR gate
 XMP10 KICK SENSE KICKP VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ NOR gate

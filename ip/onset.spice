@@ -153,12 +153,14 @@ XMP66 RANGEB GO VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ NAND2
 XMP67 RANGEB RNGH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ NAND2
 XMN65 RANGEB GO RANGEB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ NAND2
 XMN66 RANGEB_N1 RNGH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ NAND2
-XMP68 SEG0_P1 STEP1B VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ NOR3
-XMP69 SEG0_P2 GOB SEG0_P1 VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ NOR3
-XMP70 SEG0 PDH SEG0_P2 VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ NOR3
-XMN67 SEG0 STEP1B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ NOR3
-XMN68 SEG0 GOB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ NOR3
-XMN69 SEG0 PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ NOR3
+* SEG0 follows the low side, so the first unit stays on until the low switch opens.
+* The sink then pulls the high electrode down through the tissue once the high side is
+* open, and both electrodes end each phase near VSS instead of floating up to VDD, from
+* where the discharge switches would yank them down through the Miller capacitors.
+XMP68 SEG0_P1 LOWB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ NOR2
+XMP70 SEG0 PDH SEG0_P1 VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ NOR2
+XMN67 SEG0 LOWB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ NOR2
+XMN69 SEG0 PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ NOR2
 XMP71 SEG1_P1 WAITB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ NOR3
 XMP72 SEG1_P2 RANGEB SEG1_P1 VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ NOR3
 XMP73 SEG1 PDH SEG1_P2 VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ NOR3

@@ -78,6 +78,7 @@ def figures(wave, ratio):
     result.append(("idac_ua", dac["cath"] * 1e6))
     result.append(("idd_peak_cath_off_ma", peak_off["cath"] * 1e3))
     result.append(("idd_peak_anod_off_ma", peak_off["anod"] * 1e3))
+    result.append(("idd_peak_discharge_ma", waveform.peak(time, wave["idd"], found["dis_rise"], probe) * 1e3))
     result.append(("v_high_cath_v", highest["cath"]))
     result.append(("v_high_anod_v", highest["anod"]))
     result.append(("v_e1_discharge_mv", float(np.interp(probe, time, wave["v(e1)"])) * 1e3))

@@ -125,3 +125,12 @@ def test_run_cut_before_discharge_probe_fails():
     wave = {name: values[: int(235e-6 / pulses.STEP)] for name, values in pulses.make().items()}
     with pytest.raises(waveform.WaveformError, match="discharge probe"):
         pulse_figures.figures(wave, 10)
+
+
+def test_peak_supply_current_at_discharge_is_its_own():
+    wave = pulses.make()
+    spike = (wave["time"] > pulses.DIS_RISE + 0.1e-6) & (wave["time"] < pulses.DIS_RISE + 0.3e-6)
+    wave["idd"][spike] = 30e-3
+    found = figures(wave)
+    assert found["idd_peak_discharge_ma"] == [pytest.approx(30, abs=1e-6)]
+    assert found["idd_peak_anod_off_ma"] == [pytest.approx(1.7, abs=1e-6)]

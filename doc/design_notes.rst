@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each entry is a failure met while designing Camtide, with its cause and the fix. Figures
+name the run that showed them. All runs so far are schematic runs.
+
+Reference stuck near zero after a slow power-down release
+---------------------------------------------------------
+
+Bench startup at tt: after PDH was pulsed and released with 5 us edges, the reference unit
+carried 1.1 nA instead of 5 uA. The start-up sense node of ``cgm_ref`` was pulled down by a
+device gated by KICK, so it latched high as soon as the kick ended, whatever the loop current
+was. A slow release ended the kick before the loop had left its near-zero state. The sense
+pull-down is now a long NMOS gated by VDD (about 2 uA, half the loop's unit current), so the
+kick stays on until the loop really carries current. The reference now starts at every corner
+(4.09 to 6.34 uA from ss_cold to ff_hot, bench startup, schematic). The old wiring is kept as
+the planted fault ``startup_sense_latch``.
+
+Whole-circuit operating point did not converge
+----------------------------------------------
+
+The first pulse_hi run stopped in its operating point with every node at NaN. The level
+shifters and the onset latches have several DC solutions and the homotopy found none. The
+whole-circuit benches now ramp every supply from 0 V over 2 us, so the run starts from a
+trivial operating point and the latches settle as they would at power-up. The sequencer's reset
+is released at 9.5 us.
+
+Time step too small on the logic rail at the wake edge
+------------------------------------------------------
+
+pulse_hi stopped at the wake edge with "timestep too small" at the bench's logic rail, where
+PD and the ten thermometer bits switch fifteen kit buffers at once from an ideal source. The
+bench rail now has 2 Ohm of source resistance and 20 pF of decoupling, and the bridges from the
+sequencer have 5 ns edges.
+
+Co-simulation time reversal
+---------------------------
+
+With a 1 ps time precision in the co-simulated sequencer, ngspice backing up a rejected time
+step by 0.46 ns near a clock edge was reported by Icarus as time reversal, which voids the run.
+The co-simulation wrapper now uses a 1 ns unit and precision. The sequencer's outputs change only
+on clock edges, so nothing is lost.
+
+Shoot-through when the discharge switches close
+-----------------------------------------------
+
+pulse_hi at tt showed 31.6 mA of peak VDD current when DISCHARGE began. At the end of each
+phase the segments opened first, so nothing held the low electrode, and both electrodes
+floated up to VDD. The high-side turn-off then pushed them about 0.2 V above VDD through the
+Miller capacitors. The discharge switches pulled both electrodes from 3.5 V to 0 V in about a
+nanosecond, and the Miller capacitors pulled the bridge PMOS gates down with them, which turned
+the PMOS switches on into the discharge switches.
+
+Two changes fix it. SEG0 now follows the low-side output of ``onset``, so the first unit keeps
+sinking until the low switch opens, and the electrodes come down through the tissue to about
+1.2 V during the turn-off. The discharge gate now rises over about 0.5 us, so the electrodes
+fall slowly. The peak fell to 4.6 mA with the first change alone (pulse_hi at tt, schematic).
+
+CPU time of a pulse
+-------------------
+
+With ngspice's default maximum step, a 270 us pulse took over 6 minutes of CPU. Most time
+points fall on the onsets and turn-offs, where the onset chain, the shifters and the bridge
+switch, and the whole circuit costs about 28 ms of CPU for each time point. The maximum step is
+now 0.2 us, which leaves the flat parts of each phase at 50 points in 10 us, and one pulse takes
+about 3.5 minutes on one thread.
