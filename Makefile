@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl test pytest safety signoff pulse clean
+.PHONY: all rtl test pytest safety signoff pulse fine-step clean
 
 all: rtl
 
@@ -26,8 +26,11 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
 pulse: rtl
-	$(SIGNOFF) sim $(CONFIG) pulse_hi --corner tt
-	$(PYTHON) scripts/plot_pulse.py build/signoff/camtide/spec/pulse_hi/tt/pulse.txt doc/pulse_tt.png
+	$(SIGNOFF) sim $(CONFIG) pulse_hi --corner tt --samples 0
+	$(PYTHON) scripts/plot_pulse.py build/signoff/camtide.sim.pulse_hi/spec/pulse_hi/tt/pulse.txt doc/pulse_tt.png
 
 clean:
 	rm -rf build
+
+fine-step: rtl
+	$(SIGNOFF) sim $(CONFIG) pulse_hi_fine --corner tt --samples 0

@@ -1,7 +1,7 @@
 // Sequencer with its default pulse lengths, for co-simulation in the whole-circuit testbenches.
 // A coarse time unit, so that a SPICE time step that backs up by less than one unit
 // does not read as time reversal in the co-simulation.
-`timescale 1ns / 1ns
+`timescale 10ns / 10ns
 
 module seq_cosim (
     input  wire       clk,

@@ -23,7 +23,7 @@ The first pulse_hi run stopped in its operating point with every node at NaN. Th
 shifters and the onset latches have several DC solutions and the homotopy found none. The
 whole-circuit benches now ramp every supply from 0 V over 2 us, so the run starts from a
 trivial operating point and the latches settle as they would at power-up. The sequencer's reset
-is released at 9.5 us.
+is released at 24.5 us.
 
 Time step too small on the logic rail at the wake edge
 ------------------------------------------------------
@@ -36,10 +36,14 @@ sequencer have 5 ns edges.
 Co-simulation time reversal
 ---------------------------
 
-With a 1 ps time precision in the co-simulated sequencer, ngspice backing up a rejected time
-step by 0.46 ns near a clock edge was reported by Icarus as time reversal, which voids the run.
-The co-simulation wrapper now uses a 1 ns unit and precision. The sequencer's outputs change only
-on clock edges, so nothing is lost.
+The Icarus shim of d_cosim cannot step back. When ngspice rejects a time step after the
+co-simulated sequencer has already advanced to the step's end, the shim prints "time
+reversal", which voids the run. With a 1 ps precision a backup of 0.46 ns near a clock edge was
+enough (pulse_hi at tt). With a 1 ns unit, the full sign-off run still met it at ff_cold and at
+ff_hot and 3.0 V, at the first clock edges during the supply ramp, where ngspice took long steps
+and then rejected one by up to 73 ns. The wrapper now uses a 10 ns unit, and the clock is gated
+off until 20 us, when power-up and the VDDL detector have settled. The sequencer's outputs change
+only on clock edges, 500 ns apart, so the coarser unit loses nothing.
 
 Shoot-through when the discharge switches close
 -----------------------------------------------

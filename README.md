@@ -1,0 +1,69 @@
+# Camtide
+
+Camtide is a biphasic, charge-balanced current stimulator IP for an implantable closed-loop
+neuromodulation chip on IHP SG13G2. It drives 1.5 mA full scale into a 1 kOhm electrode from
+a 3.0 to 3.6 V supply over 0 to 70 C, and takes its commands from 1.2 V logic. The substrate
+is grounded and there is no negative rail, so one current sink under an H-bridge reverses the
+current between the electrodes E1 and E2. Both phases use the same sink, DAC code and turn-on
+sequence, so the charge balance does not rest on two matched sources.
+
+The stimulator sleeps between pulses and wakes for each one. Every phase starts with a
+peak-reduced turn-on: the low-side switch closes with the first sink unit, the high side then
+closes through a current-starved gate driver whose Miller capacitor ramps the high electrode
+over about 2 us, and the remaining nine units switch on in three steps, one delay apart. The
+delays come from current-starved cells biased from the reference.
+
+```
+ 1.2 V logic              VDD domain (sg13_hv)
+ seq.sv --PD,CATH,ANOD,--> lvl_shift x15 --> onset (delay cells, interlock) --LOWC,HIGHC,LOWA,HIGHA--> hbridge --E1,E2--> electrode
+          DIS,RANGE,T[9:0]     vddl_det --VDDLOK--^   |  SEG[3:0]        DISEN --> discharge         ^ SNK
+                                                      v                                            |
+                                 cgm_ref --PBIAS,NBIAS--> idac --IOUT--> sink ---------------------+
+```
+
+| Block | File | Function |
+|---|---|---|
+| `cgm_ref` | ip/cgm_ref.spice | constant-gm reference, pair in weak inversion (K = 8), 5 uA units, start-up branch |
+| `lvl_shift` | ip/lvl_shift.spice | cross-coupled 1.2 V to VDD shifter, fifteen placed |
+| `vddl_det` | ip/vddl_det.spice | VDDL-good detector, holds everything powered down while VDDL is low |
+| `idac` | ip/idac.spice | ten thermometer-switched cascoded PMOS units of 15 uA |
+| `sink` | ip/sink.spice | wide-swing cascode NMOS mirror, ratio 1 or 10 in segments of 1, 3, 3 and 3 units |
+| `hbridge` | ip/hbridge.spice | PMOS and NMOS switches with their gate drivers |
+| `discharge` | ip/discharge.spice | NMOS switches from each electrode to VSS |
+| `onset` | ip/onset.spice | current-starved delay chain and safety interlock |
+| `core` | ip/core.spice | idac, sink and hbridge, the cell to be drawn |
+| `camtide` | ip/camtide.spice | top level |
+| `seq` | rtl/seq.sv | pulse sequencer, 1 MHz, 1.2 V domain |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs ngspice 45 with its d_cosim code model and Icarus Verilog 13 (libvvp), the
+IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`,
+the sign-off command of this workplace. On a fresh machine with those tools:
+
+```
+make pulse    # one biphasic pulse at typical, plotted to doc/pulse_tt.png
+make test     # measurement-script tests, safety decks, and signoff run on signoff/camtide.toml
+```
+
+`signoff run signoff/camtide.toml` simulates every bench at the five locked corners and with
+fixed-seed mismatch, and holds each figure to the specification. Its last line is the verdict.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list, `signoff/pending`, which .ci/run prints. The list holds every row that is not met
+yet and every part of the specification that is not built yet, each with its reason.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit a block |
+| rtl/ | the sequencer |
+| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown), the co-simulation wrapper, block testbenches in benches/blocks/ and safety decks in benches/safety/ |
+| scripts/ | measurement and plotting scripts |
+| tests/ | tests of the scripts; planted faults in tests/cases/faults/ |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| doc/ | design review, design notes and plots |
