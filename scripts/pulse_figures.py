@@ -57,7 +57,7 @@ def figures(wave, ratio):
         dac[phase] = waveform.mean(time, wave["idac"], fall - FINAL_WINDOW, fall)
         overshoot[phase] = waveform.peak(time, current, rise, fall) / final[phase] - 1
         peak_off[phase] = waveform.peak(time, wave["idd"], fall, min(fall + FINAL_WINDOW, next_edge))
-        highest[phase] = max(waveform.peak(time, wave["v(e1)"], rise, fall), waveform.peak(time, wave["v(e2)"], rise, fall))
+        highest[phase] = max(waveform.peak(time, wave["v(e1)"], rise, next_edge), waveform.peak(time, wave["v(e2)"], rise, next_edge))
     start, stop = found["cath_fall"] - FINAL_WINDOW, found["cath_fall"]
     supply = wave["idd"] + wave["idac"] + wave["iddl"] - np.abs(wave["ie"])
     probe = found["dis_rise"] + DISCHARGE_PROBE

@@ -134,3 +134,12 @@ def test_peak_supply_current_at_discharge_is_its_own():
     found = figures(wave)
     assert found["idd_peak_discharge_ma"] == [pytest.approx(30, abs=1e-6)]
     assert found["idd_peak_anod_off_ma"] == [pytest.approx(1.7, abs=1e-6)]
+
+
+def test_highest_electrode_voltage_includes_the_turn_off():
+    wave = pulses.make()
+    kick = (wave["time"] > pulses.CATH_FALL + 0.6e-6) & (wave["time"] < pulses.CATH_FALL + 0.8e-6)
+    wave["v(e2)"][kick] = 3.9
+    found = figures(wave)
+    assert found["v_high_cath_v"] == [pytest.approx(3.9, abs=1e-9)]
+    assert found["v_high_anod_v"] == [pytest.approx(0.5, abs=1e-9)]
