@@ -39,11 +39,13 @@ Co-simulation time reversal
 The Icarus shim of d_cosim cannot step back. When ngspice rejects a time step after the
 co-simulated sequencer has already advanced to the step's end, the shim prints "time
 reversal", which voids the run. With a 1 ps precision a backup of 0.46 ns near a clock edge was
-enough (pulse_hi at tt). With a 1 ns unit, the full sign-off run still met it at ff_cold and at
-ff_hot and 3.0 V, at the first clock edges during the supply ramp, where ngspice took long steps
-and then rejected one by up to 73 ns. The wrapper now uses a 10 ns unit, and the clock is gated
-off until 20 us, when power-up and the VDDL detector have settled. The sequencer's outputs change
-only on clock edges, 500 ns apart, so the coarser unit loses nothing.
+enough (pulse_hi at tt). With a 1 ns unit, the full sign-off run still met it in 2 of 47 pulse
+runs, at the first clock edges during the supply ramp, with backups of 1 to 2 ns. Gating the
+clock off until power-up had settled removed those, but then ngspice took long steps through the
+quiet power-up and stopped with "timestep too small" in 16 of the 32 mismatch runs of the next
+full run. The clock now runs from the start, because its events keep the steps short, and the
+wrapper uses a 10 ns unit and precision. The sequencer's outputs change only on clock edges,
+500 ns apart, so the coarser unit loses nothing.
 
 Shoot-through when the discharge switches close
 -----------------------------------------------
@@ -68,3 +70,28 @@ points fall on the onsets and turn-offs, where the onset chain, the shifters and
 switch, and the whole circuit costs about 28 ms of CPU for each time point. The maximum step is
 now 0.2 us, which leaves the flat parts of each phase at 50 points in 10 us, and one pulse takes
 about 3.5 minutes on one thread.
+
+Open observations
+-----------------
+
+These were seen in the schematic runs and are not fixed yet. No row of the specification
+reads them.
+
+- The high electrode is pushed about 0.25 V above VDD for a few hundred nanoseconds when the
+  high side opens, through the Miller capacitor of its gate driver (v_high_cath_v = 3.85 V at
+  ff_cold with VDD at 3.6 V, pulse_hi). This forward-biases the PMOS drain junction slightly.
+  A current-starved turn-off, like the turn-on, would remove it.
+- In low range the high-side ramp charges the electrode and pad capacitance through the tissue
+  at about 12 uA, so the onset of a 150 uA phase overshoots by about 10% (pulse_lo at tt and
+  at the fast corners). The first cathodic phase after power-up overshoots more (18% at tt,
+  42% at ss_cold) because both electrodes sit at about 1.4 V after the supply ramp and the
+  high electrode discharges through the tissue when the low side closes.
+- The reference runs at 4.09 uA at ss_cold and 6.34 uA at ff_hot, 0.82 to 1.27 times typical
+  (bench startup), about 1% wider at each end than the plan's 0.83 to 1.26. Full scale follows
+  it, from 1.22 mA to 1.90 mA (pulse_hi at ss_cold and ff_hot).
+- The supply current at the start of discharge peaks at 1.4 to 4.4 mA for a few nanoseconds
+  (idd_peak_discharge_ma, pulse_hi), when PD rises and the onset, DAC, sink and reference all
+  switch off at once.
+- ``rshunt=1e12`` is set for every simulation, because the high-impedance electrodes in sleep
+  and several off stacks made the gear integrator stop with "timestep too small". It adds at
+  most a few pA a node.

@@ -27,8 +27,8 @@ First review
      - Onset order: low side with SEG0, then the high side through a current-starved gate
        driver with a Miller capacitor (the high electrode rises over about 2 us), then
        segments 1 to 3 one delay apart.
-     - Row overshoot (bench pulse_hi, every corner); pulse_lo prints its overshoot too. The
-       run with a ten times finer time step is not made yet and is listed in signoff/pending.
+     - Row overshoot (bench pulse_hi, every corner); pulse_lo prints its overshoot too.
+       ``make fine-step`` repeats pulse_hi at tt with a ten times finer maximum step.
    * - 2
      - DISCHARGE asserts PD and DIS together, and a power-down reset of every onset output
        would keep DISEN low, so the electrodes are never shorted.
@@ -52,7 +52,9 @@ First review
      - ``vddl_det`` holds PDH asserted while VDDL is low (PDH = PD or not VDDLOK), and
        ``onset`` needs VDDLOK for any diagonal.
      - Safety decks supply_order (VDDL at 0 V and 0.6 V, every shifter forced into both
-       states) and vddl_loss (VDDL stepped to 0 V in mid-phase, tt and ff_hot).
+       states, at tt, ss_cold and ff_hot) and vddl_loss (VDDL stepped to 0 V in mid-phase, at
+       tt, ss_cold and ff_hot). The cases that ngspice could not finish are listed misses in
+       signoff/pending.
    * - 5
      - Row fullscale_hi at ff_hot and 3.0 V: a strong-inversion constant-gm reference puts
        full scale at 2.2 mA, the sink leaves saturation and the error reaches -7% to -20%.

@@ -16,24 +16,28 @@ Camtide end of the anodic phase into discharge, with and without the SETTLE gap
 .include ../../ip/discharge.spice
 .include ../../ip/camtide.spice
 .param vdd=3.3 vddl=1.2
-.options method=gear reltol=1e-4 sparse
+
+* Nodes held only by leakage (off stacks in the onset gates) stall Newton at fast
+* edges (timestep too small). A 3 GOhm shunt on every node steadies most of them. It
+* also loads the VDDL detector's nanoamp nodes, so VDDLOK rises 0.1 V late on a slow
+* ramp, and at 1 GOhm it never rises.
+.options method=gear reltol=1e-4 rshunt=3e9
 
 * TIMING
 * ANOD falls at tfall, and PD and DIS rise gap later (2 us is SETTLE, 0 is the same clock edge).
-.param tfall=16u gap=2u
+.param tfall=20u gap=2u
 
 * SUPPLIES
 vvdd vdd 0 pwl(0 0 2u {vdd})
 vvdac vdac 0 pwl(0 0 2u {vdd})
 vvddl vddl 0 pwl(0 0 2u {vddl})
-vlogic vddlbs 0 pwl(0 0 2u {vddl})
-rlogic vddlbs vddlb 2
-clogic vddlb 0 20p
+* The buffer rail is the source itself, so it follows every VDDL step exactly.
+vlogic vddlb 0 pwl(0 0 2u {vddl})
 
 * PINS
-* High range, full scale, 5 ns edges
-vpd pd_a 0 pwl(0 0 2u {vddl} 3u {vddl} 3.005u 0 {tfall+gap} 0 {tfall+gap+5n} {vddl})
-vanod anod_a 0 pwl(0 0 5u 0 5.005u {vddl} {tfall} {vddl} {tfall+5n} 0)
+* High range, full scale, 5 ns edges. PD falls at 8 us, once VDDLOK is up.
+vpd pd_a 0 pwl(0 0 2u {vddl} 8u {vddl} 8.005u 0 {tfall+gap} 0 {tfall+gap+5n} {vddl})
+vanod anod_a 0 pwl(0 0 10u 0 10.005u {vddl} {tfall} {vddl} {tfall+5n} 0)
 vdis dis_a 0 pwl(0 0 {tfall+gap} 0 {tfall+gap+5n} {vddl})
 vhigh high_a 0 pwl(0 0 2u {vddl})
 xbpd pd pd_a vddlb 0 sg13g2_buf_1
@@ -63,7 +67,7 @@ option numdgt=7
 foreach gap 2u 0
   alterparam gap = $gap
   reset
-  tran 20n 24u 0 20n
+  tran 20n 28u 0 20n
   let ie = i(vie)
   let idd = -i(vvdd)
   let idac = -i(vvdac)

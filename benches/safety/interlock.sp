@@ -11,7 +11,11 @@ Camtide interlock, every combination of the shifted PD, CATH, ANOD, DIS and VDDL
 .include ../../ip/core.spice
 .include ../../ip/discharge.spice
 .param vdd=3.3
-.options method=gear reltol=1e-4 sparse
+
+* Nodes held only by leakage (off stacks) stall Newton at the segment steps (timestep
+* too small). A 1 GOhm shunt on every node steadies them, and it moves the electrode
+* current by a few nA at most. Every bias node of these blocks carries microamps.
+.options method=gear reltol=1e-4 rshunt=1e9
 
 * COMBINATION
 * code = 16 PD + 8 CATH + 4 ANOD + 2 DIS + VDDLOK, applied at tcmd after a sleep from power-up.
@@ -28,13 +32,12 @@ vvdac vdac 0 pwl(0 0 2u {vdd})
 
 * SHIFTED BITS
 * Sleep until tcmd (PD and VDDLOK high), then the combination with 5 ns edges.
-* PDH is driven without the 1 kOhm, because Newton stalls on a resistor-fed PDH
-* where the sink segments step (timestep too small with either solver).
-vpd pdh 0 pwl(0 0 2u {vdd} {tcmd} {vdd} {tcmd+5n} {vdd*pd_bit})
+vpd pdv 0 pwl(0 0 2u {vdd} {tcmd} {vdd} {tcmd+5n} {vdd*pd_bit})
 vcath cathv 0 pwl(0 0 {tcmd} 0 {tcmd+5n} {vdd*cath_bit})
 vanod anodv 0 pwl(0 0 {tcmd} 0 {tcmd+5n} {vdd*anod_bit})
 vdis disv 0 pwl(0 0 {tcmd} 0 {tcmd+5n} {vdd*dis_bit})
 vok okv 0 pwl(0 0 2u {vdd} {tcmd} {vdd} {tcmd+5n} {vdd*ok_bit})
+rpd pdv pdh 1k
 rcath cathv cathh 1k
 ranod anodv anodh 1k
 rdis disv dish 1k

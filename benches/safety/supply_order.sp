@@ -16,7 +16,12 @@ Camtide logic supply absent or low with the shifter latches in either state
 .include ../../ip/discharge.spice
 .include ../../ip/camtide.spice
 .param vdd=3.3 vddl=1.2
-.options method=gear reltol=1e-4 sparse
+
+* Nodes held only by leakage (off stacks in the onset gates) stall Newton at fast
+* edges (timestep too small). A 3 GOhm shunt on every node steadies most of them. It
+* also loads the VDDL detector's nanoamp nodes, so VDDLOK rises 0.1 V late on a slow
+* ramp, and at 1 GOhm it never rises.
+.options method=gear reltol=1e-4 rshunt=3e9
 
 * CASE
 * VDDL is held at vddl_hold, or with ramp=1 rises from there to nominal over 1 ms from 5 us.
@@ -30,9 +35,8 @@ Camtide logic supply absent or low with the shifter latches in either state
 vvdd vdd 0 {vdd}
 vvdac vdac 0 {vdd}
 vvddl vddl 0 pwl(0 {vddl_hold} 5u {vddl_hold} 1.005m {vddl_final})
-vlogic vddlbs 0 pwl(0 {vddl_hold} 5u {vddl_hold} 1.005m {vddl_final})
-rlogic vddlbs vddlb 2
-clogic vddlb 0 20p
+* The buffer rail is the source itself, so it follows every VDDL step exactly.
+vlogic vddlb 0 pwl(0 {vddl_hold} 5u {vddl_hold} 1.005m {vddl_final})
 
 * PINS
 xbpd pd 0 vddlb 0 sg13g2_buf_1
@@ -62,6 +66,10 @@ xdut vdd vdac vddl 0 pd cath anod dis rng t t t t t t t t t t e1 e2 camtide
 .ic v(xdut.xlst8.na)={vdd*(1-s_t)} v(xdut.xlst8.nb)={vdd*s_t}
 .ic v(xdut.xlst9.na)={vdd*(1-s_t)} v(xdut.xlst9.nb)={vdd*s_t}
 
+* The onset's phase latch has no reset, and the operating point leaves it metastable
+* at mid-rail, a crowbar that silicon never holds. It starts on the phase of the CATH latch.
+.ic v(xdut.xonset.sel)={vdd*s_cath} v(xdut.xonset.selb)={vdd*(1-s_cath)}
+
 * ELECTRODE
 cpad1 e1 0 5p
 cpad2 e2 0 5p
@@ -71,7 +79,7 @@ cdl dl e2 0.5u
 rshunt dl e2 25k
 
 .save v(vddl) i(vie) i(vvdd) v(e1) v(e2) v(xdut.vddlok) v(xdut.pdh) v(xdut.cathh) v(xdut.anodh)
-.save v(xdut.dish) v(xdut.pdsb)
+.save v(xdut.dish)
 
 .control
 set wr_singlescale
@@ -107,7 +115,7 @@ alterparam s_dis = 0
 alterparam s_rng = 1
 alterparam s_t = 1
 reset
-tran 0.5u 1.05m
+tran 0.1u 1.05m 0 0.1u
 let ie = i(vie)
 let idd = -i(vvdd)
 wrdata supply_order_ramp.txt v(vddl) ie idd v(e1) v(e2) v(xdut.vddlok) v(xdut.pdh) v(xdut.cathh) v(xdut.anodh) v(xdut.dish)

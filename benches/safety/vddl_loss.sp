@@ -16,23 +16,27 @@ Camtide logic supply lost in the middle of a cathodic phase
 .include ../../ip/discharge.spice
 .include ../../ip/camtide.spice
 .param vdd=3.3 vddl=1.2
-.param tloss=20u
-.options method=gear reltol=1e-4 sparse
+.param tloss=25u
+
+* Nodes held only by leakage (off stacks in the onset gates) stall Newton at fast
+* edges (timestep too small). A 3 GOhm shunt on every node steadies most of them. It
+* also loads the VDDL detector's nanoamp nodes, so VDDLOK rises 0.1 V late on a slow
+* ramp, and at 1 GOhm it never rises.
+.options method=gear reltol=1e-4 rshunt=3e9
 
 * SUPPLIES
 * VDDL and the buffer rail fall to 0 V in 10 ns at tloss, with VDD and VDAC still up.
 vvdd vdd 0 pwl(0 0 2u {vdd})
 vvdac vdac 0 pwl(0 0 2u {vdd})
 vvddl vddl 0 pwl(0 0 2u {vddl} {tloss} {vddl} {tloss+10n} 0)
-vlogic vddlbs 0 pwl(0 0 2u {vddl} {tloss} {vddl} {tloss+10n} 0)
-rlogic vddlbs vddlb 2
-clogic vddlb 0 20p
+* The buffer rail is the source itself, so it follows every VDDL step exactly.
+vlogic vddlb 0 pwl(0 0 2u {vddl} {tloss} {vddl} {tloss+10n} 0)
 
 * PINS
-* High range, full scale. PD falls at 3 us and CATH rises at 6 us, and the
-* sources fall with the logic rail, as the sequencer's outputs would.
-vpd pd_a 0 pwl(0 0 2u {vddl} 3u {vddl} 3.005u 0)
-vcath cath_a 0 pwl(0 0 6u 0 6.005u {vddl} {tloss} {vddl} {tloss+10n} 0)
+* High range, full scale. PD falls at 8 us, once VDDLOK is up, and CATH rises at
+* 11 us. The sources fall with the logic rail, as the sequencer's outputs would.
+vpd pd_a 0 pwl(0 0 2u {vddl} 8u {vddl} 8.005u 0)
+vcath cath_a 0 pwl(0 0 11u 0 11.005u {vddl} {tloss} {vddl} {tloss+10n} 0)
 vhigh high_a 0 pwl(0 0 2u {vddl} {tloss} {vddl} {tloss+10n} 0)
 xbpd pd pd_a vddlb 0 sg13g2_buf_1
 xbcath cath cath_a vddlb 0 sg13g2_buf_1
@@ -55,7 +59,7 @@ rshunt dl e2 25k
 .save v(pd) v(cath) v(vddl) i(vie) i(vvdd) v(e1) v(e2) v(xdut.vddlok) v(xdut.pdh) v(xdut.cathh)
 
 .control
-tran 0.1u 40u
+tran 20n 45u 0 20n
 let ie = i(vie)
 let idd = -i(vvdd)
 set wr_singlescale

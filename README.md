@@ -37,7 +37,47 @@ delays come from current-starved cells biased from the reference.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), in the run
+`signoff run signoff/camtide.toml` of 2026-12-20, which ended SIGNOFF OPEN. The range is over the
+five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says otherwise. Rows of
+the specification that need the extracted core (E) are held to the schematic until the layout
+exists.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Charge per phase, high-range full scale, typical | 135 to 165 nC | 145.1 to 145.3 nC | tt |
+| Charge per phase, high-range full scale | 75 to 225 nC | 118.3 to 186.1 nC | ss_cold to ff_hot |
+| High-range full-scale error against ten times the DAC current (E) | within 3% | +0.02 to +0.32% | every corner at 3.0 V |
+| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.08% | tt |
+| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | +0.07% | tt |
+| Wake-up to within 2% (S) | at most 10 us | 5.6 to 7.2 us | ff_hot to ss_cold |
+| Onset overshoot, high-range full scale (E) | 0 to 10% | 0.56 to 0.98% | every corner |
+| Quiescent overhead, high-range full scale (S) | at most 400 uA | 175 uA | tt |
+| Reference current after start-up (slow ramp, power-down release) | 1 to 30 uA | 4.09 to 6.34 uA | ss_cold to ff_hot |
+| Low-range full-scale error (stretch) | within 2% | +0.33 to +0.66% | every corner |
+| Power-down supply current (stretch) | below 0.5 uA | 0.047 uA | ff_hot |
+| Double-layer voltage after 1000 pulses (M) | within 10 mV | not built yet | |
+| Model against transistors, charge per phase (M) | within 3% | not built yet | |
+| Sequencer testbench, reset test and flow | see signoff/pending | not built yet | |
+
+Full scale follows the untrimmed reference: 1.22 mA at ss_cold and 1.90 mA at ff_hot against
+1.49 mA at tt. The same run's pulse_hi and pulse_lo benches also print the peak supply current
+at each turn-off, the highest electrode voltage of each phase and the electrode voltages 30 us
+into discharge, which the design review asks for. `make fine-step` repeats pulse_hi at tt with a
+ten times finer maximum time step: the overshoot was 0.848% and 0.874% there against 0.848% and
+0.873% at the normal step (schematic).
+
+![One pulse at tt](doc/pulse_tt.png)
+
+The plot is written by `make pulse` (scripts/plot_pulse.py on the pulse_hi run at tt, schematic).
+The lower panel shows the stepped onset: the first unit with the low side, the high electrode's
+ramp, then three steps of three units.
+
+The safety decks of `make test` (scripts/safety.py) cover the interlock over all 32 combinations
+of the shifted PD, CATH, ANOD, DIS and VDDLOK bits, VDD before VDDL with every shifter forced into
+both states, VDDL lost in mid-phase, and the ANODIC to DISCHARGE transition with and without
+SETTLE. In the run of 2026-12-20, 45 cases passed and 7 are listed misses in signoff/pending:
+six because ngspice stops with "timestep too small" and one supply-current miss at VDDL 0.6 V.
 
 ## Use
 
