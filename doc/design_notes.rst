@@ -92,6 +92,12 @@ reads them.
 - The supply current at the start of discharge peaks at 1.4 to 4.4 mA for a few nanoseconds
   (idd_peak_discharge_ma, pulse_hi), when PD rises and the onset, DAC, sink and reference all
   switch off at once.
+- With VDDL held at 0.6 V, each shifter's input inverter half-drives its pull-down against a
+  latch that holds 1, and VDD draws 10.6 uA at ss_cold (safety deck supply_order). No electrode
+  current flows, because VDDLOK holds everything powered down.
+- When VDDL drops, the long comparator NMOS of ``vddl_det`` drags its sense node several volts
+  below VSS in simulation, and after a joint power-up VDDLOK settles only after 8.7 us at
+  ss_cold and 14.5 us at ss_cold with VDD at 3.6 V (block testbench of ``vddl_det``).
 - ``rshunt=1e12`` is set for every simulation, because the high-impedance electrodes in sleep
   and several off stacks made the gear integrator stop with "timestep too small". It adds at
   most a few pA a node.
