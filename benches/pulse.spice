@@ -73,7 +73,7 @@ cdl dl e2 0.5u
 rshunt dl e2 25k
 
 .save v(pd) v(cath) v(anod) v(dis) i(vie) i(vvdd) i(vvdac) i(vvddl) v(e1) v(e2) v(dl)
-.save v(xdut.xcore.snk) v(xdut.pbias) v(xdut.nbias) v(xdut.vddlok)
+.save v(xdut.xcore.snk)
 
 .control
 tran $tstep 270u

@@ -162,18 +162,19 @@ def supply_ramp(wave, corner):
     forced_state(case, wave, "v(xdut.cathh)", 1, "CATHH")
     case.figure("ie_ua", float(np.max(np.abs(wave["ie"]))) * 1e6, "uA", LEAK * 1e6)
     vdd = supply(wave)
-    try:
-        cleared = waveform.edge(time, wave["v(xdut.cathh)"], vdd / 2, "fall", "CATHH")
-        case.figure("vddl_cathh_clear_v", float(np.interp(cleared, time, vddl)), "V")
-    except WaveformError as error:
-        case.fail(str(error))
-        cleared = None
-    try:
-        ready = waveform.edge(time, wave["v(xdut.vddlok)"], vdd / 2, "rise", "VDDLOK")
-        case.figure("vddl_vddlok_v", float(np.interp(ready, time, vddl)), "V")
-    except WaveformError as error:
-        case.fail(str(error))
-        ready = None
+
+    def vddl_at(column, kind, what, figure):
+        """VDDL at the first edge of a net, as a figure; a missing edge fails the case."""
+        try:
+            moment = waveform.edge(time, wave[column], vdd / 2, kind, what)
+        except WaveformError as error:
+            case.fail(str(error))
+            return None
+        case.figure(figure, float(np.interp(moment, time, vddl)), "V")
+        return moment
+
+    cleared = vddl_at("v(xdut.cathh)", "fall", "CATHH", "vddl_cathh_clear_v")
+    ready = vddl_at("v(xdut.vddlok)", "rise", "VDDLOK", "vddl_vddlok_v")
     if cleared is not None and ready is not None and ready < cleared:
         case.fail("VDDLOK rises before the CATH shifter follows its pin")
     return case
