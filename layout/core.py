@@ -1,0 +1,289 @@
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# LAYERS
+LAYER = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("core")
+tracks = {}
+
+
+def snap(value):
+    return int(round(value / 5.0)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layout.layer(*LAYER[layer])).insert(db.Box(x1, y1, x2, y2))
+    return (x1, y1, x2, y2)
+
+
+def wire(layer, x1, y1, x2, y2, width=300):
+    """A straight wire between two points, extended by half its width at both ends."""
+    half = width // 2
+    if x1 == x2:
+        return rect(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+    if y1 == y2:
+        return rect(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    raise ValueError("wires are horizontal or vertical")
+
+
+def via(x, y, low, high, pad=290):
+    """Via stack from metal low to metal high. Pads in between are long enough for the minimum area."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        if metal in (low, high):
+            rect(metal, x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
+        else:
+            rect(metal, x - 150, y - 260, x + 150, y + 260)
+    for metal in levels[:-1]:
+        rect(VIAS[metal], x - 95, y - 95, x + 95, y + 95)
+
+
+def label(name, layer, x, y, size=400):
+    """Port label: a pin shape and a text on the metal."""
+    top.shapes(layout.layer(*PIN[layer])).insert(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+    top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(db.Point(x, y))))
+
+
+def contacts_row(x1, x2, y):
+    """Contacts 160 nm wide at a 360 nm pitch, centred on y, spread over x1..x2."""
+    count = max(1, (x2 - x1 - 160) // 360 + 1)
+    start = (x1 + x2) // 2 - ((count - 1) * 360) // 2
+    for index in range(count):
+        x = start + index * 360
+        rect("cont", x - 80, y - 80, x + 80, y + 80)
+
+
+# TAPS
+def ptap(x1, x2, y, height=500):
+    """Substrate tie along x, centred on y, with Metal1 over it."""
+    rect("activ", x1, y - height // 2, x2, y + height // 2)
+    rect("psd", x1 - 30, y - height // 2 - 30, x2 + 30, y + height // 2 + 30)
+    contacts_row(x1 + 70, x2 - 70, y)
+    rect("m1", x1, y - height // 2, x2, y + height // 2)
+
+
+def ntap(x1, x2, y, height=500):
+    """Well tie along x, centred on y. The well around it is drawn by the caller."""
+    rect("activ", x1, y - height // 2, x2, y + height // 2)
+    contacts_row(x1 + 70, x2 - 70, y)
+    rect("m1", x1, y - height // 2, x2, y + height // 2)
+
+
+# DEVICES
+class Mos:
+    """One kit PCell, sg13_hv, fingers vertical. Stripe 0 is the PCell's S, then D, S, D and so on."""
+
+    def __init__(self, kind, w, l, ng, x, y):
+        self.kind, self.ng = kind, ng
+        self.l = snap(l * 1000)
+        self.wf = snap(w * 1000 / ng)
+        name = {"n": "nmosHV", "p": "pmosHV"}[kind]
+        params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
+        cell = layout.create_cell(name, "SG13_dev", params)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(snap(x), snap(y)))))
+        self.x, self.y = snap(x), snap(y)
+        self.pitch = self.l + 380
+        self.bottom, self.top = self.y, self.y + self.wf
+        self.left, self.right = self.x, self.x + ng * self.pitch + 300
+
+    def stripe(self, index):
+        """x centre of a source/drain stripe."""
+        return self.x + 150 + index * self.pitch
+
+    def stripes(self, which):
+        every = range(self.ng + 1)
+        return {"s": [i for i in every if i % 2 == 0], "d": [i for i in every if i % 2 == 1], "all": list(every)}[which]
+
+    def finger(self, index):
+        """x range of a gate finger."""
+        left = self.x + 340 + index * self.pitch
+        return left, left + self.l
+
+    def gate(self, side, fingers=None, strap=True):
+        """Poly bar joining the fingers on one side, contacts on it and a Metal1 strap. Returns the strap's y."""
+        fingers = list(range(self.ng)) if fingers is None else fingers
+        x1, x2 = self.finger(fingers[0])[0], self.finger(fingers[-1])[1]
+        if side == "top":
+            y1, y2 = self.top + 180, self.top + 500
+        else:
+            y1, y2 = self.bottom - 500, self.bottom - 180
+        rect("gatpoly", x1, y1, x2, y2)
+        yc = (y1 + y2) // 2
+        for index in fingers:
+            a, b = self.finger(index)
+            rect("cont", (a + b) // 2 - 80, yc - 80, (a + b) // 2 + 80, yc + 80)
+        if strap:
+            rect("m1", x1, yc - 130, x2, yc + 130)
+        return yc
+
+    def bar(self, which, side, height=300, gap=300, span=None):
+        """Metal1 bar outside the active joining the stripes of one kind. Returns the bar's y centre."""
+        indices = self.stripes(which) if isinstance(which, str) else which
+        xs = [self.stripe(i) for i in indices]
+        x1, x2 = (min(xs) - 80, max(xs) + 80) if span is None else span
+        if side == "top":
+            y1, y2 = self.top + gap, self.top + gap + height
+            for x in xs:
+                rect("m1", x - 80, self.top - 10, x + 80, y1 + 10)
+        else:
+            y1, y2 = self.bottom - gap - height, self.bottom - gap
+            for x in xs:
+                rect("m1", x - 80, y2 - 10, x + 80, self.bottom + 10)
+        rect("m1", x1, y1, x2, y2)
+        return (y1 + y2) // 2
+
+    def strap(self, which, y, height=300, span=None):
+        """Metal2 strap across the active at y, with a Via1 on each stripe of one kind."""
+        indices = self.stripes(which) if isinstance(which, str) else which
+        xs = [self.stripe(i) for i in indices]
+        for x in xs:
+            rect("m1", x - 105, y - 145, x + 105, y + 145)
+            rect("v1", x - 95, y - 95, x + 95, y + 95)
+        x1, x2 = (min(xs) - 145, max(xs) + 145) if span is None else span
+        rect("m2", x1, y - height // 2, x2, y + height // 2)
+        return y
+
+    def poly_pad(self, index, side):
+        """Contact at the end of one finger, for fingers with their own gate nets. Returns its centre."""
+        a, b = self.finger(index)
+        xc = (a + b) // 2
+        if side == "top":
+            rect("gatpoly", a, self.top, b, self.top + 560)
+            yc = self.top + 410
+        else:
+            rect("gatpoly", a, self.bottom - 560, b, self.bottom)
+            yc = self.bottom - 410
+        rect("cont", xc - 80, yc - 80, xc + 80, yc + 80)
+        rect("m1", xc - 100, yc - 130, xc + 100, yc + 130)
+        return xc, yc
+
+
+def cmim(size, x, y):
+    """MIM capacitor with its lower left corner of MIM at x, y. Metal5 is the bottom plate, TopMetal1 the top."""
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{size:g}u", "l": f"{size:g}u"})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(snap(x), snap(y)))))
+    return snap(x), snap(y), snap(x + size * 1000), snap(y + size * 1000)
+
+
+def drop(x, y1, y2, width=160):
+    """Metal1 from y1 to a Via1 at y2."""
+    rect("m1", x - width // 2, min(y1, y2), x + width // 2, max(y1, y2))
+    rect("m1", x - 105, y2 - 145, x + 105, y2 + 145)
+    rect("v1", x - 95, y2 - 95, x + 95, y2 + 95)
+
+
+def on_track(key, x, y=None):
+    """Record a point that the Metal2 track `key` must reach."""
+    tracks.setdefault(key, []).append(x)
+
+
+def draw_tracks(ys, width=300, extra=None):
+    for key, y in ys.items():
+        xs = tracks.pop(key, []) + list((extra or {}).get(key, []))
+        if xs:
+            rect("m2", min(xs) - 145, y - width // 2, max(xs) + 145, y + width // 2)
+
+
+# DAC
+DAC_PITCH = 9000
+DAC_ORDER = [None, 8, 6, 4, 2, 0, 1, 3, 5, 7, 9, None]  # thermometer bit of each column, dummies at the ends
+DAC_LEFT = -len(DAC_ORDER) * DAC_PITCH // 2
+
+
+def dac(y0):
+    """The unit row, columns centred on x = 0, between y0 and y0 + 23.5 um."""
+    y_pcas, y_pdhb, y_cg, y_th = y0 + 1200, y0 + 4300, y0 + 4900, y0 + 5600
+    y_vdac, y_iout, y_tie = y0 + 19490, y0 + 16240, y0 + 21040
+    reach = {"iout": [], "th": {}}
+    for column, bit in enumerate(DAC_ORDER):
+        xl = DAC_LEFT + column * DAC_PITCH
+        unit = Mos("p", 6, 2, 3, xl + 780, y0 + 18040)
+        cascode = Mos("p", 10, 1, 1, xl + 3160, y0 + 7240)
+        wire("m1", unit.stripe(1), unit.bottom, unit.stripe(1), cascode.top, 160)
+        y_gate = unit.gate("top")
+        y_cascode = cascode.gate("bottom")
+        wire("m2", unit.stripe(0), y_vdac, unit.stripe(0), y_tie, 300)
+        rect("v1", unit.stripe(0) - 95, y_tie - 95, unit.stripe(0) + 95, y_tie + 95)
+        if bit is None:
+            # dummy unit and cascode, every terminal on VDAC
+            rect("m1", unit.stripe(0) - 80, unit.top - 10, unit.stripe(0) + 80, y_gate)
+            rect("m1", unit.stripe(0) - 80, y_gate - 130, unit.finger(0)[0] + 10, y_gate + 130)
+            unit.strap("all", y_vdac)
+            for index in (0, 1):
+                rect("m1", cascode.stripe(index) - 80, y_cascode - 130, cascode.stripe(index) + 80, cascode.bottom + 10)
+            rect("m1", cascode.stripe(0) - 80, y_cascode - 130, cascode.stripe(1) + 80, y_cascode + 130)
+            continue
+        unit.strap("s", y_vdac)
+        unit.strap("d", unit.bottom + 550)
+        cascode.strap("d", y_iout)
+        reach["iout"].append(cascode.stripe(1))
+        reach["pbias"] = reach.get("pbias", []) + [unit.finger(0)[0], unit.finger(2)[1]]
+
+        # SWITCHES
+        # The PMOS pair shares its CG drain, the NMOS pair its middle node.
+        pair = Mos("p", 1, 0.45, 1, xl + 5540, y0 + 6400)
+        Mos("p", 1, 0.45, 1, xl + 6370, y0 + 6400)
+        stack = Mos("n", 1, 0.45, 1, xl + 5540, y0 + 2000)
+        Mos("n", 1, 0.45, 1, xl + 6370, y0 + 2000)
+        x_left, x_middle, x_right = xl + 5690, xl + 6520, xl + 7350
+        x_pdhb, x_th = xl + 6105, xl + 6935
+        for x in (x_pdhb, x_th):
+            rect("gatpoly", x - 225, pair.bottom - 560, x + 225, pair.bottom)
+            rect("gatpoly", x - 225, stack.top, x + 225, stack.top + 560)
+            for y in (pair.bottom - 410, stack.top + 410):
+                rect("cont", x - 80, y - 80, x + 80, y + 80)
+            rect("m1", x - 100, stack.top + 280, x + 100, pair.bottom - 280)
+
+        # VDAC to the unit's middle stripe
+        for x in (x_left, x_right):
+            rect("m1", x - 80, pair.top - 10, x + 80, pair.top + 600)
+        rect("m1", x_left - 80, pair.top + 300, x_right + 80, pair.top + 600)
+        rect("m1", x_left - 80, pair.top + 300, x_left + 80, unit.bottom + 10)
+
+        # CG to the cascode gate and the NMOS drain
+        drop(x_middle, y_cascode, y_cascode)
+        drop(cascode.finger(0)[0] + 500, y_cascode, y_cascode)
+        wire("m2", cascode.finger(0)[0] + 500, y_cascode, x_middle, y_cascode, 300)
+        drop(x_middle, pair.bottom, y_cg)
+        drop(x_right, stack.top, y_cg)
+        wire("m2", x_middle, y_cg, x_right, y_cg, 300)
+
+        # PDHB, TH and PCAS
+        drop(x_pdhb, y_pdhb, y_pdhb, 200)
+        on_track("dac_pdhb", x_pdhb)
+        via(x_th, y_th, "m1", "m3")
+        wire("m3", x_th, y_th, x_th, y0 + 23300, 300)
+        reach["th"][bit] = (x_th, y0 + 23300)
+        drop(x_left, stack.bottom, y_pcas)
+        on_track("dac_pcas", x_left)
+
+    # ROW-WIDE STRAPS, TIES AND WELL
+    right = -DAC_LEFT
+    wire("m2", DAC_LEFT + 930, y_vdac, right - DAC_PITCH + 930, y_vdac, 300)
+    wire("m2", min(reach["iout"]), y_iout, max(reach["iout"]), y_iout, 300)
+    wire("m1", min(reach["pbias"]), y0 + 20380, max(reach["pbias"]), y0 + 20380, 260)
+    ntap(DAC_LEFT + 700, right - 700, y_tie)
+    ptap(DAC_LEFT + 400, right - 400, y0 + 250)
+    rect("nwell", DAC_LEFT, y0 + 5780, right, y_tie + 870)
+    reach.update(y_pcas=y_pcas, y_pdhb=y_pdhb, y_iout=y_iout, y_pbias=y0 + 20380, y_vdac=y_vdac, y_tie=y_tie)
+    return reach
