@@ -287,3 +287,71 @@ def dac(y0):
     rect("nwell", DAC_LEFT, y0 + 5780, right, y_tie + 870)
     reach.update(y_pcas=y_pcas, y_pdhb=y_pdhb, y_iout=y_iout, y_pbias=y0 + 20380, y_vdac=y_vdac, y_tie=y_tie)
     return reach
+
+
+# SINK
+SINK_PITCH = 18000
+SINK_ORDER = [None, 1, 2, 3, 3, 2, "in", 0, 1, 1, 3, 2, None]  # segment of each column, input at the centre
+SINK_LEFT = -len(SINK_ORDER) * SINK_PITCH // 2
+
+
+def sink(y0):
+    """Cascode row from y0, the two mirror rows above it, ties between and on top. Returns the reach points."""
+    y_b, y_a = y0 + 11300, y0 + 22500
+    y_gate, y_tie1, y_tie2 = y_b + 10600, y0 + 10650, y0 + 33150
+    reach = {"out": [], "gate": {}, "iin": None}
+    fingers = []
+    for column, segment in enumerate(SINK_ORDER):
+        xc = SINK_LEFT + column * SINK_PITCH + SINK_PITCH // 2
+        cascode = Mos("n", 120, 0.7, 12, xc - 6630, y0)
+        lower = Mos("n", 120, 1, 12, xc - 8430, y_b)
+        upper = Mos("n", 120, 1, 12, xc - 8430, y_a)
+        rect("gatpoly", lower.finger(0)[0], lower.top + 170, lower.finger(11)[1], upper.bottom - 170)
+        for index in range(12):
+            a, b = lower.finger(index)
+            rect("cont", (a + b) // 2 - 80, y_gate - 80, (a + b) // 2 + 80, y_gate + 80)
+        rect("m1", lower.finger(0)[0], y_gate - 250, lower.finger(11)[1], y_gate + 250)
+        y_cascode = cascode.gate("bottom")
+        if segment is None:
+            # dummy column, every terminal on VSS through the ties
+            for index in range(13):
+                rect("m1", lower.stripe(index) - 80, y_tie1, lower.stripe(index) + 80, lower.bottom + 10)
+                rect("m1", upper.stripe(index) - 80, upper.top - 10, upper.stripe(index) + 80, y_tie2)
+                rect("m1", cascode.stripe(index) - 80, cascode.top - 10, cascode.stripe(index) + 80, y_tie1)
+            outer = lower.left - 400 if column == 0 else lower.right + 400
+            wire("m1", outer, y_cascode, outer, y_tie2, 300)
+            rect("m1", min(outer, cascode.left), y_cascode - 130, max(outer, cascode.right), y_cascode + 130)
+            rect("m1", min(outer, lower.left), y_gate - 250, max(outer, lower.right), y_gate + 250)
+            continue
+        fingers += [lower.finger(0)[0], lower.finger(11)[1]]
+        for index in lower.stripes("s"):
+            rect("m1", lower.stripe(index) - 80, y_tie1, lower.stripe(index) + 80, lower.bottom + 10)
+            rect("m1", upper.stripe(index) - 80, upper.top - 10, upper.stripe(index) + 80, y_tie2)
+        lower.strap("d", y_b + 5000)
+        upper.strap("d", y_a + 5000)
+        cascode.strap("s", y0 + 7500)
+        cascode.strap("d", y0 + 2500)
+
+        # X: mirror drains to the cascode source
+        for y in (y0 + 7500, y_b + 5000, y_a + 5000):
+            via(xc, y, "m2", "m3")
+        wire("m3", xc, y0 + 7500, xc, y_a + 5000, 300)
+
+        via(xc, y_cascode, "m1", "m3")
+        reach["gate"].setdefault(segment, []).append(xc)
+        if segment == "in":
+            via(xc + 3000, y0 + 2500, "m2", "m3")
+            wire("m3", xc + 3000, y0 + 2500, xc + 3000, y_gate, 300)
+            reach["iin"] = (xc + 3000, y_gate)
+        else:
+            for x in (xc - 3000, xc + 3000):
+                via(x, y0 + 2500, "m2", "m3")
+                reach["out"].append(x)
+
+    # ROW-WIDE GATE, TIES
+    right = -SINK_LEFT
+    wire("m1", min(fingers), y_gate, max(fingers), y_gate, 500)
+    ptap(SINK_LEFT + 200, right - 200, y_tie1, 440)
+    ptap(SINK_LEFT + 200, right - 200, y_tie2, 440)
+    reach.update(y_cascode=y0 - 340, y_gate=y_gate, y_tie1=y_tie1, y_tie2=y_tie2, top=y_tie2 + 250)
+    return reach
