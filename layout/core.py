@@ -66,6 +66,7 @@ def label(name, layer, x, y, size=400):
 
 def contacts_row(x1, x2, y):
     """Contacts 160 nm wide at a 360 nm pitch, centred on y, spread over x1..x2."""
+    x1, x2 = sorted((x1, x2))
     count = max(1, (x2 - x1 - 160) // 360 + 1)
     start = (x1 + x2) // 2 - ((count - 1) * 360) // 2
     for index in range(count):
@@ -76,6 +77,7 @@ def contacts_row(x1, x2, y):
 # TAPS
 def ptap(x1, x2, y, height=500):
     """Substrate tie along x, centred on y, with Metal1 over it."""
+    x1, x2 = sorted((x1, x2))
     rect("activ", x1, y - height // 2, x2, y + height // 2)
     rect("psd", x1 - 30, y - height // 2 - 30, x2 + 30, y + height // 2 + 30)
     contacts_row(x1 + 70, x2 - 70, y)
@@ -84,6 +86,7 @@ def ptap(x1, x2, y, height=500):
 
 def ntap(x1, x2, y, height=500):
     """Well tie along x, centred on y. The well around it is drawn by the caller."""
+    x1, x2 = sorted((x1, x2))
     rect("activ", x1, y - height // 2, x2, y + height // 2)
     contacts_row(x1 + 70, x2 - 70, y)
     rect("m1", x1, y - height // 2, x2, y + height // 2)
@@ -93,22 +96,25 @@ def ntap(x1, x2, y, height=500):
 class Mos:
     """One kit PCell, sg13_hv, fingers vertical. Stripe 0 is the PCell's S, then D, S, D and so on."""
 
-    def __init__(self, kind, w, l, ng, x, y):
-        self.kind, self.ng = kind, ng
+    def __init__(self, kind, w, l, ng, x, y, flip=False):
+        """x is the left edge of the active, or its right edge mirrored about x = 0 when flip is set."""
+        self.kind, self.ng, self.sign = kind, ng, -1 if flip else 1
         self.l = snap(l * 1000)
         self.wf = snap(w * 1000 / ng)
+        self.pitch = self.l + 380
+        width = ng * self.pitch + 300
+        self.x, self.y = snap(x), snap(y)
         name = {"n": "nmosHV", "p": "pmosHV"}[kind]
         params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
         cell = layout.create_cell(name, "SG13_dev", params)
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(snap(x), snap(y)))))
-        self.x, self.y = snap(x), snap(y)
-        self.pitch = self.l + 380
+        place = -self.x - width if flip else self.x
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(place, self.y))))
         self.bottom, self.top = self.y, self.y + self.wf
-        self.left, self.right = self.x, self.x + ng * self.pitch + 300
+        self.left, self.right = sorted((self.sign * self.x, self.sign * (self.x + width)))
 
     def stripe(self, index):
         """x centre of a source/drain stripe."""
-        return self.x + 150 + index * self.pitch
+        return self.sign * (self.x + 150 + index * self.pitch)
 
     def stripes(self, which):
         every = range(self.ng + 1)
@@ -117,12 +123,12 @@ class Mos:
     def finger(self, index):
         """x range of a gate finger."""
         left = self.x + 340 + index * self.pitch
-        return left, left + self.l
+        return tuple(sorted((self.sign * left, self.sign * (left + self.l))))
 
     def gate(self, side, fingers=None, strap=True):
         """Poly bar joining the fingers on one side, contacts on it and a Metal1 strap. Returns the strap's y."""
         fingers = list(range(self.ng)) if fingers is None else fingers
-        x1, x2 = self.finger(fingers[0])[0], self.finger(fingers[-1])[1]
+        x1, x2 = min(self.finger(fingers[0]) + self.finger(fingers[-1])), max(self.finger(fingers[0]) + self.finger(fingers[-1]))
         if side == "top":
             y1, y2 = self.top + 180, self.top + 500
         else:
@@ -153,12 +159,16 @@ class Mos:
         return (y1 + y2) // 2
 
     def strap(self, which, y, height=300, span=None):
-        """Metal2 strap across the active at y, with a Via1 on each stripe of one kind."""
+        """Metal2 strap across the active at y, with Via1 on each stripe of one kind, one for each 400 nm of height."""
         indices = self.stripes(which) if isinstance(which, str) else which
         xs = [self.stripe(i) for i in indices]
+        rows = max(1, (height - 100) // 450)
+        reach = (rows - 1) * 225
         for x in xs:
-            rect("m1", x - 105, y - 145, x + 105, y + 145)
-            rect("v1", x - 95, y - 95, x + 95, y + 95)
+            rect("m1", x - 105, y - reach - 145, x + 105, y + reach + 145)
+            for row in range(rows):
+                yv = snap(y + (row - (rows - 1) / 2) * 450)
+                rect("v1", x - 95, yv - 95, x + 95, yv + 95)
         x1, x2 = (min(xs) - 145, max(xs) + 145) if span is None else span
         rect("m2", x1, y - height // 2, x2, y + height // 2)
         return y
@@ -355,3 +365,137 @@ def sink(y0):
     ptap(SINK_LEFT + 200, right - 200, y_tie2, 440)
     reach.update(y_cascode=y0 - 340, y_gate=y_gate, y_tie1=y_tie1, y_tie2=y_tie2, top=y_tie2 + 250)
     return reach
+
+
+def stack(x, y, low, high, height):
+    """Via stacks in a column over a strap of the given height, one each 800 nm."""
+    rows = max(1, (height - 200) // 800)
+    for row in range(rows):
+        via(x, snap(y + (row - (rows - 1) / 2) * 800), low, high)
+
+
+# BRIDGE
+def bridge_half(sign, y0, net):
+    """One leg of the bridge, drawn for the left side and mirrored when sign is -1. y0 is the bottom of the band."""
+    def at(x):
+        return sign * x
+
+    flip = sign < 0
+    y_row, y_p, y_n = y0 + 38000, y0 + 24800, y0 + 15000
+    y_gn, y_gp = y_row - 1200, y_row - 1800
+    track = {"high": 20000, "gp": 20600, "lowb": 21200, "gn": 21800, "low": 22400, "ramp": 23000, "nbias": 19400}
+    track = {key: y0 + value for key, value in track.items()}
+    points = {key: [] for key in track}
+
+    # SWITCHES
+    low = Mos("n", 80, 0.45, 8, -8940, y_row, flip)
+    high = Mos("p", 200, 0.45, 20, -29400, y_row, flip)
+    for device in (low, high):
+        device.strap("d", y_row + 2500, 1500)
+        for index in device.stripes("d"):
+            stack(device.stripe(index), y_row + 2500, "m2", "m3", 1500)
+    low.strap("s", y_row + 7500, 1500)
+    for index in low.stripes("s"):
+        stack(low.stripe(index), y_row + 7500, "m2", "m3", 1500)
+    rect("m3", at(-2000), y_row + 6750, at(-9100), y_row + 8250)
+    for index in high.stripes("s"):
+        rect("m1", high.stripe(index) - 80, high.top - 10, high.stripe(index) + 80, y_row + 10500)
+    ntap(at(-29400), at(-12500), y_row + 10700)
+    rect("m1", at(-31300), y_row + 10450, at(-29400), y_row + 10950)
+    rect("nwell", at(-30020), y_row - 620, at(-11880), y_row + 11570)
+    ptap(at(-11000), at(0), y_row + 10700)
+    y = low.gate("bottom")
+    drop(at(-5000), y, y_gn, 200)
+    y = high.gate("bottom")
+    drop(at(-20000), y, y_gp, 200)
+
+    # ELECTRODE
+    rect("m3", at(-2000), y_row + 1750, at(-65300), y_row + 3250)
+    rect("m5", at(-66000), y_row + 1750, at(-64300), y_row + 3250)
+    stack(at(-64900), y_row + 2500, "m3", "m5", 1500)
+
+    # MILLER CAPACITOR
+    plate = cmim(50, at(-66400) - (50000 if not flip else 0), y0 + 600)
+    rect("tm1", at(-68000), y_gp - 820, at(-62500), y_gp + 820)
+    rect("tv1", at(-63200) - 210, y_gp - 210, at(-63200) + 210, y_gp + 210)
+    rect("m5", at(-63200) - 500, y_gp - 500, at(-63200) + 500, y_gp + 500)
+    via(at(-63200), y_gp, "m2", "m5")
+    wire("m2", at(-63200), y_gp, at(-20000), y_gp, 300)
+    wire("m2", at(-23000), y_gn, at(-5000), y_gn, 300)
+
+    # DRIVERS
+    inverter_n = Mos("n", 1, 0.45, 1, -24500, y_n, flip)
+    driver_n = Mos("n", 4, 0.45, 1, -22000, y_n, flip)
+    ramp = Mos("n", 1, 2, 1, -19500, y_n, flip)
+    switch = Mos("n", 1, 0.45, 1, -16000, y_n, flip)
+    inverter_p = Mos("p", 2, 0.45, 1, -38500, y_p, flip)
+    driver_p = Mos("p", 8, 0.45, 2, -36000, y_p, flip)
+    pullup = Mos("p", 10, 0.45, 2, -33000, y_p, flip)
+
+    def pin_p(device, index, key):
+        drop(device.stripe(index), device.bottom, track[key])
+        points[key].append(device.stripe(index))
+
+    def gate_p(device, index, key):
+        x, y = device.poly_pad(index, "bottom")
+        drop(x, y, track[key], 200)
+        points[key].append(x)
+
+    def pin_n(device, index, key):
+        drop(device.stripe(index), device.top, track[key])
+        points[key].append(device.stripe(index))
+
+    def gate_n(device, index, key):
+        x, y = device.poly_pad(index, "top")
+        drop(x, y, track[key], 200)
+        points[key].append(x)
+
+    gate_p(inverter_p, 0, "low")
+    pin_p(inverter_p, 1, "lowb")
+    for index in (0, 1):
+        gate_p(driver_p, index, "lowb")
+        gate_p(pullup, index, "high")
+    pin_p(driver_p, 1, "gn")
+    pin_p(pullup, 1, "gp")
+    gate_n(inverter_n, 0, "low")
+    pin_n(inverter_n, 1, "lowb")
+    gate_n(driver_n, 0, "lowb")
+    pin_n(driver_n, 1, "gn")
+    gate_n(ramp, 0, "nbias")
+    pin_n(ramp, 1, "ramp")
+    pin_n(switch, 0, "ramp")
+    gate_n(switch, 0, "high")
+    pin_n(switch, 1, "gp")
+    for device in (inverter_n, driver_n, ramp):
+        rect("m1", device.stripe(0) - 80, y_n - 600, device.stripe(0) + 80, y_n + 10)
+    for device in (inverter_p, driver_p, pullup):
+        for index in device.stripes("s"):
+            rect("m1", device.stripe(index) - 80, device.top - 10, device.stripe(index) + 80, y_p + 5500)
+    ntap(at(-38900), at(-30640), y_p + 5700)
+    rect("nwell", at(-39600), y_p - 620, at(-30000), y_p + 6570)
+    ptap(at(-25000), at(-14000), y_n - 800)
+    rect("m1", at(-14000), y_n - 1050, at(-10200), y_n - 550)
+
+    # SUPPLY LINKS
+    for y in (y_p + 5700, y_row + 10700):
+        via(at(-31000), y, "m1", "m4")
+    wire("m4", at(-31000), y_p + 5700, at(-31000), y_row + 10700, 1000)
+    for y in (y_n - 800, y_row + 10700):
+        via(at(-10500), y, "m1", "m4")
+    wire("m4", at(-10500), y_n - 800, at(-10500), y_row + 10700, 1000)
+
+    # DRIVER TRACKS AND RISERS
+    for key in ("high", "gp", "lowb", "gn", "low", "ramp"):
+        rect("m2", min(points[key]) - 145, track[key] - 150, max(points[key]) + 145, track[key] + 150)
+    for x, key, y in ((-21000, "gp", y_gp), (-23000, "gn", y_gn)):
+        via(at(x), track[key], "m2", "m3")
+        via(at(x), y, "m2", "m3")
+        wire("m3", at(x), track[key], at(x), y, 300)
+    ports = {}
+    for x, key in ((-25500, "low"), (-27000, "high")):
+        via(at(x), track[key], "m2", "m3")
+        wire("m3", at(x), track[key], at(x), y0 + 300, 300)
+        ports[net[key]] = (at(x), y0 + 300)
+    rect("m2", at(-18500), track["nbias"] - 150, at(0), track["nbias"] + 150)
+    ports[net["e"]] = (at(-40000), y_row + 2500)
+    return ports
