@@ -33,10 +33,4 @@ XDPB2 GPB HIGHC RAMPB VSS sg13_hv_nmos w=1u l=0.45u ng=1  $ switch only, the uni
 XDPB3 RAMPB NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ reference unit, 5 uA ramp current
 XCB GPB E2 cap_cmim w=50u l=50u  $ 3.8 pF, about 1.3 V/us on E2 with 5 uA
 
-* WIRE LOADS
-* Wire-load estimates for the routes to the pads and to the sink
-CwE1 E1 VSS 300f
-CwE2 E2 VSS 300f
-CwSNK SNK VSS 150f
-
 .ends hbridge

@@ -10,7 +10,6 @@ XMPBS PCAS PDH PBSW VDD sg13_hv_pmos w=1u l=0.45u ng=1  $ switch, 5 uA
 XMNC PCAS PCAS VSS VSS sg13_hv_nmos w=20u l=1u ng=1  $ puts the unit drains near PBIAS at 3.3 V
 XMNCPD PCAS PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ pull-down, no DC current
 XCPCAS PCAS VSS cap_cmim w=18u l=18u  $ 0.5 pF, absorbs cascode gate charge
-CwPCAS PCAS VSS 50f  $ wire-load estimate
 
 * UNIT CELLS
 * The cascode gate is a NAND of THi and PDHB between VDAC and PCAS, so a unit
@@ -86,5 +85,4 @@ XMEN9 N9 PDHB PCAS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMOFF9 CG9 TH9 VDAC VDAC sg13_hv_pmos w=1u l=0.45u ng=1
 XMPD9 CG9 PDHB VDAC VDAC sg13_hv_pmos w=1u l=0.45u ng=1
 
-CwIOUT IOUT VSS 100f  $ wire-load estimate
 .ends idac

@@ -293,7 +293,6 @@ def dac(y0):
     wire("m2", min(reach["iout"]), y_iout, max(reach["iout"]), y_iout, 300)
     wire("m1", min(reach["pbias"]), y0 + 20380, max(reach["pbias"]), y0 + 20380, 260)
     ntap(DAC_LEFT + 700, right - 700, y_tie)
-    ptap(DAC_LEFT + 400, right - 400, y0 + 250)
     rect("nwell", DAC_LEFT, y0 + 5780, right, y_tie + 870)
     reach.update(y_pcas=y_pcas, y_pdhb=y_pdhb, y_iout=y_iout, y_pbias=y0 + 20380, y_vdac=y_vdac, y_tie=y_tie)
     return reach
@@ -499,3 +498,311 @@ def bridge_half(sign, y0, net):
     rect("m2", at(-18500), track["nbias"] - 150, at(0), track["nbias"] + 150)
     ports[net["e"]] = (at(-40000), y_row + 2500)
     return ports
+
+
+class Channel:
+    """Metal2 tracks between a PMOS row above and an NMOS row below, reached by Metal1 pins."""
+
+    def __init__(self, levels):
+        self.levels, self.points = levels, {key: [] for key in levels}
+
+    def stripe(self, device, index, key):
+        edge = device.bottom if device.kind == "p" else device.top
+        drop(device.stripe(index), edge, self.levels[key])
+        self.points[key].append(device.stripe(index))
+
+    def gate(self, device, index, key):
+        x, y = device.poly_pad(index, "bottom" if device.kind == "p" else "top")
+        drop(x, y, self.levels[key], 200)
+        self.points[key].append(x)
+
+    def tap(self, key, x):
+        """Via1 onto a stripe that crosses the channel."""
+        drop(x, self.levels[key], self.levels[key])
+        self.points[key].append(x)
+
+    def reach(self, key, x):
+        self.points[key].append(x)
+
+    def draw(self):
+        for key, xs in self.points.items():
+            if xs:
+                y = self.levels[key]
+                rect("m2", min(xs) - 145, y - 150, max(xs) + 145, y + 150)
+
+
+def supply_stripes(devices, y_to):
+    """Source stripes of each device extended to a tie at y_to (below an NMOS, above a PMOS)."""
+    for device, indices in devices:
+        for index in indices:
+            x = device.stripe(index)
+            if device.kind == "n":
+                rect("m1", x - 80, y_to, x + 80, device.bottom + 10)
+            else:
+                rect("m1", x - 80, device.top - 10, x + 80, y_to)
+
+
+# BIAS CLUSTER, LEFT OF THE DAC
+def bias_cluster(y0):
+    """DAC cascode bias and the PDH inverter, the NCAS bias, and their capacitors over them."""
+    levels = {"pdh": 3700, "pdhb": 4300, "nb": 4300, "pcas": 4900, "ncas": 4900, "pbsw": 5500, "pbsw2": 5500,
+              "pbias": 6100}
+    channel = Channel({key: y0 + value for key, value in levels.items()})
+    y_n, y_p, y_pcas = y0 + 2000, y0 + 7400, y0 + 1200
+
+    # DAC CASCODE BIAS
+    cascode = Mos("n", 20, 1, 1, -58680, y_n)
+    x, y = cascode.poly_pad(0, "bottom")
+    drop(x, y, y_pcas, 200)
+    drop(cascode.stripe(1), y_n, y_pcas)
+    on_track("dac_pcas", x)
+    rect("m1", cascode.stripe(0) - 80, cascode.top - 10, cascode.stripe(0) + 80, y0 + 22700)
+    ptap(-59000, -56800, y0 + 22700)
+    inverter_n = Mos("n", 0.5, 0.45, 1, -61100, y_n)
+    pulldown = Mos("n", 0.5, 0.45, 1, -63000, y_n)
+    inverter_p = Mos("p", 1, 0.45, 1, -61100, y_p)
+    switch = Mos("p", 1, 0.45, 1, -63000, y_p)
+    source = Mos("p", 2, 2, 1, -66650, y_p)
+    for device in (inverter_n, inverter_p):
+        channel.gate(device, 0, "pdh")
+        channel.stripe(device, 1, "pdhb")
+    channel.gate(pulldown, 0, "pdh")
+    channel.stripe(pulldown, 1, "pcas")
+    channel.stripe(switch, 0, "pbsw")
+    channel.gate(switch, 0, "pdh")
+    channel.stripe(switch, 1, "pcas")
+    channel.gate(source, 0, "pbias")
+    channel.stripe(source, 1, "pbsw")
+    channel.reach("pdhb", DAC_LEFT + DAC_PITCH + 6105)
+    via(-59900, y0 + 4900, "m2", "m3")
+    via(-59900, y_pcas, "m2", "m3")
+    wire("m3", -59900, y0 + 4900, -59900, y_pcas, 300)
+    channel.reach("pcas", -59900)
+    on_track("dac_pcas", -59900)
+
+    # NCAS BIAS
+    replica = Mos("n", 8, 0.7, 1, -76000, y_n)
+    triode = Mos("n", 1, 2, 1, -80000, y_n)
+    pulldown2 = Mos("n", 0.5, 0.45, 1, -82500, y_n)
+    switch2 = Mos("p", 1, 0.45, 1, -82500, y_p)
+    source2 = Mos("p", 2, 2, 1, -86000, y_p)
+    x, y = replica.poly_pad(0, "bottom")
+    rect("m1", x - 100, y - 130, replica.stripe(1) + 80, y + 130)
+    rect("m1", replica.stripe(1) - 80, y - 130, replica.stripe(1) + 80, y_n + 10)
+    channel.tap("nb", replica.stripe(0))
+    channel.tap("ncas", replica.stripe(1))
+    channel.gate(triode, 0, "ncas")
+    channel.stripe(triode, 1, "nb")
+    channel.gate(pulldown2, 0, "pdh")
+    channel.stripe(pulldown2, 1, "ncas")
+    channel.stripe(switch2, 0, "pbsw2")
+    channel.gate(switch2, 0, "pdh")
+    channel.stripe(switch2, 1, "ncas")
+    channel.gate(source2, 0, "pbias")
+    channel.stripe(source2, 1, "pbsw2")
+
+    # SUPPLIES
+    supply_stripes([(d, [0]) for d in (inverter_n, pulldown, triode, pulldown2)], y0 + 500)
+    rect("m1", cascode.stripe(0) - 80, y0 + 500, cascode.stripe(0) + 80, y_n + 10)
+    supply_stripes([(d, [0]) for d in (inverter_p, source, source2)], y0 + 9850)
+    for x1, x2 in ((-66650, -59970), (-86000, -81370)):
+        ntap(x1, x2, y0 + 10100)
+        rect("nwell", x1 - 620, y0 + 6780, x2 + 620, y0 + 10970)
+        via((x1 + x2) // 2, y0 + 10100, "m1", "m2")
+    wire("m2", -123500, y0 + 10100, -63185, y0 + 10100, 500)
+    via(-123500, y0 + 10100, "m2", "m4")
+
+    # RISERS AND NCAS TO THE SINK
+    for x, key, y in ((-67200, "pdh", y0 + 24200), (-67800, "pbias", y0 + 23400)):
+        channel.reach(key, x)
+        via(x, y0 + levels[key], "m2", "m3")
+        wire("m3", x, y0 + levels[key], x, y, 300)
+        via(x, y, "m3", "m4")
+    channel.reach("ncas", -118000)
+    via(-118000, y0 + 4900, "m2", "m3")
+    channel.draw()
+
+    # CAPACITORS
+    # Their Metal5 bottom plates are VSS and screen the bias devices below from the wiring above.
+    for size, x_cap, x_tab, y_tab in ((35, -116000, -79000, y0 + 4900), (18, -76000, -56000, y0 + 3000)):
+        cmim(size, x_cap, y0 + 600)
+        right = x_cap + size * 1000
+        rect("tm1", right - 1000, y_tab - 820, x_tab + 700, y_tab + 820)
+        rect("tv1", x_tab - 210, y_tab - 210, x_tab + 210, y_tab + 210)
+        rect("m5", x_tab - 500, y_tab - 500, x_tab + 500, y_tab + 500)
+    via(-79000, y0 + 4900, "m2", "m5")
+    via(-56000, y0 + 3000, "m3", "m5")
+    via(-56000, y_pcas, "m2", "m3")
+    wire("m3", -56000, y0 + 3000, -56000, y_pcas, 300)
+    on_track("dac_pcas", -56000)
+    rect("m5", -120500, y0 + 20000, -115000, y0 + 22000)
+    rect("m5", -81000, y0 + 14000, -75000, y0 + 16000)
+    via(-120000, y0 + 21000, "m4", "m5")
+    return {"ncas_x": -118000}
+
+
+# SEGMENT SWITCHES, RIGHT OF THE DAC
+def segment_cluster(y0):
+    """Four segment switches side by side: inverter, switch to NCAS and switch to VSS for each cascode gate."""
+    levels = {"seg": 3600, "segb": 4200, "cg": 4800, "ncas": 5400}
+    reach = {"seg": {}, "cg": {}}
+    y_n, y_p = y0 + 2000, y0 + 6600
+    ncas = []
+    for segment in range(4):
+        x = 58000 + segment * 13500
+        channel = Channel({key: y0 + value for key, value in levels.items()})
+        inverter_n = Mos("n", 0.5, 0.45, 1, x, y_n)
+        inverter_p = Mos("p", 1, 0.45, 1, x, y_p)
+        off = Mos("n", 1, 0.45, 1, x + 2000, y_n)
+        on = Mos("n", 0.5, 8, 1, x + 4000, y_n)
+        rect("gatpoly", x + 340, inverter_n.top, x + 790, inverter_n.top + 560)
+        rect("gatpoly", x + 340, y_p - 560, x + 790, y_p)
+        for y in (inverter_n.top + 410, y_p - 410):
+            rect("cont", x + 485, y - 80, x + 645, y + 80)
+        rect("m1", x + 465, inverter_n.top + 280, x + 665, y_p - 280)
+        rect("m1", x + 900, inverter_n.top - 10, x + 1060, y_p + 10)
+        channel.tap("seg", x + 565)
+        channel.tap("segb", x + 980)
+        channel.gate(off, 0, "segb")
+        channel.stripe(off, 1, "cg")
+        channel.stripe(on, 0, "ncas")
+        channel.gate(on, 0, "seg")
+        channel.stripe(on, 1, "cg")
+        supply_stripes([(inverter_n, [0]), (off, [0])], y0 + 500)
+        supply_stripes([(inverter_p, [0])], y0 + 8050)
+        x_seg, x_cg = x + 1600, x + 13200
+        channel.reach("seg", x_seg)
+        channel.reach("cg", x_cg)
+        via(x_seg, y0 + levels["seg"], "m2", "m3")
+        wire("m3", x_seg, y0 + levels["seg"], x_seg, y0 + 23300, 300)
+        via(x_cg, y0 + levels["cg"], "m2", "m3")
+        reach["seg"][segment] = (x_seg, y0 + 23300)
+        reach["cg"][segment] = x_cg
+        ncas += channel.points["ncas"]
+        channel.points["ncas"] = []
+        channel.draw()
+    x_ncas = 113500
+    rect("m2", min(ncas) - 145, y0 + levels["ncas"] - 150, x_ncas + 145, y0 + levels["ncas"] + 150)
+    via(x_ncas, y0 + levels["ncas"], "m2", "m3")
+    reach["ncas"] = x_ncas
+    ntap(57700, 113000, y0 + 8300)
+    rect("nwell", 57080, y0 + 5980, 113620, y0 + 9170)
+    via(112700, y0 + 8300, "m1", "m2")
+    wire("m2", 112700, y0 + 8300, 123500, y0 + 8300, 500)
+    via(123500, y0 + 8300, "m2", "m4")
+    return reach
+
+
+# CORE
+def main(path):
+    y_bridge, y_sink = 0, 58200
+    y_dac = y_sink + 36400
+    y_snk = y_sink - 5000
+    levels = {0: y_sink - 1200, 1: y_sink - 1800, 2: y_sink - 2400, 3: y_sink - 3000, "in": y_sink - 3600}
+    ports = {}
+
+    # BLOCKS
+    dac_reach = dac(y_dac)
+    sink_reach = sink(y_sink)
+    ports.update(bridge_half(1, y_bridge, {"low": "LOWC", "high": "HIGHA", "e": "E1"}))
+    ports.update(bridge_half(-1, y_bridge, {"low": "LOWA", "high": "HIGHC", "e": "E2"}))
+    bias_reach = bias_cluster(y_dac)
+    segment_reach = segment_cluster(y_dac)
+    draw_tracks({"dac_pdhb": dac_reach["y_pdhb"], "dac_pcas": dac_reach["y_pcas"]})
+
+    # SINK CHANNEL
+    spans = {key: [] for key in levels}
+    for segment, xs in sink_reach["gate"].items():
+        for x in xs:
+            wire("m3", x, sink_reach["y_cascode"], x, levels[segment], 300)
+            via(x, levels[segment], "m2", "m3")
+            spans[segment].append(x)
+    for segment, x in segment_reach["cg"].items():
+        wire("m3", x, y_dac + 4800, x, levels[segment], 300)
+        via(x, levels[segment], "m2", "m3")
+        spans[segment].append(x)
+    for x in (bias_reach["ncas_x"], segment_reach["ncas"]):
+        wire("m3", x, y_dac + (4900 if x < 0 else 5400), x, levels["in"], 300)
+        via(x, levels["in"], "m2", "m3")
+        spans["in"].append(x)
+    for key, xs in spans.items():
+        wire("m2", min(xs), levels[key], max(xs), levels[key], 300)
+    for x in sink_reach["out"]:
+        wire("m3", x, y_sink + 2500, x, y_snk - 600, 300)
+        for dy in (-600, 0, 600):
+            via(x, y_snk + dy, "m2", "m3")
+    xs = sink_reach["out"]
+    wire("m2", min(xs), y_snk, max(xs), y_snk, 2000)
+
+    # SINK OUTPUT TO THE LOW-SIDE SWITCHES
+    y_strap = y_bridge + 45500
+    rect("m3", -2000, y_strap - 750, 2000, y_strap + 750)
+    for x in (-8000, -5500, -3000, 3000, 5500, 8000):
+        rect("m3", x - 500, y_strap, x + 500, y_snk + 1000)
+        for dy in (-600, 0, 600):
+            for dx in (-250, 250):
+                rect("v2", x + dx - 95, y_snk + dy - 95, x + dx + 95, y_snk + dy + 95)
+
+    # VDD ACROSS THE AXIS
+    for x in (-31000, 31000):
+        via(x, y_bridge + 48700, "m4", "m5")
+    wire("m5", -31000, y_bridge + 48700, 31000, y_bridge + 48700, 1000)
+
+    # DAC OUTPUT TO THE SINK INPUT
+    x_iin, y_iin = sink_reach["iin"]
+    via(x_iin, dac_reach["y_iout"], "m2", "m4")
+    via(x_iin, y_iin, "m1", "m4")
+    wire("m4", x_iin, dac_reach["y_iout"], x_iin, y_iin, 500)
+    pulldown = Mos("n", 0.5, 0.45, 1, x_iin - 980, y_sink + 34400)
+    rect("m1", pulldown.stripe(0) - 80, y_sink + 33200, pulldown.stripe(0) + 80, pulldown.bottom + 10)
+    via(x_iin, pulldown.bottom + 250, "m1", "m4")
+    x, y = pulldown.poly_pad(0, "top")
+    rect("m1", 1350, y - 130, x + 100, y + 130)
+    via(1500, y, "m1", "m3")
+    wire("m3", 1500, y, 1500, y_dac + 24200, 300)
+    via(1500, y_dac + 24200, "m3", "m4")
+
+    # BIAS BUSES
+    wire("m4", -67200, y_dac + 24200, 1500, y_dac + 24200, 500)
+    wire("m4", -67800, y_dac + 23400, -43000, y_dac + 23400, 500)
+    via(-43000, dac_reach["y_pbias"], "m1", "m4")
+    wire("m4", -43000, dac_reach["y_pbias"], -43000, y_dac + 23400, 500)
+
+    # SUPPLY RAILS
+    y_top = y_dac + 36200
+    for side in (-1, 1):
+        wire("m4", side * 120000, y_bridge, side * 120000, y_top, 2000)
+        wire("m4", side * 123500, y_bridge, side * 123500, y_top, 2000)
+        for y in (y_bridge + 14200, y_sink + 10650, y_sink + 33150, y_dac + 250):
+            rect("m1", side * 119000, y - 250, side * 121000, y + 250)
+            via(side * 120000, y, "m1", "m4")
+        rect("m1", side * 25000, y_bridge + 13950, side * 119000, y_bridge + 14450)
+        rect("m1", side * 38900, y_bridge + 30250, side * 124000, y_bridge + 30750)
+        via(side * 123500, y_bridge + 30500, "m1", "m4")
+        rect("m1", side * 116800, y_sink + 10430, side * 119000, y_sink + 10870)
+        rect("m1", side * 116800, y_sink + 32930, side * 119000, y_sink + 33370)
+    ptap(-119000, 119000, y_dac + 250)
+
+    # PORTS
+    for bit, (x, y) in dac_reach["th"].items():
+        label(f"TH{bit}", "m3", x, y, 300)
+    for segment, (x, y) in segment_reach["seg"].items():
+        label(f"SEG{segment}", "m3", x, y, 300)
+    for name, (x, y) in ports.items():
+        label(name, "m3", x, y, 300)
+    via(0, y_bridge + 19400, "m2", "m3")
+    wire("m3", 0, y_bridge + 19400, 0, y_bridge + 300, 300)
+    label("NBIAS", "m3", 0, y_bridge + 300, 300)
+    label("PBIAS", "m4", -67800, y_dac + 23400, 400)
+    label("PDH", "m4", -67200, y_dac + 24200, 400)
+    label("VDAC", "m1", 0, dac_reach["y_tie"], 400)
+    label("VSS", "m4", -120000, y_bridge + 1000, 1000)
+    label("VDD", "m4", -123500, y_bridge + 1000, 1000)
+
+    rect("tgo", -125000, y_bridge - 1000, 125000, y_top + 500)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
