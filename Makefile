@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl test pytest safety signoff pulse fine-step clean
+.PHONY: all rtl test pytest safety signoff pulse fine-step clean layout layout-png
 
 all: rtl
 
@@ -34,3 +34,16 @@ clean:
 
 fine-step: rtl
 	$(SIGNOFF) sim $(CONFIG) pulse_hi_fine --corner tt --samples 0
+
+# LAYOUT
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py $@
+
+# doc/core_layout.png is committed; layout/picture.py writes it from the GDS.
+layout-png: build/gds/core.gds
+	klayout -zz -r layout/picture.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png
