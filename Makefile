@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl test pytest safety signoff pulse fine-step clean layout layout-png
+.PHONY: all rtl test pytest safety signoff signoff-core pulse fine-step clean layout layout-png
 
 all: rtl
 
@@ -14,7 +14,7 @@ build/seq_cosim.vvp: rtl/seq.sv benches/seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
-test: rtl pytest safety signoff
+test: rtl pytest safety signoff signoff-core
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -43,6 +43,9 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py $@
+
+signoff-core: layout
+	$(SIGNOFF) run signoff/core.toml
 
 # doc/core_layout.png is committed; layout/picture.py writes it from the GDS.
 layout-png: build/gds/core.gds

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing Camtide, with its cause and the fix. Figures
-name the run that showed them. All runs so far are schematic runs.
+name the run that showed them. The entries before the floorplan of the core come from schematic
+runs, and those after it from the drawn core.
 
 Reference stuck near zero after a slow power-down release
 ---------------------------------------------------------
@@ -101,3 +102,197 @@ reads them.
 - ``rshunt=1e12`` is set for every simulation, because the high-impedance electrodes in sleep
   and several off stacks made the gear integrator stop with "timestep too small". It adds at
   most a few pA a node.
+
+Floorplan of the core
+---------------------
+
+The core (``idac``, ``sink`` and ``hbridge``) is one cell, drawn by layout/core.py from the
+kit's PCells with every wire placed by the script. Its vertical axis is the axis of symmetry of
+the sink and the bridge. From the bottom up we placed the bridge, the sink channel, the sink
+mirror row and the DAC row, with the bias blocks on the left of the DAC and the segment switches
+on its right. The Metal4 supply rails run up both sides, VSS inside and VDD outside.
+
+The sink row holds thirteen columns of 18 um: the input unit at the centre, ten output units and
+a dummy at each end. Each column has its cascode at the bottom and its mirror unit above it in
+two halves of twelve fingers, with the mirror gate strap between the halves. The output units
+are ordered 1 2 3 3 2 I 0 1 1 3 2 by segment, so segments 1 and 2 have their centroid on the axis
+and segment 3 sits one third of a column to the left. With the input unit on the axis, no ordering
+of one unit and three units of three can put every centroid there. Segment 0 sits next to the input unit, which matters
+in low range. The DAC row holds twelve columns of 9 um, the units ordered 8 6 4 2 0 1 3 5 7 9
+between two dummies, so each new thermometer unit lands on alternate sides of the axis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Group
+     - x (um)
+     - y (um)
+     - Metal of its nets
+   * - Miller capacitors XCA, XCB
+     - -116 to -66, 66 to 116
+     - 0 to 51
+     - Metal5, TopMetal1
+   * - Bridge drivers, A and B legs
+     - -39 to -14, 14 to 39
+     - 14 to 31
+     - Metal1, Metal2
+   * - MPA, MPB
+     - -29 to -13, 13 to 29
+     - 38 to 48
+     - Metal2, Metal3
+   * - MNA, MNB
+     - -9 to -2, 2 to 9
+     - 38 to 48
+     - Metal2, Metal3
+   * - Sink channel (SNK, CG0 to CG3, NCAS)
+     - -118 to 114
+     - 52 to 57
+     - Metal2
+   * - Sink cascodes, then mirror halves
+     - -117 to 117
+     - 58 to 92
+     - Metal2, Metal3
+   * - IIN pull-down
+     - 2 to 3
+     - 92.6
+     - Metal4 to the DAC
+   * - DAC switches, cascodes, units
+     - -54 to 54
+     - 96 to 116
+     - Metal1 to Metal3
+   * - DAC cascode bias, PDH inverter
+     - -67 to -57
+     - 96 to 117
+     - Metal2 tracks at y 98 to 101
+   * - NCAS bias
+     - -86 to -75
+     - 96 to 105
+     - Metal2 tracks at y 98 to 101
+   * - XCNCAS, XCPCAS (over the bias blocks)
+     - -116 to -81, -76 to -58
+     - 95 to 130
+     - Metal5 (VSS), TopMetal1
+   * - Segment switches
+     - 58 to 111
+     - 96 to 103
+     - Metal2, Metal3 down to the sink channel
+
+The long nets are SNK (the 2 um Metal2 track under the sink, 186 um, and six risers to the low
+sides), NCAS (the channel track from one side of the core to the other and a riser on each side
+up to its bias and to the segment switches), CG0 to CG3 (channel tracks to the segment switches
+and drops of about 45 um through the sink row), the mirror gate IIN (a Metal1 strap across eleven
+columns, with the Metal4 riser from the DAC output), E1 and E2 (Metal3 straps of 63 um to the
+capacitors), and the PDH and PBIAS Metal4 buses above the DAC row.
+
+The bottom plates of XCNCAS and XCPCAS are VSS and lie over the bias devices. The bridge
+capacitors have E1 and E2 as bottom plates, so nothing is placed under them but the two supply
+extensions to the rails.
+
+In the run ``signoff run signoff/core.toml`` of 2026-12-20 (SIGNOFF PASS, extracted layout) the
+cell measured 250 um by 132.8 um (33,200 um2) with 1,541 fF of wiring capacitance. Row
+core_fullscale gave these errors at 3.0 V, cathodic then anodic phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cathodic (%)
+     - Anodic (%)
+   * - tt
+     - +0.15
+     - +0.23
+   * - ss_cold
+     - +0.25
+     - +0.30
+   * - ss_hot
+     - +0.12
+     - +0.19
+   * - ff_cold
+     - +0.15
+     - +0.24
+   * - ff_hot
+     - +0.02
+     - +0.13
+
+The same extraction gives 497 fF of wiring on the mirror gate IIN against the 200 fF that the
+schematic estimated, 168 fF on SNK (650 fF estimated for OUT and SNK together), 100 to 112 fF on
+CG1 to CG3 (50 fF estimated), and 60 fF on each of E1 and E2 (300 fF estimated).
+
+Sink taps too close to the gates
+--------------------------------
+
+The first DRC of the sink row (``signoff run --only drc`` on the row alone) gave 468 pSD.j1
+errors: the pSD of the substrate ties between the cascodes and the mirror was 0.37 um from the
+NMOS gates, and the thick-oxide rule asks for 0.40 um. The ties are now 0.44 um high and centred
+in the 1.3 um gap.
+
+Vias and pads
+-------------
+
+Several DRC errors of the first full drawing came from vias. Via1 rows on the 1.5 um straps of
+the bridge switches were 0.40 um apart (V1.b asks for 0.22 um of space, so a 0.45 um pitch), and
+their separate Metal1 pads left notches on the stripes (M1.b). Each stripe now has one pad over
+all its vias. Isolated Metal2 and Metal3 pads of stacked vias fell below the minimum area (M2.d,
+M3.d), on the DAC's TH stacks and at the lowest via of the sink output drops. The middle pads of
+a stack are now 0.52 um long, and the drops reach their lowest via.
+
+Mirrored ties with one contact
+------------------------------
+
+The mirrored bridge leg failed LU.d (a well tie may extend at most 6 um beyond a contact). Its
+ties were drawn from mirrored coordinates, so the contact count came out negative and only one
+contact was placed. The tie and contact helpers now sort their coordinates.
+
+Low-side switches far from a substrate tie
+------------------------------------------
+
+MNA and MNB were more than 20 um from the nearest substrate tie (LU.b). A tie now runs
+above both low-side switches and joins the driver tie through Metal4.
+
+Wells, implants and ties
+------------------------
+
+- NW.e1: the DAC and driver well ties ended 0.22 um from the well edge, and a tie in thick oxide
+  needs 0.62 um. The DAC tie was shortened and the driver well widened.
+- pSD.e: the segment switches' well tie overlapped the pSD of their PMOS, which the deck reads as
+  an abutted tie. The tie moved up by 0.1 um.
+- pSD.b: the PMOS switch and the PDH inverter of the DAC bias were 0.37 um apart, and their pSD
+  of different heights left a notch. The inverter moved 0.4 um to the right.
+- pSD.j1: the tie on top of the 20 um cascode bias NMOS moved 0.1 um up, for the same rule as
+  the sink taps.
+
+Track and bus spacing
+---------------------
+
+The TH via pad in the DAC switch channel was 0.19 um from the CG jog, the PDH track of the bias
+blocks 0.20 um from the NB track, and the PBIAS and PDH Metal4 buses 0.20 um apart. The minimum
+space on Metal2 and Metal4 is 0.21 um. The TH via and the PDH bus moved up by 0.1 um and the PDH
+track down by 0.1 um.
+
+Capacitor top-plate tabs
+------------------------
+
+The TopMetal1 tab from XCA's top plate to its TopVia1 overlapped the plate by only 0.12 um and
+left a notch (TM1.b, 1.64 um), and the bias capacitors' tabs enclosed their TopVia1 by 0.29 um
+(TV1.d, 0.42 um). The tabs now overlap the plate by 0.8 um or more and enclose the via by 0.49 um.
+
+Replica body on a source node
+-----------------------------
+
+LVS could not match the NCAS replica XMNB2 of ``sink``, whose body was on NB in the schematic.
+The layout has no isolated p-well, so every NMOS body is the substrate. The schematic now puts
+the replica's body on VSS, with a comment beside it. The cascodes that it copies have their
+bodies on VSS too.
+
+Supply and dummy connections found by LVS
+-----------------------------------------
+
+``signoff extract signoff/core.toml core`` showed three opens while the cell was assembled:
+
+- The right bridge leg's and the segment switches' wells were not on VDD, because the two VDD
+  rails were joined by nothing. A Metal5 link now joins the two high-side well ties across the
+  axis.
+- The segment switches' well tie ended short of its via to the VDD rail.
+- In the DAC row alone, the gate strap of the left dummy unit did not reach its VDAC stripe, so
+  the dummy had a floating gate and was not dropped as a shorted device.

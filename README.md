@@ -37,7 +37,7 @@ delays come from current-starved cells biased from the reference.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the run
+Every figure below comes from the schematic (the whole circuit still simulates the schematic core), in the run
 `signoff run signoff/camtide.toml` of 2026-12-20, which ended SIGNOFF OPEN. The range is over the
 five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says otherwise. Rows of
 the specification that need the extracted core (E) are held to the schematic until the layout
@@ -79,6 +79,31 @@ both states, VDDL lost in mid-phase, and the ANODIC to DISCHARGE transition with
 SETTLE. In the run of 2026-12-20, 45 cases passed and 7 are listed misses in signoff/pending:
 six because ngspice stops with "timestep too small" and one supply-current miss at VDDL 0.6 V.
 
+## Layout
+
+The core is drawn by layout/core.py in KLayout Python from the kit's PCells, with every wire
+placed by the script, and `make layout` writes build/gds/core.gds. Its own configuration,
+signoff/core.toml of kind analog, checks the cell alone: DRC in the kit's KLayout deck, LVS
+against ip/core.spice with idac, sink and hbridge, and row core_fullscale on the extracted
+netlist. That row's bench, benches/core_fullscale.sp, biases the drawn core from a copy of the
+schematic reference and drives the electrode through one cathodic and one anodic phase at
+high-range full scale. In the run `signoff run signoff/core.toml` of 2026-12-20, which ended
+SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| DRC | no violation |
+| LVS | 132 devices and 26 ports match |
+| Size | 250 by 132.8 um (33,200 um2) |
+| Wiring capacitance | 1,541 fF (extracted) |
+| Full-scale error of the core alone, 3.0 V (E) | +0.02 to +0.30% over the five corners (extracted layout) |
+| Planted fault sink_segment_swap | caught by LVS |
+
+![Core layout](doc/core_layout.png)
+
+The picture is written by `make layout-png` (layout/picture.py on the GDS). The floorplan is
+described in doc/design_notes.rst.
+
 ## Use
 
 The project needs ngspice 45 with its d_cosim code model and Icarus Verilog 13 (libvvp), the
@@ -87,7 +112,8 @@ the sign-off command of this workplace. On a fresh machine with those tools:
 
 ```
 make pulse    # one biphasic pulse at typical, plotted to doc/pulse_tt.png
-make test     # measurement-script tests, safety decks, and signoff run on signoff/camtide.toml
+make test     # measurement-script tests, safety decks, and signoff run on both configurations
+make layout   # build/gds/core.gds from layout/core.py
 ```
 
 `signoff run signoff/camtide.toml` simulates every bench at the five locked corners and with
@@ -106,4 +132,5 @@ yet and every part of the specification that is not built yet, each with its rea
 | scripts/ | measurement and plotting scripts |
 | tests/ | tests of the scripts; planted faults in tests/cases/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | the core's layout script and the script that draws its picture |
 | doc/ | design review, design notes and plots |
