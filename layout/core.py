@@ -58,6 +58,13 @@ def via(x, y, low, high, pad=290):
         rect(VIAS[metal], x - 95, y - 95, x + 95, y + 95)
 
 
+def stack(x, y, low, high, height):
+    """Via stacks in a column over a strap of the given height, one each 800 nm."""
+    rows = max(1, (height - 200) // 800)
+    for row in range(rows):
+        via(x, snap(y + (row - (rows - 1) / 2) * 800), low, high)
+
+
 def label(name, layer, x, y, size=400):
     """Port label: a pin shape and a text on the metal."""
     top.shapes(layout.layer(*PIN[layer])).insert(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
@@ -97,7 +104,7 @@ class Mos:
     """One kit PCell, sg13_hv, fingers vertical. Stripe 0 is the PCell's S, then D, S, D and so on."""
 
     def __init__(self, kind, w, l, ng, x, y, flip=False):
-        """x is the left edge of the active, or its right edge mirrored about x = 0 when flip is set."""
+        """x is the left edge of the active. With flip set, the device is mirrored about x = 0."""
         self.kind, self.ng, self.sign = kind, ng, -1 if flip else 1
         self.l = snap(l * 1000)
         self.wf = snap(w * 1000 / ng)
@@ -125,41 +132,24 @@ class Mos:
         left = self.x + 340 + index * self.pitch
         return tuple(sorted((self.sign * left, self.sign * (left + self.l))))
 
-    def gate(self, side, fingers=None, strap=True):
+    def gate(self, side):
         """Poly bar joining the fingers on one side, contacts on it and a Metal1 strap. Returns the strap's y."""
-        fingers = list(range(self.ng)) if fingers is None else fingers
-        x1, x2 = min(self.finger(fingers[0]) + self.finger(fingers[-1])), max(self.finger(fingers[0]) + self.finger(fingers[-1]))
+        ends = self.finger(0) + self.finger(self.ng - 1)
+        x1, x2 = min(ends), max(ends)
         if side == "top":
             y1, y2 = self.top + 180, self.top + 500
         else:
             y1, y2 = self.bottom - 500, self.bottom - 180
         rect("gatpoly", x1, y1, x2, y2)
         yc = (y1 + y2) // 2
-        for index in fingers:
+        for index in range(self.ng):
             a, b = self.finger(index)
             rect("cont", (a + b) // 2 - 80, yc - 80, (a + b) // 2 + 80, yc + 80)
-        if strap:
-            rect("m1", x1, yc - 130, x2, yc + 130)
+        rect("m1", x1, yc - 130, x2, yc + 130)
         return yc
 
-    def bar(self, which, side, height=300, gap=300, span=None):
-        """Metal1 bar outside the active joining the stripes of one kind. Returns the bar's y centre."""
-        indices = self.stripes(which) if isinstance(which, str) else which
-        xs = [self.stripe(i) for i in indices]
-        x1, x2 = (min(xs) - 80, max(xs) + 80) if span is None else span
-        if side == "top":
-            y1, y2 = self.top + gap, self.top + gap + height
-            for x in xs:
-                rect("m1", x - 80, self.top - 10, x + 80, y1 + 10)
-        else:
-            y1, y2 = self.bottom - gap - height, self.bottom - gap
-            for x in xs:
-                rect("m1", x - 80, y2 - 10, x + 80, self.bottom + 10)
-        rect("m1", x1, y1, x2, y2)
-        return (y1 + y2) // 2
-
-    def strap(self, which, y, height=300, span=None):
-        """Metal2 strap across the active at y, with Via1 on each stripe of one kind, one for each 400 nm of height."""
+    def strap(self, which, y, height=300):
+        """Metal2 strap across the active at y, with Via1 on each stripe of one kind, a row for each 450 nm of height."""
         indices = self.stripes(which) if isinstance(which, str) else which
         xs = [self.stripe(i) for i in indices]
         rows = max(1, (height - 100) // 450)
@@ -169,8 +159,7 @@ class Mos:
             for row in range(rows):
                 yv = snap(y + (row - (rows - 1) / 2) * 450)
                 rect("v1", x - 95, yv - 95, x + 95, yv + 95)
-        x1, x2 = (min(xs) - 145, max(xs) + 145) if span is None else span
-        rect("m2", x1, y - height // 2, x2, y + height // 2)
+        rect("m2", min(xs) - 145, y - height // 2, max(xs) + 145, y + height // 2)
         return y
 
     def poly_pad(self, index, side):
@@ -202,16 +191,58 @@ def drop(x, y1, y2, width=160):
     rect("v1", x - 95, y2 - 95, x + 95, y2 + 95)
 
 
-def on_track(key, x, y=None):
+def on_track(key, x):
     """Record a point that the Metal2 track `key` must reach."""
     tracks.setdefault(key, []).append(x)
 
 
-def draw_tracks(ys, width=300, extra=None):
+def draw_tracks(ys):
     for key, y in ys.items():
-        xs = tracks.pop(key, []) + list((extra or {}).get(key, []))
+        xs = tracks.pop(key, [])
         if xs:
-            rect("m2", min(xs) - 145, y - width // 2, max(xs) + 145, y + width // 2)
+            rect("m2", min(xs) - 145, y - 150, max(xs) + 145, y + 150)
+
+
+class Channel:
+    """Metal2 tracks between a PMOS row above and an NMOS row below, reached by Metal1 pins."""
+
+    def __init__(self, levels):
+        self.levels, self.points = levels, {key: [] for key in levels}
+
+    def stripe(self, device, index, key):
+        edge = device.bottom if device.kind == "p" else device.top
+        drop(device.stripe(index), edge, self.levels[key])
+        self.points[key].append(device.stripe(index))
+
+    def gate(self, device, index, key):
+        x, y = device.poly_pad(index, "bottom" if device.kind == "p" else "top")
+        drop(x, y, self.levels[key], 200)
+        self.points[key].append(x)
+
+    def tap(self, key, x):
+        """Via1 onto a stripe that crosses the channel."""
+        drop(x, self.levels[key], self.levels[key])
+        self.points[key].append(x)
+
+    def reach(self, key, x):
+        self.points[key].append(x)
+
+    def draw(self):
+        for key, xs in self.points.items():
+            if xs:
+                y = self.levels[key]
+                rect("m2", min(xs) - 145, y - 150, max(xs) + 145, y + 150)
+
+
+def supply_stripes(devices, y_to):
+    """Source stripes of each device extended to a tie at y_to (below an NMOS, above a PMOS)."""
+    for device, indices in devices:
+        for index in indices:
+            x = device.stripe(index)
+            if device.kind == "n":
+                rect("m1", x - 80, y_to, x + 80, device.bottom + 10)
+            else:
+                rect("m1", x - 80, device.top - 10, x + 80, y_to)
 
 
 # DAC
@@ -366,13 +397,6 @@ def sink(y0):
     return reach
 
 
-def stack(x, y, low, high, height):
-    """Via stacks in a column over a strap of the given height, one each 800 nm."""
-    rows = max(1, (height - 200) // 800)
-    for row in range(rows):
-        via(x, snap(y + (row - (rows - 1) / 2) * 800), low, high)
-
-
 # BRIDGE
 def bridge_half(sign, y0, net):
     """One leg of the bridge, drawn for the left side and mirrored when sign is -1. y0 is the bottom of the band."""
@@ -384,7 +408,6 @@ def bridge_half(sign, y0, net):
     y_gn, y_gp = y_row - 1200, y_row - 1800
     track = {"high": 20000, "gp": 20600, "lowb": 21200, "gn": 21800, "low": 22400, "ramp": 23000, "nbias": 19400}
     track = {key: y0 + value for key, value in track.items()}
-    points = {key: [] for key in track}
 
     # SWITCHES
     low = Mos("n", 80, 0.45, 8, -8940, y_row, flip)
@@ -414,7 +437,7 @@ def bridge_half(sign, y0, net):
     stack(at(-64900), y_row + 2500, "m3", "m5", 1500)
 
     # MILLER CAPACITOR
-    plate = cmim(50, at(-66400) - (50000 if not flip else 0), y0 + 600)
+    cmim(50, at(-66400) - (50000 if not flip else 0), y0 + 600)
     rect("tm1", at(-68000), y_gp - 820, at(-62500), y_gp + 820)
     rect("tv1", at(-63200) - 210, y_gp - 210, at(-63200) + 210, y_gp + 210)
     rect("m5", at(-63200) - 500, y_gp - 500, at(-63200) + 500, y_gp + 500)
@@ -431,40 +454,23 @@ def bridge_half(sign, y0, net):
     driver_p = Mos("p", 8, 0.45, 2, -36000, y_p, flip)
     pullup = Mos("p", 10, 0.45, 2, -33000, y_p, flip)
 
-    def pin_p(device, index, key):
-        drop(device.stripe(index), device.bottom, track[key])
-        points[key].append(device.stripe(index))
-
-    def gate_p(device, index, key):
-        x, y = device.poly_pad(index, "bottom")
-        drop(x, y, track[key], 200)
-        points[key].append(x)
-
-    def pin_n(device, index, key):
-        drop(device.stripe(index), device.top, track[key])
-        points[key].append(device.stripe(index))
-
-    def gate_n(device, index, key):
-        x, y = device.poly_pad(index, "top")
-        drop(x, y, track[key], 200)
-        points[key].append(x)
-
-    gate_p(inverter_p, 0, "low")
-    pin_p(inverter_p, 1, "lowb")
+    channel = Channel(track)
+    channel.gate(inverter_p, 0, "low")
+    channel.stripe(inverter_p, 1, "lowb")
     for index in (0, 1):
-        gate_p(driver_p, index, "lowb")
-        gate_p(pullup, index, "high")
-    pin_p(driver_p, 1, "gn")
-    pin_p(pullup, 1, "gp")
-    gate_n(inverter_n, 0, "low")
-    pin_n(inverter_n, 1, "lowb")
-    gate_n(driver_n, 0, "lowb")
-    pin_n(driver_n, 1, "gn")
-    gate_n(ramp, 0, "nbias")
-    pin_n(ramp, 1, "ramp")
-    pin_n(switch, 0, "ramp")
-    gate_n(switch, 0, "high")
-    pin_n(switch, 1, "gp")
+        channel.gate(driver_p, index, "lowb")
+        channel.gate(pullup, index, "high")
+    channel.stripe(driver_p, 1, "gn")
+    channel.stripe(pullup, 1, "gp")
+    channel.gate(inverter_n, 0, "low")
+    channel.stripe(inverter_n, 1, "lowb")
+    channel.gate(driver_n, 0, "lowb")
+    channel.stripe(driver_n, 1, "gn")
+    channel.gate(ramp, 0, "nbias")
+    channel.stripe(ramp, 1, "ramp")
+    channel.stripe(switch, 0, "ramp")
+    channel.gate(switch, 0, "high")
+    channel.stripe(switch, 1, "gp")
     for device in (inverter_n, driver_n, ramp):
         rect("m1", device.stripe(0) - 80, y_n - 600, device.stripe(0) + 80, y_n + 10)
     for device in (inverter_p, driver_p, pullup):
@@ -484,8 +490,8 @@ def bridge_half(sign, y0, net):
     wire("m4", at(-10500), y_n - 800, at(-10500), y_row + 10700, 1000)
 
     # DRIVER TRACKS AND RISERS
-    for key in ("high", "gp", "lowb", "gn", "low", "ramp"):
-        rect("m2", min(points[key]) - 145, track[key] - 150, max(points[key]) + 145, track[key] + 150)
+    channel.reach("nbias", 0)
+    channel.draw()
     for x, key, y in ((-21000, "gp", y_gp), (-23000, "gn", y_gn)):
         via(at(x), track[key], "m2", "m3")
         via(at(x), y, "m2", "m3")
@@ -495,51 +501,8 @@ def bridge_half(sign, y0, net):
         via(at(x), track[key], "m2", "m3")
         wire("m3", at(x), track[key], at(x), y0 + 300, 300)
         ports[net[key]] = (at(x), y0 + 300)
-    rect("m2", at(-18500), track["nbias"] - 150, at(0), track["nbias"] + 150)
     ports[net["e"]] = (at(-40000), y_row + 2500)
     return ports
-
-
-class Channel:
-    """Metal2 tracks between a PMOS row above and an NMOS row below, reached by Metal1 pins."""
-
-    def __init__(self, levels):
-        self.levels, self.points = levels, {key: [] for key in levels}
-
-    def stripe(self, device, index, key):
-        edge = device.bottom if device.kind == "p" else device.top
-        drop(device.stripe(index), edge, self.levels[key])
-        self.points[key].append(device.stripe(index))
-
-    def gate(self, device, index, key):
-        x, y = device.poly_pad(index, "bottom" if device.kind == "p" else "top")
-        drop(x, y, self.levels[key], 200)
-        self.points[key].append(x)
-
-    def tap(self, key, x):
-        """Via1 onto a stripe that crosses the channel."""
-        drop(x, self.levels[key], self.levels[key])
-        self.points[key].append(x)
-
-    def reach(self, key, x):
-        self.points[key].append(x)
-
-    def draw(self):
-        for key, xs in self.points.items():
-            if xs:
-                y = self.levels[key]
-                rect("m2", min(xs) - 145, y - 150, max(xs) + 145, y + 150)
-
-
-def supply_stripes(devices, y_to):
-    """Source stripes of each device extended to a tie at y_to (below an NMOS, above a PMOS)."""
-    for device, indices in devices:
-        for index in indices:
-            x = device.stripe(index)
-            if device.kind == "n":
-                rect("m1", x - 80, y_to, x + 80, device.bottom + 10)
-            else:
-                rect("m1", x - 80, device.top - 10, x + 80, y_to)
 
 
 # BIAS CLUSTER, LEFT OF THE DAC
