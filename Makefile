@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl test pytest safety signoff signoff-core pulse fine-step clean layout layout-png
+.PHONY: all rtl test pytest safety signoff signoff-core pulse fine-step crossings clean layout layout-png
 
 all: rtl
 
@@ -50,3 +50,15 @@ signoff-core: layout
 # doc/core_layout.png is committed; layout/picture.py writes it from the GDS.
 layout-png: build/gds/core.gds
 	klayout -zz -r layout/picture.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png
+
+# CROSSINGS
+# Each block testbench at the crossings of slow and fast MOS with the supply, temperature and
+# passive corners that the locked corners leave out. Outside CI; doc/crossings.txt is the
+# committed record that this target writes, failures included.
+BLOCKS := cgm_ref lvl_shift vddl_det idac sink hbridge discharge onset
+
+crossings:
+	{ echo "Block testbenches at the crossings, written by make crossings on $$(date -u +%Y-%m-%d)."; \
+	  echo "Configuration benches/blocks/crossings.toml, schematic blocks."; echo; \
+	  $(SIGNOFF) sim benches/blocks/crossings.toml $(BLOCKS) -j 4 --samples 0 --out build/signoff/crossings 2>&1; \
+	  echo "signoff sim exit status $$?"; } > doc/crossings.txt

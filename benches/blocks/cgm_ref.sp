@@ -4,15 +4,14 @@ cgm_ref block testbench
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
-.param vsupply=3.3
+.param vdd=3.3
 .options method=gear reltol=1e-4
-.csparam vsupply={vsupply}
+.csparam vsupply={vdd}
 
 * SUPPLIES
-VDD VDD 0 PWL(0 {vsupply} 1 {vsupply})
+VDD VDD 0 PWL(0 {vdd} 1 {vdd})
 VSS VSS 0 0
-VPD PDH_SRC 0 PWL(0 {vsupply} 20u {vsupply} 20.005u 0)
+VPD PDH_SRC 0 PWL(0 {vdd} 20u {vdd} 20.005u 0)
 RPD PDH_SRC PDH 1k
 
 * DEVICE UNDER TEST

@@ -3,13 +3,12 @@ discharge block testbench, 0.3 V on the double layer
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 
-.param supply=3.3
+.param vdd=3.3
 
 * SUPPLY AND CONTROL
-VDD VDD 0 {supply}
-VDISEN DISEN 0 PWL(0 0 10u 0 10.005u {supply} 2.51m {supply} 2.510005m 0)
+VDD VDD 0 {vdd}
+VDISEN DISEN 0 PWL(0 0 10u 0 10.005u {vdd} 2.51m {vdd} 2.510005m 0)
 
 * SWITCHES AND ELECTRODE
 * The double layer starts at 0.3 V, E1 side positive, with both electrodes floating.
@@ -23,7 +22,7 @@ CP2 E2 0 5p
 
 * ON-RESISTANCE CHECK
 * A second copy with DISEN high and 1 mA forced into each switch
-VRON VRON 0 {supply}
+VRON VRON 0 {vdd}
 XRON VRON 0 VRON R1 R2 discharge
 IR1 0 R1 1m
 IR2 0 R2 1m

@@ -3,22 +3,21 @@ hbridge block testbench, cathodic then anodic phase at 1.5 mA
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .options method=gear reltol=1e-4
 
-.param supply=3.3
+.param vdd=3.3
 
 * SUPPLIES AND BIAS
-VDD VDD 0 {supply}
+VDD VDD 0 {vdd}
 XREF NBIAS NBIAS 0 0 sg13_hv_nmos w=1u l=2u ng=1  $ reference unit, 5 uA at tt
-VBIAS VBIAS 0 {supply}
+VBIAS VBIAS 0 {vdd}
 IREF VBIAS NBIAS 5u
 
 * BRIDGE CONTROLS
-VLOWC LOWC 0 PWL(0 0 1u 0 1.005u {supply} 101.6u {supply} 101.605u 0)
-VHIGHC HIGHC 0 PWL(0 0 1.3u 0 1.305u {supply} 101.3u {supply} 101.305u 0)
-VLOWA LOWA 0 PWL(0 0 121u 0 121.005u {supply} 221.6u {supply} 221.605u 0)
-VHIGHA HIGHA 0 PWL(0 0 121.3u 0 121.305u {supply} 221.3u {supply} 221.305u 0)
+VLOWC LOWC 0 PWL(0 0 1u 0 1.005u {vdd} 101.6u {vdd} 101.605u 0)
+VHIGHC HIGHC 0 PWL(0 0 1.3u 0 1.305u {vdd} 101.3u {vdd} 101.305u 0)
+VLOWA LOWA 0 PWL(0 0 121u 0 121.005u {vdd} 221.6u {vdd} 221.605u 0)
+VHIGHA HIGHA 0 PWL(0 0 121.3u 0 121.305u {vdd} 221.3u {vdd} 221.305u 0)
 
 * SINK STAND-IN
 * The set current steps by segments of 1, 3, 3 and 3 units of 150 uA. The

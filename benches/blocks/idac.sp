@@ -4,13 +4,12 @@ idac block testbench
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .options method=gear reltol=1e-4
-.param vsupply=3.3
+.param vdd=3.3
 
 * SUPPLIES
-VVDD VDD 0 {vsupply}
-VVDAC VDAC 0 {vsupply}
+VVDD VDD 0 {vdd}
+VVDAC VDAC 0 {vdd}
 
 * PBIAS STAND-IN
 IPB PBIAS 0 5u
@@ -24,27 +23,27 @@ VIOUT IOUT 0 PWL(0 1.0 5u 1.0 5.01u 0.5 7u 0.5 7.01u 1.5 9u 1.5 9.01u 1.0)
 * CONTROLS
 * Every unit is on when PDH falls at 1 us. The code drops to 0 at 10 us and
 * then rises by one unit every 2 us from 12 us.
-VPDH PDHS 0 PWL(0 {vsupply} 1u {vsupply} 1.002u 0)
+VPDH PDHS 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 RPDH PDHS PDH 500
-VTH0 THS0 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 12u 0 12.002u {vsupply})
+VTH0 THS0 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 12u 0 12.002u {vdd})
 RTH0 THS0 TH0 500
-VTH1 THS1 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 14u 0 14.002u {vsupply})
+VTH1 THS1 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 14u 0 14.002u {vdd})
 RTH1 THS1 TH1 500
-VTH2 THS2 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 16u 0 16.002u {vsupply})
+VTH2 THS2 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 16u 0 16.002u {vdd})
 RTH2 THS2 TH2 500
-VTH3 THS3 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 18u 0 18.002u {vsupply})
+VTH3 THS3 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 18u 0 18.002u {vdd})
 RTH3 THS3 TH3 500
-VTH4 THS4 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 20u 0 20.002u {vsupply})
+VTH4 THS4 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 20u 0 20.002u {vdd})
 RTH4 THS4 TH4 500
-VTH5 THS5 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 22u 0 22.002u {vsupply})
+VTH5 THS5 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 22u 0 22.002u {vdd})
 RTH5 THS5 TH5 500
-VTH6 THS6 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 24u 0 24.002u {vsupply})
+VTH6 THS6 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 24u 0 24.002u {vdd})
 RTH6 THS6 TH6 500
-VTH7 THS7 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 26u 0 26.002u {vsupply})
+VTH7 THS7 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 26u 0 26.002u {vdd})
 RTH7 THS7 TH7 500
-VTH8 THS8 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 28u 0 28.002u {vsupply})
+VTH8 THS8 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 28u 0 28.002u {vdd})
 RTH8 THS8 TH8 500
-VTH9 THS9 0 PWL(0 {vsupply} 10u {vsupply} 10.002u 0 30u 0 30.002u {vsupply})
+VTH9 THS9 0 PWL(0 {vdd} 10u {vdd} 10.002u 0 30u 0 30.002u {vdd})
 RTH9 THS9 TH9 500
 
 XDAC VDAC VDD 0 PBIAS PDH TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 IOUT idac

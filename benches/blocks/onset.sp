@@ -5,14 +5,13 @@ onset block testbench
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
-.param vsupply=3.3
+.param vdd=3.3
 .param e=5n
 .options method=gear reltol=1e-4
-.csparam vsupply={vsupply}
+.csparam vsupply={vdd}
 
 * SUPPLIES AND BIAS
-VDD VDD 0 PWL(0 0 1u {vsupply})
+VDD VDD 0 PWL(0 0 1u {vdd})
 VSS VSS 0 0
 XREF VDD VSS PDH PBIAS NBIAS cgm_ref
 CGP PBIAS VSS 0.5p $ gate load of the other blocks, estimate
@@ -21,12 +20,12 @@ CGN NBIAS VSS 0.2p $ gate load of the other blocks, estimate
 * COMMANDS
 * Supply and PDH come up together in the first microsecond. High-range cathodic and anodic phases, discharge with PDH high, a short
 * low-range phase, then CATHH and ANODH together.
-VPD PD_SRC 0 PWL(0 0 1u {vsupply} 5u {vsupply} {5u+e} 0 233u 0 {233u+e} {vsupply} 270u {vsupply} {270u+e} 0)
-VCA CA_SRC 0 PWL(0 0 10u 0 {10u+e} {vsupply} 110u {vsupply} {110u+e} 0 275u 0 {275u+e} {vsupply} 285u {vsupply} {285u+e} 0 295u 0 {295u+e} {vsupply} 305u {vsupply} {305u+e} 0)
-VAN AN_SRC 0 PWL(0 0 130u 0 {130u+e} {vsupply} 230u {vsupply} {230u+e} 0 295u 0 {295u+e} {vsupply} 305u {vsupply} {305u+e} 0)
-VDI DI_SRC 0 PWL(0 0 233u 0 {233u+e} {vsupply} 260u {vsupply} {260u+e} 0)
-VRG RG_SRC 0 PWL(0 0 1u {vsupply} 265u {vsupply} {265u+e} 0)
-VOK OK_SRC 0 PWL(0 0 1u {vsupply})
+VPD PD_SRC 0 PWL(0 0 1u {vdd} 5u {vdd} {5u+e} 0 233u 0 {233u+e} {vdd} 270u {vdd} {270u+e} 0)
+VCA CA_SRC 0 PWL(0 0 10u 0 {10u+e} {vdd} 110u {vdd} {110u+e} 0 275u 0 {275u+e} {vdd} 285u {vdd} {285u+e} 0 295u 0 {295u+e} {vdd} 305u {vdd} {305u+e} 0)
+VAN AN_SRC 0 PWL(0 0 130u 0 {130u+e} {vdd} 230u {vdd} {230u+e} 0 295u 0 {295u+e} {vdd} 305u {vdd} {305u+e} 0)
+VDI DI_SRC 0 PWL(0 0 233u 0 {233u+e} {vdd} 260u {vdd} {260u+e} 0)
+VRG RG_SRC 0 PWL(0 0 1u {vdd} 265u {vdd} {265u+e} 0)
+VOK OK_SRC 0 PWL(0 0 1u {vdd})
 RPD PD_SRC PDH 500
 RCA CA_SRC CATHH 500
 RAN AN_SRC ANODH 500

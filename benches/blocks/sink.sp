@@ -4,12 +4,11 @@ sink block testbench
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .options method=gear reltol=1e-4
-.param vsupply=3.3
+.param vdd=3.3
 
 * SUPPLY
-VVDD VDD 0 {vsupply}
+VVDD VDD 0 {vdd}
 
 * PBIAS STAND-IN
 IPB PBIAS 0 5u
@@ -22,8 +21,8 @@ CwPBIAS PBIAS 0 200f  $ wire-load estimate
 IIN VDD IIN 150u
 VOUT OUT 0 PWL(0 0.45 2u 0.45 2.01u 0.6 4u 0.6 4.01u 1.0 6u 1.0 6.01u 2.0 8u 2.0 8.01u 1.0 9u 1.0 19u 0.2 20u 0.2 20.01u 0.5 22u 0.5 22.01u 1.1 24u 1.1 24.01u 0.45 26u 0.45 26.01u 0.6 28u 0.6 28.01u 1.0 30u 1.0 30.01u 2.0)
 VPDH PDH 0 0
-VS0 SEG0 0 {vsupply}
-VS1 S1 0 PWL(0 {vsupply} 24u {vsupply} 24.01u 0)
+VS0 SEG0 0 {vdd}
+VS1 S1 0 PWL(0 {vdd} 24u {vdd} 24.01u 0)
 RS1 S1 SEG1 500
 RS2 SEG1 SEG2 1
 RS3 SEG1 SEG3 1
@@ -32,13 +31,13 @@ XS VDD 0 PBIAS PDH IIN OUT SEG0 SEG1 SEG2 SEG3 sink
 * SWITCHING RUN
 * Wake from power-down at 1 us with 100 uA from the DAC, then the segments
 * turn on 0.3 us apart into 1 kOhm from 2 V, ending near 1.0 V.
-VPDHW PDHS 0 PWL(0 {vsupply} 1u {vsupply} 1.002u 0)
+VPDHW PDHS 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 RPDHW PDHS PDHW 500
 IINW VDD IINW PWL(0 0 1u 0 1.05u 100u)
-VSW0 T0 0 PWL(0 0 3u 0 3.002u {vsupply})
-VSW1 T1 0 PWL(0 0 3.3u 0 3.302u {vsupply})
-VSW2 T2 0 PWL(0 0 3.6u 0 3.602u {vsupply})
-VSW3 T3 0 PWL(0 0 3.9u 0 3.902u {vsupply})
+VSW0 T0 0 PWL(0 0 3u 0 3.002u {vdd})
+VSW1 T1 0 PWL(0 0 3.3u 0 3.302u {vdd})
+VSW2 T2 0 PWL(0 0 3.6u 0 3.602u {vdd})
+VSW3 T3 0 PWL(0 0 3.9u 0 3.902u {vdd})
 RSW0 T0 SEGW0 500
 RSW1 T1 SEGW1 500
 RSW2 T2 SEGW2 500
