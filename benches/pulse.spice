@@ -23,13 +23,8 @@ clogic vddlb 0 20p
 
 * SEQUENCER
 .model seqmod d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_cosim.vvp"]
-.model clockmod d_osc cntl_array=[-1 1] freq_array=[1Meg 1Meg]
 .model tologic adc_bridge in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=1n fall_delay=1n
 .model toanalog dac_bridge out_low=0 out_high={vddl} t_rise=5n t_fall=5n input_load=1f
-* The clock runs from the start. Its events keep ngspice's time steps short through the
-* power-up, which the gear integrator needs here, and the co-simulation's 10 ns unit absorbs
-* the small step rejections near its edges.
-aclk 0 clk clockmod
 vrst rstv 0 pwl(0 0 9.5u 0 9.51u {vddl})
 ven env 0 {vddl}
 vrange rangev 0 {range_bit*vddl}
@@ -38,7 +33,7 @@ vamp2 amp2v 0 {amp2*vddl}
 vamp1 amp1v 0 {amp1*vddl}
 vamp0 amp0v 0 {amp0*vddl}
 acfg [rstv env rangev amp3v amp2v amp1v amp0v] [rst_n en range_sel a3 a2 a1 a0] tologic
-aseq [clk rst_n en range_sel a3 a2 a1 a0]
+aseq [rst_n en range_sel a3 a2 a1 a0]
 + [pd_d cath_d anod_d dis_d rng_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d cfg_err] seqmod
 aout [pd_d cath_d anod_d dis_d rng_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [pd_a cath_a anod_a dis_a rng_a t9_a t8_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a] toanalog
@@ -77,6 +72,7 @@ rshunt dl e2 25k
 
 .control
 tran $tstep 270u
+rusage all
 let ie = i(vie)
 let idd = -i(vvdd)
 let idac = -i(vvdac)

@@ -1,10 +1,10 @@
-// Sequencer with its default pulse lengths, for co-simulation in the whole-circuit testbenches.
-// A coarse time unit, so that a SPICE time step that backs up by less than one unit
-// does not read as time reversal in the co-simulation.
+// Sequencer with its default pulse lengths and its own 1 MHz clock, for co-simulation in the whole-circuit testbenches.
+// The clock toggles inside the co-simulation, so only the sequencer's output changes reach
+// ngspice as events. A coarse time unit, so that a SPICE time step that backs up by less than
+// one unit does not read as time reversal in the co-simulation.
 `timescale 10ns / 10ns
 
 module seq_cosim (
-    input  wire       clk,
     input  wire       rst_n,
     input  wire       en,
     input  wire       range_sel,
@@ -17,6 +17,11 @@ module seq_cosim (
     output wire [9:0] therm,
     output wire       cfg_err
 );
+
+  // CLOCK
+  reg clk = 1'b0;
+
+  always #50 clk = !clk;
 
   seq sequencer (
       .clk,
