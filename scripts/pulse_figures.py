@@ -32,13 +32,20 @@ def edges(wave):
 def settling(time, current, final, start, stop):
     """Time from start until current enters and stays within SETTLED of final, up to stop."""
     moments, samples = waveform.window(time, current, start, stop)
-    outside = np.nonzero(np.abs(samples - final) > SETTLED * abs(final))[0]
+    band = SETTLED * abs(final)
+    outside = np.nonzero(np.abs(samples - final) > band)[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
     if last == len(samples) - 1:
         raise WaveformError("the current never settles within 2% of its final value")
-    return float(moments[last + 1] - start)
+
+    # The entry is interpolated on the band edge that was crossed, so that the figure does not
+    # move with the spacing of the simulator's time points.
+    edge = final + band if samples[last] > final else final - band
+    t0, t1 = moments[last], moments[last + 1]
+    v0, v1 = samples[last], samples[last + 1]
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
 
 
 def figures(wave, ratio):

@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import pulse_figures
@@ -49,6 +50,21 @@ def test_overshoot_of_each_phase_in_order(cath_spike, anod_spike):
 def test_wakeup_runs_from_pd_falling():
     found = figures(pulses.make(settle_at=9.0e-6))
     assert found["wakeup_us"] == [pytest.approx(9.0 - 2.5, abs=0.06)]
+
+
+@pytest.mark.parametrize("step", [0.01e-6, 0.37e-6])
+@pytest.mark.parametrize("start, sign", [(0.0, 1), (1.1, -1)])
+def test_wakeup_is_interpolated_on_the_band_edge(step, start, sign):
+    """A linear approach to the final current, from below and from above, sampled coarse and fine."""
+    time = np.arange(0, 20e-6, step)
+    final = 1.5e-3
+    ramp_start, ramp_time = 3e-6, 10e-6
+    fraction = np.clip((time - ramp_start) / ramp_time, 0, 1)
+    current = final * (start + (1 - start) * fraction)
+    # the band edge 2% short of final is reached after 98% of the ramp from 0, 80% from 1.1
+    expected = ramp_start + ramp_time * (0.98 if sign > 0 else 0.8) - 1e-6
+    found = pulse_figures.settling(time, current, final, 1e-6, 19e-6)
+    assert found == pytest.approx(expected, abs=1e-9)
 
 
 def test_low_range_ratio_is_one():
