@@ -22,17 +22,17 @@ pytest:
 safety: rtl
 	$(PYTHON) scripts/safety.py
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
-pulse: rtl
+pulse: rtl layout
 	$(SIGNOFF) sim $(CONFIG) pulse_hi --corner tt --samples 0
 	$(PYTHON) scripts/plot_pulse.py build/signoff/camtide.sim.pulse_hi/spec/pulse_hi/tt/pulse.txt doc/pulse_tt.png
 
 clean:
 	rm -rf build
 
-fine-step: rtl
+fine-step: rtl layout
 	$(SIGNOFF) sim $(CONFIG) pulse_hi_fine --corner tt --samples 0
 
 # LAYOUT
