@@ -24,6 +24,7 @@ module seq_cosim (
       .en,
       .amp,
       .range_sel,
+      .predischarge_cycles(4'd3),
       .wake_cycles(8'd3),
       .phase_cycles(10'd100),
       .gap_cycles(8'd20),

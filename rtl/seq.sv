@@ -5,6 +5,7 @@ module seq (
     input  logic        en,                // start pulses
     input  logic [3:0]  amp,               // 0 to 10 units
     input  logic        range_sel,         // 1: high range
+    input  logic [3:0]  predischarge_cycles,
     input  logic [7:0]  wake_cycles,
     input  logic [9:0]  phase_cycles,      // both phases
     input  logic [7:0]  gap_cycles,        // interphase
@@ -21,7 +22,7 @@ module seq (
 );
 
   typedef enum logic [2:0] {
-    SLEEP, WAKE, CATHODIC, INTERPHASE, ANODIC, SETTLE, DISCHARGE
+    SLEEP, PREDISCHARGE, WAKE, CATHODIC, INTERPHASE, ANODIC, SETTLE, DISCHARGE
   } state_t;
 
   state_t state, next_state;
@@ -30,15 +31,16 @@ module seq (
   logic [15:0] total;
   logic        legal;
 
-  assign total = 16'(wake_cycles) + 16'(phase_cycles) + 16'(phase_cycles) + 16'(gap_cycles)
-               + 16'(settle_cycles) + 16'(discharge_cycles);
-  assign legal = wake_cycles != 0 && phase_cycles != 0 && gap_cycles != 0 && settle_cycles != 0
-              && discharge_cycles != 0 && period_cycles != 0 && amp <= 4'd10
-              && total <= 16'(period_cycles);
+  assign total = 16'(predischarge_cycles) + 16'(wake_cycles) + 16'(phase_cycles)
+               + 16'(phase_cycles) + 16'(gap_cycles) + 16'(settle_cycles) + 16'(discharge_cycles);
+  assign legal = predischarge_cycles != 0 && wake_cycles != 0 && phase_cycles != 0
+              && gap_cycles != 0 && settle_cycles != 0 && discharge_cycles != 0
+              && period_cycles != 0 && amp <= 4'd10 && total <= 16'(period_cycles);
 
   // LATCHED PULSE SETTINGS
-  // Everything a pulse uses is taken once, on the way into WAKE, so that a host write
+  // Everything a pulse uses is taken once, when the pulse starts, so that a host write
   // during a pulse never changes the code, the range or the length of either phase.
+  // The predischarge length goes straight into the state counter at the start.
   logic [3:0]  amp_q;
   logic        range_q;
   logic [7:0]  wake_q, gap_q;
@@ -57,20 +59,21 @@ module seq (
 
   assign period_done = elapsed >= period_q - 14'd1;
   assign start = state == SLEEP && en && legal && period_done;
-  assign awake = next_state != SLEEP && next_state != DISCHARGE;
+  assign awake = next_state != SLEEP && next_state != PREDISCHARGE && next_state != DISCHARGE;
 
   always_comb begin
     next_state = state;
     if (start)
-      next_state = WAKE;
+      next_state = PREDISCHARGE;
     else if (state != SLEEP && remaining == 0)
       case (state)
-        WAKE:       next_state = CATHODIC;
-        CATHODIC:   next_state = INTERPHASE;
-        INTERPHASE: next_state = ANODIC;
-        ANODIC:     next_state = SETTLE;
-        SETTLE:     next_state = DISCHARGE;
-        default:    next_state = SLEEP;
+        PREDISCHARGE: next_state = WAKE;
+        WAKE:         next_state = CATHODIC;
+        CATHODIC:     next_state = INTERPHASE;
+        INTERPHASE:   next_state = ANODIC;
+        ANODIC:       next_state = SETTLE;
+        SETTLE:       next_state = DISCHARGE;
+        default:      next_state = SLEEP;
       endcase
   end
 
@@ -103,9 +106,10 @@ module seq (
       end
 
       if (start)
-        remaining <= 13'(wake_cycles) - 13'd1;
+        remaining <= 13'(predischarge_cycles) - 13'd1;
       else if (next_state != state)
         case (next_state)
+          WAKE:       remaining <= 13'(wake_q) - 13'd1;
           CATHODIC,
           ANODIC:     remaining <= 13'(phase_q) - 13'd1;
           INTERPHASE: remaining <= 13'(gap_q) - 13'd1;
@@ -133,7 +137,7 @@ module seq (
       pd      <= !awake;
       cath    <= next_state == CATHODIC;
       anod    <= next_state == ANODIC;
-      dis     <= next_state == DISCHARGE;
+      dis     <= next_state == PREDISCHARGE || next_state == DISCHARGE;
       rng     <= awake && (start ? range_sel : range_q);
       therm   <= !awake ? '0 : thermometer(start ? amp : amp_q);
       cfg_err <= !legal;
