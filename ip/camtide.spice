@@ -29,10 +29,12 @@ xmpdn2 PDN VDDLOK VSS VSS sg13_hv_nmos w=1u l=0.45u
 * BIAS AND SEQUENCING
 xref VDD VSS PDH PBIAS NBIAS cgm_ref
 xonset VDD VSS PBIAS NBIAS PDH VDDLOK CATHH ANODH DISH RNGH LOWC HIGHC LOWA HIGHA
-+ SEG0 SEG1 SEG2 SEG3 DISEN onset
++ SEG0 SEG1 SEG2 SEG3 DISEN NRAMP onset
 
 * STIMULATOR CORE AND DISCHARGE
-xcore VDAC VDD VSS PBIAS NBIAS PDH TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9
+* The core's NBIAS port feeds only the high-side ramp units, so it takes the ramp bias
+* from onset.
+xcore VDAC VDD VSS PBIAS NRAMP PDH TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9
 + SEG0 SEG1 SEG2 SEG3 LOWC HIGHC LOWA HIGHA E1 E2 core
 xdis VDD VSS DISEN E1 E2 discharge
 
@@ -41,6 +43,7 @@ xdis VDD VSS DISEN E1 E2 discharge
 * the electrode nets run to the pads.
 cwpbias PBIAS VSS 150f
 cwnbias NBIAS VSS 150f
+cwnramp NRAMP VSS 150f
 cwpdh PDH VSS 100f
 cwe1 E1 VSS 400f
 cwe2 E2 VSS 400f

@@ -1,4 +1,4 @@
-.subckt onset VDD VSS PBIAS NBIAS PDH VDDLOK CATHH ANODH DISH RNGH LOWC HIGHC LOWA HIGHA SEG0 SEG1 SEG2 SEG3 DISEN
+.subckt onset VDD VSS PBIAS NBIAS PDH VDDLOK CATHH ANODH DISH RNGH LOWC HIGHC LOWA HIGHA SEG0 SEG1 SEG2 SEG3 DISEN NRAMP
 
 * INTERLOCK
 * VDDLOK inverter
@@ -218,6 +218,22 @@ XMN86 DISEN DISX VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN87 DISEN CATHH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN88 DISEN ANODH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
+* RAMP BIAS
+* The core's high-side ramp units run from this copy of NBIAS. In low range four diodes share
+* the unit current, so the high electrode ramps at a quarter of the speed, and the low
+* electrode's capacitance draws a quarter of the current through the tissue as it follows.
+XMP90 NRAMP PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ ref unit, 5 uA
+XMN89 NRAMP NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, diode
+XMN90 NRAMP PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ power-down clamp
+* RNGH inverter
+XMP91 RNGB RNGH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN91 RNGB RNGH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* low-range diodes
+XMN92 NRAMP RNGB NRAMP_LO VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ switch
+XMN93 NRAMP_LO NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit
+XMN94 NRAMP_LO NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit
+XMN95 NRAMP_LO NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit
+
 * WIRE LOAD
 * Estimates for the nets that run along the chain
 CwGO GO VSS 30f
@@ -228,5 +244,6 @@ CwPDH PDH VSS 50f
 CwPBIAS PBIAS VSS 50f
 CwNBIAS NBIAS VSS 30f
 CwRANGEB RANGEB VSS 40f
+CwNRAMP_LO NRAMP_LO VSS 10f
 
 .ends onset

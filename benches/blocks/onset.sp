@@ -35,7 +35,7 @@ RRG RG_SRC RNGH 500
 ROK OK_SRC VDDLOK 500
 
 * DEVICE UNDER TEST
-XONSET VDD VSS PBIAS NBIAS PDH VDDLOK CATHH ANODH DISH RNGH LOWC HIGHC LOWA HIGHA SEG0 SEG1 SEG2 SEG3 DISEN onset
+XONSET VDD VSS PBIAS NBIAS PDH VDDLOK CATHH ANODH DISH RNGH LOWC HIGHC LOWA HIGHA SEG0 SEG1 SEG2 SEG3 DISEN NRAMP onset
 
 * LOADS
 CLC LOWC VSS 20f $ low-side gate driver input
@@ -47,6 +47,7 @@ CS1 SEG1 VSS 50f $ cascode-gate switch input
 CS2 SEG2 VSS 50f $ cascode-gate switch input
 CS3 SEG3 VSS 50f $ cascode-gate switch input
 CDE DISEN VSS 20f $ discharge gate driver input
+CNR NRAMP VSS 0.2p $ ramp-unit gates and route, estimate
 
 .control
 tran 5n 320u

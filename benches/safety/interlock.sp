@@ -53,14 +53,15 @@ rth highv th 1k
 * by the onset interlock itself.
 xref vdd 0 pdh pbias nbias cgm_ref
 xonset vdd 0 pbias nbias pdh vddlok cathh anodh dish rngh lowc highc lowa higha
-+ seg0 seg1 seg2 seg3 disen onset
-xcore vdac vdd 0 pbias nbias pdh th th th th th th th th th th
++ seg0 seg1 seg2 seg3 disen nramp onset
+xcore vdac vdd 0 pbias nramp pdh th th th th th th th th th th
 + seg0 seg1 seg2 seg3 lowc highc lowa higha e1 e2 core
 xdis vdd 0 disen e1 e2 discharge
 
 * TOP-LEVEL WIRE LOADS
 cwpbias pbias 0 150f
 cwnbias nbias 0 150f
+cwnramp nramp 0 150f
 cwpdh pdh 0 100f
 cwe1 e1 0 400f
 cwe2 e2 0 400f
