@@ -138,8 +138,8 @@ module seq (
       cath    <= next_state == CATHODIC;
       anod    <= next_state == ANODIC;
       dis     <= next_state == PREDISCHARGE || next_state == DISCHARGE;
-      rng     <= awake && (start ? range_sel : range_q);
-      therm   <= !awake ? '0 : thermometer(start ? amp : amp_q);
+      rng     <= awake && range_q;
+      therm   <= !awake ? '0 : thermometer(amp_q);
       cfg_err <= !legal;
     end
   end
