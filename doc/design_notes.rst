@@ -66,11 +66,73 @@ fall slowly. The peak fell to 4.6 mA with the first change alone (pulse_hi at tt
 CPU time of a pulse
 -------------------
 
-With ngspice's default maximum step, a 270 us pulse took over 6 minutes of CPU. Most time
-points fall on the onsets and turn-offs, where the onset chain, the shifters and the bridge
-switch, and the whole circuit costs about 28 ms of CPU for each time point. The maximum step is
-now 0.2 us, which leaves the flat parts of each phase at 50 points in 10 us, and one pulse takes
-about 3.5 minutes on one thread.
+With ngspice's default maximum step, a 270 us pulse took over 6 minutes of CPU. The maximum
+step was then set to 0.2 us, which leaves the flat parts of each phase at 50 points in 10 us.
+
+The aim is now at most 15,000 Newton iterations for pulse_hi at tt. It is not met. All counts
+below are ngspice's own (``rusage all`` after the transient, on one thread):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14
+
+   * - Run of pulse_hi at tt
+     - Time points
+     - Rejected
+     - Newton iterations
+   * - First cut, schematic core, XSPICE clock source
+     - 10,028
+     - 2,452
+     - 31,233
+   * - Attempt 1: clock made inside the co-simulation wrapper
+     - 10,028
+     - 2,452
+     - 31,233
+   * - Attempt 2: truncation tolerance 3 (``xtrtol=3``)
+     - 7,435
+     - 1,770
+     - 24,666
+   * - Extracted core, predischarge and ramp bias (as it stands)
+     - 10,390
+     - 2,588
+     - 32,434
+   * - Attempt 3: maximum step 1 us on the same deck
+     - 9,444
+     - 2,593
+     - 30,680
+
+Where the points fall, read from the accepted time points of the first cut: 1,125 of the 7,570
+accepted points lie in the flat parts at the 0.2 us step. The rest come in about twenty bursts,
+each a few hundred points at steps of 5 to 50 ps: the level shifters and the onset gates at
+every command edge and delay step, and the low-side switch closing on a charged electrode. One
+shifter edge alone costs about 160 points and 600 iterations in a deck of its own.
+
+- Attempt 1. The clock's 540 events never reach the analog solver. The co-simulation is called
+  at each accepted time point and runs its own clock to that time, so only output changes force
+  a point. The counts did not change by a single iteration, and the clock now lives in the
+  wrapper because the deck is simpler that way.
+- Attempt 2. With any XSPICE instance in the deck, ngspice uses the option ``xtrtol`` (default 1)
+  in place of ``trtol`` (default 7), so the pulse benches integrate with a truncation tolerance
+  seven times tighter than the block testbenches. Raising it stops runs instead. A larger step
+  across the onset cascade lets a Newton attempt of the kit's PSP model, which has no voltage
+  limiting, run off to 1e6 V and overflow, and ngspice starts every retry from that NaN iterate,
+  so the step is cut to 2.5e-19 s and the run stops with "timestep too small". Five runs to
+  14 us with reltol perturbed by 2% finished 4 times of 5 at ``xtrtol=3`` and once at
+  ``xtrtol=7``. A build of the PSP model with Newton limiting added finished every one of them
+  and took 20,771 iterations at ``xtrtol=7`` on the first cut's deck, but that is a changed kit model, which the
+  sign-off does not simulate, so it was not adopted.
+- Attempt 3. A 1 us maximum step saves 5%. It moved the cathodic overshoot by 0.0004%,
+  more than the 0.0001% that the ten times finer step shows, and it was not kept.
+
+The charge of the cathodic phase also carries an error of the co-simulation. The first cut's
+CATH command reached the pin 9.2 ns late at tt (7.6 ns in the fine-step run), because the
+co-simulation hands an output to ngspice at the end of the accepted step that contains the
+clock edge when it cannot shorten that step. A 9 ns shorter phase is 14 pC less charge, so
+figures of charge and mismatch can move by that much between runs that differ only in their
+steps. Runs of different steps must be compared with this in mind.
+
+The cost stands in signoff/pending. The run of the fourth row took 163 s of CPU on this machine,
+with other runs beside it.
 
 Low-range overshoot from the high-side ramp
 -------------------------------------------
