@@ -121,8 +121,9 @@ shifter edge alone costs about 160 points and 600 iterations in a deck of its ow
   ``xtrtol=7``. A build of the PSP model with Newton limiting added finished every one of them
   and took 20,771 iterations at ``xtrtol=7`` on the first cut's deck, but that is a changed kit model, which the
   sign-off does not simulate, so it was not adopted.
-- Attempt 3. A 1 us maximum step saves 5%. It moved the cathodic overshoot by 0.0004%,
-  more than the 0.0001% that the ten times finer step shows, and it was not kept.
+- Attempt 3. A 1 us maximum step saves 5%. It moved the cathodic overshoot by 0.0004%, more
+  than the 0.0002% that the ten times finer step moves it on the same deck (``make fine-step``,
+  0.75056% against 0.75080%), and it was not kept.
 
 The charge of the cathodic phase also carries an error of the co-simulation. The first cut's
 CATH command reached the pin 9.2 ns late at tt (7.6 ns in the fine-step run), because the
