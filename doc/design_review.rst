@@ -111,7 +111,8 @@ Second review
      - No run connected the sequencer to the transistors: AMP latched on the last WAKE edge
        would start the DAC together with the onset.
      - medium
-     - AMP, RANGE and the lengths are latched on entry to WAKE, and the thermometer outputs
-       rise with PD falling, 3 us before CATH.
+     - AMP, RANGE and the lengths are latched when a pulse starts (on entry to WAKE in the
+       first cut, to PREDISCHARGE since the third review), and the thermometer outputs rise
+       with PD falling, 3 us before CATH.
      - pulse_hi and pulse_lo drive the IP from ``rtl/seq.sv`` through ngspice's d_cosim
        (Icarus) and kit 1.2 V buffers.
