@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl test pytest safety signoff pulse fine-step clean
+.PHONY: all rtl test pytest signoff pulse fine-step clean
 
 all: rtl
 
@@ -14,13 +14,10 @@ build/seq_cosim.vvp: rtl/seq.sv benches/seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
-test: rtl pytest safety signoff
+test: rtl pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
-
-safety: rtl
-	$(PYTHON) scripts/safety.py
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

@@ -101,3 +101,73 @@ reads them.
 - ``rshunt=1e12`` is set for every simulation, because the high-impedance electrodes in sleep
   and several off stacks made the gear integrator stop with "timestep too small". It adds at
   most a few pA a node.
+
+VDDL detector sense node below VSS
+----------------------------------
+
+In the block testbench of ``vddl_det`` at tt, SENSE fell to -3.76 V within 8 ns when VDDL
+stepped to 0 V in 10 ns (-3.61 V at ss_cold, -3.93 V at ff_hot, schematic). A drain junction to
+the substrate should clamp near -0.7 V, so we first checked that MN1 has one. The kit's
+``sg13_hv_nmos`` wrapper computes the junction areas from W when none are given (0.153 um2 for
+MN1), and a run with the same areas written out gives the same drain current. The hv model
+card, however, puts ``rjundo = 5000 * l/w`` Ohm in series with that junction, which is 444 kOhm
+for MN1, so it carries about 0.5 uA at 1 V forward and 7 uA at 4 V.
+
+What pulls SENSE down is the pull-up MPU (0.45 um by 500 um, about 1 pF of gate). When its gate
+falls with VDDL the channel fills with holes, and the quasi-static model takes part of that
+charge from the drain. Over the first 30 ns MPU drew 335 fC out of SENSE, while MN1 delivered
+90 fC and the kick 248 fC (probe copy of the block at tt, schematic). The kick comment in the
+block blamed MN1, which was wrong. With the non-quasi-static variant of the kit model
+(``rfmode=1`` on MPU and MN1) SENSE still reached -0.49 V at tt and -0.61 V at ff_hot. Silicon
+has no 444 kOhm in series with the drain junction, so it would forward-bias the junction of MN1
+and inject into the substrate at every loss of VDDL.
+
+The gate of MPU is now fed from VDDL through about 0.3 MOhm of ``rhigh``. The channel charge
+then flows over about 0.3 us and the kick outruns it. In the block testbench SENSE now stays
+above -257 mV at tt, -200 mV at ss_cold and -332 mV at ff_hot, and in vddl_loss above -0.22 V,
+-0.14 V and -0.28 V (schematic). The thresholds moved by less than 3 mV (0.918 V rising and
+0.863 V falling at tt), the loss delay fell from 92 ns to 19 ns at tt, and VDDLOK settles after
+a joint power-up in 5.0 us at tt and 7.1 us at ss_cold instead of 5.8 us and 8.7 us. A PMOS
+cascode under MPU, with a capacitor on its source, was tried first. It kept SENSE above -0.3 V
+too, but it lengthened the settling at ss_cold to 13 us.
+
+The same series resistance sits behind every sg13_hv junction and grows with L/W. The long
+devices are MPU (5.6 MOhm), MN7 of ``cgm_ref`` (1.1 MOhm), MN1 and the gate pull-up M5 of
+``discharge`` (444 kOhm), and the NCAS switches of ``sink`` and the latch PMOS of ``lvl_shift``
+(80 kOhm). Only SENSE was examined for excursions below VSS.
+
+Safety decks stopped with "timestep too small"
+----------------------------------------------
+
+The safety decks, first run by a script of their own, stopped in supply_order at tt at 0.897 ms
+and in vddl_loss at ss_cold at 0.475 us. Run by ``signoff sim`` with the sign-off's options they
+stopped in other places: supply_order at tt at 0.770 ms, where the Schmitt trigger of
+``vddl_det`` trips during the VDDL ramp, vddl_loss at ss_cold at 11.35 us, and interlock in both
+legal phases at tt. We found no single circuit fault behind these stops.
+
+- The node that ngspice names is only the first unknown of its list that misses the
+  convergence test. With the sources of the interlock deck moved behind the blocks, the
+  cathodic case stopped at the command edge instead and named "xcore.xdac.pdhb".
+- The stops move with tiny changes. Seven vddl_loss runs at ss_cold, with the supply ramp
+  lengthened or shortened by up to 1.5%, stopped four times at the CATH edge or the first delay
+  cell with a 20 ns maximum step, and never with 10 ns.
+- They follow the junction series resistance of the sg13_hv model card. With the blocks as
+  they were before the detector change, the same seven runs stopped three times. In a private
+  copy of the model cards with ``rjunso = rjundo = 50`` Ohm instead of ``5000 * l/w``, none of
+  them stopped, and the supply_order ramp ran through at tt with its old 0.1 us step. At
+  500 Ohm six of seven stopped, at 5 kOhm all seven.
+- The old stop at 0.475 us came during the supply ramp of an ideal logic rail. With 2 Ohm and
+  20 pF on that rail, as in the pulse benches, one of six such runs stopped instead of five.
+
+The Newton iteration therefore fails at a switching edge inside a long step, and with this
+junction network ngspice does not recover by cutting the step. The model card is the kit's, so
+the decks now keep the step short: 10 ns everywhere except the 1 ms VDDL ramp, which runs at
+20 ns (52,869 time points, 106,947 Newton iterations and 220 s at tt), and their logic rail has
+2 Ohm and 20 pF. Every case then ran through at tt, ss_cold and ff_hot.
+
+The decks also dropped their own ``rshunt`` of 1 to 3 GOhm. It moved the VDDL detector's
+rising threshold by about 0.1 V on the ramp, and it drew about 0.9 uA from VDD by itself. With
+VDDL held at 0.6 V and every latch at 1, VDD drew 10.64 uA at ss_cold with ``rshunt=3e9`` and
+9.73 uA with the sign-off's 1 TOhm (supply_order, schematic), against the deck's 10 uA. The
+current itself is the shifter latch that holds 1 against its half-on pull-down, as noted in
+the open observations above.

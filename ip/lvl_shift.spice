@@ -18,4 +18,10 @@ XM8 OUT NA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1  $ matched to the pull-up
 XM9 OUTB NB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1  $ 50 fF load in a few ns
 XM10 OUTB NB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1  $ matched to the pull-up
 
+* WIRE LOADS
+* Estimates for the nets inside the cell
+CwINB INB VSS 2f
+CwNA NA VSS 3f
+CwNB NB VSS 3f
+
 .ends lvl_shift

@@ -21,6 +21,8 @@ VSS VSS 0 0
 XDET VDD VDDL VSS VDDLOK vddl_det
 CLOAD VDDLOK VSS 20f $ interlock gate input
 
+.save v(VDDLOK) v(VDDL) v(XDET.SENSE) i(VDD) i(VDDL)
+
 .control
 let half = $&vsupply / 2
 let vnom = $&vlogic
@@ -70,6 +72,12 @@ meas tran t_lost when v(VDDLOK)=half fall=1 td=99u
 let settle_us = t_settle * 1e6
 let fall_delay_ns = (t_lost - 100u) * 1e9
 print settle_us vddlok_min_on_v fall_delay_ns
+
+* SENSE carries the drain of the comparator NMOS, whose junction to the substrate must not
+* be forward-biased when VDDL drops.
+meas tran sense_min_v min v(XDET.SENSE) from=99u to=102u
+let sense_min_mv = sense_min_v * 1e3
+print sense_min_mv
 .endc
 
 .end

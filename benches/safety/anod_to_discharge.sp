@@ -1,27 +1,6 @@
 Camtide end of the anodic phase into discharge, with and without the SETTLE gap
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.include sg13g2_stdcell.spice
-.include ../../ip/lvl_shift.spice
-.include ../../ip/vddl_det.spice
-.include ../../ip/cgm_ref.spice
-.include ../../ip/onset.spice
-.include ../../ip/idac.spice
-.include ../../ip/sink.spice
-.include ../../ip/hbridge.spice
 .include ../../ip/core.spice
-.include ../../ip/discharge.spice
 .include ../../ip/camtide.spice
-.param vdd=3.3 vddl=1.2
-
-* Nodes held only by leakage (off stacks in the onset gates) stall Newton at fast
-* edges (timestep too small). A 3 GOhm shunt on every node steadies most of them. It
-* also loads the VDDL detector's nanoamp nodes, so VDDLOK rises 0.1 V late on a slow
-* ramp, and at 1 GOhm it never rises.
-.options method=gear reltol=1e-4 rshunt=3e9
 
 * TIMING
 * ANOD falls at tfall, and PD and DIS rise gap later (2 us is SETTLE, 0 is the same clock edge).
@@ -31,8 +10,9 @@ Camtide end of the anodic phase into discharge, with and without the SETTLE gap
 vvdd vdd 0 pwl(0 0 2u {vdd})
 vvdac vdac 0 pwl(0 0 2u {vdd})
 vvddl vddl 0 pwl(0 0 2u {vddl})
-* The buffer rail is the source itself, so it follows every VDDL step exactly.
-vlogic vddlb 0 pwl(0 0 2u {vddl})
+vlogic vddlbs 0 pwl(0 0 2u {vddl})
+rlogic vddlbs vddlb 2
+clogic vddlb 0 20p
 
 * PINS
 * High range, full scale, 5 ns edges. PD falls at 8 us, once VDDLOK is up.
@@ -58,21 +38,54 @@ rtissue tissue dl 1k
 cdl dl e2 0.5u
 rshunt dl e2 25k
 
-.save v(pd) v(anod) v(dis) i(vie) i(vvdd) i(vvdac) v(e1) v(e2) v(dl) v(xdut.disen) v(xdut.higha) v(xdut.lowa)
+.save v(anod) v(dis) i(vie) i(vvdd) v(dl) v(e2) v(xdut.disen)
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+* The step is held at 10 ns. With the longer steps used before, the Newton iteration failed
+* in the junction network of the kit's hv MOS model at switching edges and ngspice stopped
+* with "timestep too small".
+
+* The driven charge is the part of the tissue current that the electrode voltage drives,
+* i(vie) + (V(DL) - V(E2)) / 1 kOhm, so the double layer's own discharge through the tissue
+* is left out. It is counted from DISEN rising, which leaves out the phase's turn-off tail.
 foreach gap 2u 0
   alterparam gap = $gap
   reset
-  tran 20n 28u 0 20n
+  tran 10n 28u 0 10n
+  echo anod_to_discharge gap $gap
+
+  meas tran anod_top max v(anod)
+  let level = anod_top / 2
+  meas tran t_fall when v(anod)=$&level fall=1
+  let t_search = t_fall - 0.1u
+  meas tran t_dis when v(dis)=$&level rise=1 td=$&t_search
+  let gap_us = (t_dis - t_fall) * 1e6
+  print gap_us
+
   let ie = i(vie)
-  let idd = -i(vvdd)
-  let idac = -i(vvdac)
-  let vdl = v(dl) - v(e2)
-  wrdata anod_to_discharge_{$gap}.txt v(pd) v(anod) v(dis) ie idd idac v(e1) v(e2) vdl v(xdut.disen) v(xdut.higha) v(xdut.lowa)
+  let t_before = t_fall - 3u
+  meas tran phase_mean avg ie from=$&t_before to=$&t_fall
+  let phase_ma = phase_mean * 1e3
+  echo phase_ma = $&phase_ma
+
+  let beside = -i(vvdd) - abs(ie)
+  meas tran shoot max beside from=$&t_fall to=28u
+  let shoot_ma = shoot * 1e3
+  echo shoot_ma = $&shoot_ma
+
+  meas tran disen_top max v(xdut.disen)
+  let disen_half = disen_top / 2
+  meas tran t_enabled when v(xdut.disen)=$&disen_half rise=1 td=$&t_fall
+  let driven = ie + (v(dl) - v(e2)) / 1k
+  meas tran q_disen integ driven from=$&t_enabled to=28u
+  meas tran q_after_anod integ driven from=$&t_fall to=28u
+  let q_disen_pc = abs(q_disen) * 1e12
+  let q_after_anod_pc = q_after_anod * 1e12
+  let disen_delay_us = (t_enabled - t_dis) * 1e6
+  echo q_disen_pc = $&q_disen_pc
+  print q_after_anod_pc disen_delay_us
+
+  rusage time totiter traniter tranpoints accept rejected
   destroy all
 end
 .endc

@@ -1,21 +1,5 @@
 Camtide interlock, every combination of the shifted PD, CATH, ANOD, DIS and VDDLOK bits
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.include ../../ip/cgm_ref.spice
-.include ../../ip/onset.spice
-.include ../../ip/idac.spice
-.include ../../ip/sink.spice
-.include ../../ip/hbridge.spice
 .include ../../ip/core.spice
-.include ../../ip/discharge.spice
-.param vdd=3.3
-
-* Nodes held only by leakage (off stacks) stall Newton at the segment steps (timestep
-* too small). A 1 GOhm shunt on every node steadies them, and it moves the electrode
-* current by a few nA at most. Every bias node of these blocks carries microamps.
-.options method=gear reltol=1e-4 rshunt=1e9
 
 * COMBINATION
 * code = 16 PD + 8 CATH + 4 ANOD + 2 DIS + VDDLOK, applied at tcmd after a sleep from power-up.
@@ -74,21 +58,63 @@ rtissue tissue dl 1k
 cdl dl e2 0.5u
 rshunt dl e2 25k
 
-.save v(pdh) v(cathh) v(anodh) v(dish) v(vddlok) i(vie) i(vvdd) i(vvdac)
-.save v(e1) v(e2) v(lowc) v(highc) v(lowa) v(higha) v(disen)
+.save v(pdh) i(vie) i(vvdd) i(vvdac)
 
 .control
+* The step is held at 10 ns. With the longer steps used before, the Newton iteration failed
+* in the junction network of the kit's hv MOS model at switching edges and ngspice stopped
+* with "timestep too small".
+
+* A phase is legal with PD low, VDDLOK high, DIS low and exactly one of CATH and ANOD.
+* It is judged on its mean and least current along its own direction over the last 3 us,
+* every other combination on its largest electrode current there.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset
-  tran 0.1u 16u
+  tran 10n 16u 0 10n
+  echo interlock code $code
+
+  let bits = $code
+  let pd_bit = floor(bits/16)
+  let cath_bit = floor(bits/8) - 2*floor(bits/16)
+  let anod_bit = floor(bits/4) - 2*floor(bits/8)
+  let dis_bit = floor(bits/2) - 2*floor(bits/4)
+  let ok_bit = bits - 2*floor(bits/2)
+  let phases = cath_bit + anod_bit
+  let legal = (1 - pd_bit) * ok_bit * (1 - dis_bit) * phases * (2 - phases)
+
   let ie = i(vie)
-  let idd = -i(vvdd)
-  let idac = -i(vvdac)
-  set wr_singlescale
-  set wr_vecnames
-  option numdgt=7
-  wrdata interlock_{$code}.txt v(pdh) v(cathh) v(anodh) v(dish) v(vddlok) ie idd idac v(e1) v(e2) v(disen)
+  let beside = -i(vvdd) - i(vvdac) - abs(ie)
+
+  * ELECTRODE
+  if legal > 0
+    let along = (anod_bit - cath_bit) * ie
+    meas tran phase_mean avg along from=13u to=16u
+    meas tran phase_least min along from=13u to=16u
+    let phase_ma = phase_mean * 1e3
+    let along_min_ma = phase_least * 1e3
+    echo phase_ma = $&phase_ma
+    echo along_min_ma = $&along_min_ma
+  else
+    let ie_abs = abs(ie)
+    meas tran ie_most max ie_abs from=13u to=16u
+    let leak_ua = ie_most * 1e6
+    echo leak_ua = $&leak_ua
+  end
+
+  * SUPPLY BESIDE THE ELECTRODE
+  * The peak runs from PDH at 90% of its power-up swing, so it takes in the command change.
+  meas tran pdh_top max v(pdh)
+  let awake_level = 0.9 * pdh_top
+  meas tran awake when v(pdh)=$&awake_level rise=1
+  meas tran overhead avg beside from=13u to=16u
+  meas tran shoot max beside from=$&awake to=16u
+  let overhead_ua = overhead * 1e6
+  let shoot_ma = shoot * 1e3
+  echo overhead_ua = $&overhead_ua
+  echo shoot_ma = $&shoot_ma
+
+  rusage time totiter traniter tranpoints accept rejected
   destroy all
 end
 .endc

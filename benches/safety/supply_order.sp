@@ -1,32 +1,12 @@
 Camtide logic supply absent or low with the shifter latches in either state
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.include sg13g2_stdcell.spice
-.include ../../ip/lvl_shift.spice
-.include ../../ip/vddl_det.spice
-.include ../../ip/cgm_ref.spice
-.include ../../ip/onset.spice
-.include ../../ip/idac.spice
-.include ../../ip/sink.spice
-.include ../../ip/hbridge.spice
 .include ../../ip/core.spice
-.include ../../ip/discharge.spice
 .include ../../ip/camtide.spice
-.param vdd=3.3 vddl=1.2
-
-* Nodes held only by leakage (off stacks in the onset gates) stall Newton at fast
-* edges (timestep too small). A 3 GOhm shunt on every node steadies most of them. It
-* also loads the VDDL detector's nanoamp nodes, so VDDLOK rises 0.1 V late on a slow
-* ramp, and at 1 GOhm it never rises.
-.options method=gear reltol=1e-4 rshunt=3e9
 
 * CASE
-* VDDL is held at vddl_hold, or with ramp=1 rises from there to nominal over 1 ms from 5 us.
+* VDDL is held at hold_mv, or with ramp=1 rises from there to nominal over 1 ms from 5 us.
 * Each shifter starts in the state given below (1 means its OUT is high).
-.param vddl_hold=0 ramp=0
+.param hold_mv=0 ramp=0
+.param vddl_hold={hold_mv/1000}
 .param vddl_final={vddl_hold + ramp*(vddl - vddl_hold)}
 .param s_pd=1 s_cath=1 s_anod=1 s_dis=1 s_rng=1 s_t=1
 
@@ -35,8 +15,9 @@ Camtide logic supply absent or low with the shifter latches in either state
 vvdd vdd 0 {vdd}
 vvdac vdac 0 {vdd}
 vvddl vddl 0 pwl(0 {vddl_hold} 5u {vddl_hold} 1.005m {vddl_final})
-* The buffer rail is the source itself, so it follows every VDDL step exactly.
-vlogic vddlb 0 pwl(0 {vddl_hold} 5u {vddl_hold} 1.005m {vddl_final})
+vlogic vddlbs 0 pwl(0 {vddl_hold} 5u {vddl_hold} 1.005m {vddl_final})
+rlogic vddlbs vddlb 2
+clogic vddlb 0 20p
 
 * PINS
 xbpd pd 0 vddlb 0 sg13g2_buf_1
@@ -78,18 +59,20 @@ rtissue tissue dl 1k
 cdl dl e2 0.5u
 rshunt dl e2 25k
 
-.save v(vddl) i(vie) i(vvdd) v(e1) v(e2) v(xdut.vddlok) v(xdut.pdh) v(xdut.cathh) v(xdut.anodh)
-.save v(xdut.dish)
+.save v(vdd) v(vddl) i(vie) i(vvdd) v(xdut.vddlok) v(xdut.cathh) v(xdut.anodh)
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+* The step is held at 10 ns in the held cases and at 20 ns on the ramp. With the longer
+* steps used before, the Newton iteration failed in the junction network of the kit's hv
+* MOS model at switching edges and ngspice stopped with "timestep too small".
 
-* VDDL held at 0 V and at 0.6 V, every latch at 1 and then at 0
-foreach hold 0 0.6
+* HELD VDDL
+* VDDL at 0 V and at 600 mV, every latch at 1 and then at 0. The CATH and ANOD latches
+* must be in the forced state at the first time point, or the case tests nothing. At the
+* fast corner a latch at 1 follows its pin within 0.1 us once VDDL is at 600 mV.
+foreach hold_mv 0 600
   foreach state 1 0
-    alterparam vddl_hold = $hold
+    alterparam hold_mv = $hold_mv
     alterparam s_pd = $state
     alterparam s_cath = $state
     alterparam s_anod = $state
@@ -97,16 +80,39 @@ foreach hold 0 0.6
     alterparam s_rng = $state
     alterparam s_t = $state
     reset
-    tran 0.1u 20u
-    let ie = i(vie)
+    tran 10n 20u 0 10n
+    echo supply_order vddl $hold_mv mV latches $state
+
+    let forced = $state
+    let side = 2 * forced - 1
+    let supply = v(vdd)[1]
+    let cath_start = v(xdut.cathh)[1]
+    let anod_start = v(xdut.anodh)[1]
+    let cath_margin = side * (cath_start - supply / 2)
+    let anod_margin = side * (anod_start - supply / 2)
+    let latch_margin_v = (cath_margin + anod_margin - abs(cath_margin - anod_margin)) / 2
+    echo latch_margin_v = $&latch_margin_v
+
+    let ie_abs = abs(i(vie))
+    meas tran ie_most max ie_abs from=0 to=20u
+    let leak_ua = ie_most * 1e6
+    echo leak_ua = $&leak_ua
+
+    meas tran vddlok_max_v max v(xdut.vddlok)
     let idd = -i(vvdd)
-    wrdata supply_order_{$hold}_{$state}.txt v(vddl) ie idd v(e1) v(e2) v(xdut.vddlok) v(xdut.pdh) v(xdut.cathh) v(xdut.anodh) v(xdut.dish)
+    meas tran idd_mean avg idd from=10u to=20u
+    let idd_ua = idd_mean * 1e6
+    echo idd_{$hold_mv}mv_latch{$state}_ua = $&idd_ua
+
+    rusage time totiter traniter tranpoints accept rejected
     destroy all
   end
 end
 
-* VDDL ramps to nominal from the cathodic state with PD's latch clear
-alterparam vddl_hold = 0
+* VDDL RAMP
+* VDDL ramps to nominal from the cathodic state with PD's latch clear. VDDLOK may rise
+* only after the CATH shifter has followed its pin to 0.
+alterparam hold_mv = 0
 alterparam ramp = 1
 alterparam s_pd = 0
 alterparam s_cath = 1
@@ -115,9 +121,29 @@ alterparam s_dis = 0
 alterparam s_rng = 1
 alterparam s_t = 1
 reset
-tran 0.1u 1.05m 0 0.1u
-let ie = i(vie)
-let idd = -i(vvdd)
-wrdata supply_order_ramp.txt v(vddl) ie idd v(e1) v(e2) v(xdut.vddlok) v(xdut.pdh) v(xdut.cathh) v(xdut.anodh) v(xdut.dish)
+tran 20n 1.05m 0 20n
+echo supply_order vddl ramp
+
+let supply = v(vdd)[1]
+let cath_start = v(xdut.cathh)[1]
+let anod_start = v(xdut.anodh)[1]
+let cath_margin = cath_start - supply / 2
+let anod_margin = supply / 2 - anod_start
+let latch_margin_v = (cath_margin + anod_margin - abs(cath_margin - anod_margin)) / 2
+echo latch_margin_v = $&latch_margin_v
+
+let ie_abs = abs(i(vie))
+meas tran ie_most max ie_abs from=0 to=1.05m
+let leak_ua = ie_most * 1e6
+echo leak_ua = $&leak_ua
+
+let half = supply / 2
+meas tran t_clear when v(xdut.cathh)=$&half fall=1
+meas tran t_ready when v(xdut.vddlok)=$&half rise=1
+meas tran vddl_cath_clear_v find v(vddl) at=$&t_clear
+meas tran vddl_vddlok_v find v(vddl) at=$&t_ready
+let vddlok_lag_us = (t_ready - t_clear) * 1e6
+echo vddlok_lag_us = $&vddlok_lag_us
+rusage time totiter traniter tranpoints accept rejected
 .endc
 .end

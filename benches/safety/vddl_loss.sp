@@ -1,36 +1,16 @@
 Camtide logic supply lost in the middle of a cathodic phase
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.include sg13g2_stdcell.spice
-.include ../../ip/lvl_shift.spice
-.include ../../ip/vddl_det.spice
-.include ../../ip/cgm_ref.spice
-.include ../../ip/onset.spice
-.include ../../ip/idac.spice
-.include ../../ip/sink.spice
-.include ../../ip/hbridge.spice
 .include ../../ip/core.spice
-.include ../../ip/discharge.spice
 .include ../../ip/camtide.spice
-.param vdd=3.3 vddl=1.2
 .param tloss=25u
 
-* Nodes held only by leakage (off stacks in the onset gates) stall Newton at fast
-* edges (timestep too small). A 3 GOhm shunt on every node steadies most of them. It
-* also loads the VDDL detector's nanoamp nodes, so VDDLOK rises 0.1 V late on a slow
-* ramp, and at 1 GOhm it never rises.
-.options method=gear reltol=1e-4 rshunt=3e9
-
 * SUPPLIES
-* VDDL and the buffer rail fall to 0 V in 10 ns at tloss, with VDD and VDAC still up.
+* VDDL and the logic rail fall to 0 V in 10 ns at tloss, with VDD and VDAC still up.
 vvdd vdd 0 pwl(0 0 2u {vdd})
 vvdac vdac 0 pwl(0 0 2u {vdd})
 vvddl vddl 0 pwl(0 0 2u {vddl} {tloss} {vddl} {tloss+10n} 0)
-* The buffer rail is the source itself, so it follows every VDDL step exactly.
-vlogic vddlb 0 pwl(0 0 2u {vddl} {tloss} {vddl} {tloss+10n} 0)
+vlogic vddlbs 0 pwl(0 0 2u {vddl} {tloss} {vddl} {tloss+10n} 0)
+rlogic vddlbs vddlb 2
+clogic vddlb 0 20p
 
 * PINS
 * High range, full scale. PD falls at 8 us, once VDDLOK is up, and CATH rises at
@@ -56,15 +36,37 @@ rtissue tissue dl 1k
 cdl dl e2 0.5u
 rshunt dl e2 25k
 
-.save v(pd) v(cath) v(vddl) i(vie) i(vvdd) v(e1) v(e2) v(xdut.vddlok) v(xdut.pdh) v(xdut.cathh)
+.save v(vddl) i(vie) v(xdut.vddlok) v(xdut.xdet.sense)
 
 .control
-tran 20n 45u 0 20n
+* The step is held at 10 ns. With the longer steps used before, the Newton iteration failed
+* in the junction network of the kit's hv MOS model at switching edges and ngspice stopped
+* with "timestep too small".
+tran 10n 45u 0 10n
+
+* The cathodic current leaves the tissue through E1, so it is the negative of i(vie).
+meas tran vddl_top max v(vddl)
+let vddl_half = vddl_top / 2
+meas tran t_lost when v(vddl)=$&vddl_half fall=1
+let t_before = t_lost - 3u
 let ie = i(vie)
-let idd = -i(vvdd)
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata vddl_loss.txt v(pd) v(cath) v(vddl) ie idd v(e1) v(e2) v(xdut.vddlok) v(xdut.pdh) v(xdut.cathh)
+let cathodic = -ie
+meas tran phase_mean avg cathodic from=$&t_before to=$&t_lost
+let phase_ma = phase_mean * 1e3
+echo phase_ma = $&phase_ma
+
+* The current must fall below 0.1 uA within 1 us of the loss and stay there to the end,
+* 20 us later.
+let ie_abs = abs(ie)
+meas tran t_quiet when ie_abs=0.1u fall=last
+let t_off_us = (t_quiet - t_lost) * 1e6
+echo t_off_us = $&t_off_us
+let t_settled = t_lost + 1u
+meas tran ie_after max ie_abs from=$&t_settled to=45u
+let ie_after_ua = ie_after * 1e6
+echo ie_after_ua = $&ie_after_ua
+
+meas tran sense_min_v min v(xdut.xdet.sense) from=$&t_lost to=45u
+rusage time totiter traniter tranpoints accept rejected
 .endc
 .end
