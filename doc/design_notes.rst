@@ -163,7 +163,7 @@ The Newton iteration therefore fails at a switching edge inside a long step, and
 junction network ngspice does not recover by cutting the step. The model card is the kit's, so
 the decks now keep the step short: 10 ns everywhere except the 1 ms VDDL ramp, which runs at
 20 ns (52,869 time points, 106,947 Newton iterations and 220 s at tt), and their logic rail has
-2 Ohm and 20 pF. Every case then ran through at tt, ss_cold and ff_hot.
+2 Ohm and 20 pF. Every case then ran through at each of its corners.
 
 The decks also dropped their own ``rshunt`` of 1 to 3 GOhm. It moved the VDDL detector's
 rising threshold by about 0.1 V on the ramp, and it drew about 0.9 uA from VDD by itself. With
