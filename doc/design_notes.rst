@@ -116,8 +116,8 @@ for MN1, so it carries about 0.5 uA at 1 V forward and 7 uA at 4 V.
 What pulls SENSE down is the pull-up MPU (0.45 um by 500 um, about 1 pF of gate). When its gate
 falls with VDDL the channel fills with holes, and the quasi-static model takes part of that
 charge from the drain. Over the first 30 ns MPU drew 335 fC out of SENSE, while MN1 delivered
-90 fC and the kick 248 fC (probe copy of the block at tt, schematic). The kick comment in the
-block blamed MN1, which was wrong. With the non-quasi-static variant of the kit model
+90 fC and the kick 248 fC (probe copy of the block at tt, schematic). The old comment on the
+kick blamed MN1, which was wrong. With the non-quasi-static variant of the kit model
 (``rfmode=1`` on MPU and MN1) SENSE still reached -0.49 V at tt and -0.61 V at ff_hot. Silicon
 has no 444 kOhm in series with the drain junction, so it would forward-bias the junction of MN1
 and inject into the substrate at every loss of VDDL.
@@ -165,8 +165,9 @@ the decks now keep the step short: 10 ns everywhere except the 1 ms VDDL ramp, w
 20 ns (52,869 time points, 106,947 Newton iterations and 220 s at tt), and their logic rail has
 2 Ohm and 20 pF. Every case then ran through at each of its corners.
 
-The decks also dropped their own ``rshunt`` of 1 to 3 GOhm. It moved the VDDL detector's
-rising threshold by about 0.1 V on the ramp, and it drew about 0.9 uA from VDD by itself. With
+The decks also dropped their own ``rshunt`` of 1 to 3 GOhm. It loaded the VDDL detector, so
+VDDLOK rose near 1.07 V on the ramp at tt instead of 0.92 V, and it drew about 0.9 uA from VDD
+by itself. With
 VDDL held at 0.6 V and every latch at 1, VDD drew 10.64 uA at ss_cold with ``rshunt=3e9`` and
 9.73 uA with the sign-off's 1 TOhm (supply_order, schematic), against the deck's 10 uA. The
 current itself is the shifter latch that holds 1 against its half-on pull-down, as noted in
