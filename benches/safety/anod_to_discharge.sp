@@ -2,6 +2,11 @@ Camtide end of the anodic phase into discharge, with and without the SETTLE gap
 .include ../../ip/core.spice
 .include ../../ip/camtide.spice
 
+* The truncation tolerance of the co-simulated pulse benches, where XSPICE sets it to 1.
+* With the default of 7 a step can span the onset cascade, a Newton attempt of the kit's
+* MOS model then runs off to NaN, and ngspice stops with "timestep too small".
+.options trtol=1
+
 * TIMING
 * ANOD falls at tfall, and PD and DIS rise gap later (2 us is SETTLE, 0 is the same clock edge).
 .param tfall=20u gap=2u
