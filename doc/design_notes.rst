@@ -301,33 +301,34 @@ Co-simulation stop in a mismatch sample
 ---------------------------------------
 
 With the new sequence, sample 12 of the pulse_lo mismatch run at tt stopped at 15.509 us with
-"timestep too small" at the logic rail (vddlb), just after the clock edge that raises CATH. Its
-accepted steps run at the full 0.2 us up to that edge, the one across it ends 6.1 ns after the
-edge, and ngspice then cuts the step to 2.5e-19 s while the circuit is quiet and no output of
-the sequencer has moved. The other 15 samples gave a mismatch of -0.13% mean and 0.11% sigma.
-The same deck ran to its end (mismatch -0.067%, overshoot 2.47%) when the 1 MHz clock was made
-inside the co-simulation wrapper instead of by the XSPICE oscillator, which was tried on a copy
-of the deck. The bench keeps its XSPICE clock in this change, so row mismatch_lo stands in
-signoff/pending with this reason.
+"timestep too small", just after the clock edge that raises CATH, while the circuit was quiet.
+The clock of the sequencer was then still an XSPICE oscillator. With the clock made inside the
+co-simulation wrapper, all 16 samples ran to their end (``signoff sim`` of pulse_lo at tt with
+16 samples, extracted core): the mismatch is -0.43% to +0.29% as mean and 3 sigma. The stop
+itself is the kind described under Newton attempts that run off below.
 
-Safety decks stop after the ramp bias was added
------------------------------------------------
+Newton attempts that run off
+----------------------------
 
-With NRAMP in place, two safety decks stopped with "timestep too small" at tt, where they had
-run to their end before. The interlock run of the eight VDDLOK-high codes stopped at 6.56 us in
-code 5 (ANOD and VDDLOK), at the segment steps of the anodic onset, with the trouble at PDH.
-The ANOD to DISCHARGE run stopped at 20.59 us in its SETTLE case, during the anodic turn-off,
-with the trouble at the PD buffer's internal node. Neither stop is near a node of the new
-branch, and NRAMP moves by less than 1 mV at the high-side edge (pulse_lo at tt). The stops
-follow the integrator's step history rather than the circuit. With the NRAMP wire load at
-140 fF instead of 150 fF, on copies of the decks, the interlock case ran to its end and the
-ANOD to DISCHARGE run stopped elsewhere, at 10.0 us in the PD shifter.
+Every "timestep too small" met in the whole-circuit decks since the first cut has the same
+signature. A probe module that prints node voltages at every Newton iteration, run on a copy of
+pulse_hi with the truncation tolerance raised, showed it at the cathodic onset at tt: one
+attempted step of 57 ns spans the whole onset cascade (delay cell, LOW, the bridge driver, GNA,
+the first sink unit). The kit's PSP model has no Newton voltage limiting, so the attempt
+overshoots every gate by tens of volts, the floating electrodes swing by hundreds, PBIAS reaches
+1.6e6 V, and the 101st iterate is NaN. ngspice starts each retry from the last iterate rather
+than from the last accepted point, so every retry is NaN too, and the step is cut by 8 until it
+stops. The node it names is only the first of its list that missed the convergence test before
+the NaN, which is why the named node changes with any edit of the deck.
 
-No fix is in place. The wire-load estimate stays at 150 fF, because an estimate is not tuned to
-steer the integrator, and the ten cases are listed misses in signoff/pending. The VDDL-loss
-case at ss_cold and the five supply-order cases at tt, which stopped the same way before, now
-run to their end and pass, so their rows were taken out. All four safety decks were run at
-their corners with ``scripts/safety.py``: 41 cases passed and 11 are listed misses.
+Whether a run meets such an attempt depends on its step history, not on the circuit, so a run
+can stop after an unrelated change (a wire-load estimate of 150 fF against 140 fF, the
+extracted core, a perturbed supply ramp). A tighter truncation tolerance keeps the steps short
+where the cascades start, and it made every case here run through. The co-simulated pulse
+benches already run with 1, which XSPICE sets (see CPU time of a pulse), and the safety decks,
+which have no XSPICE instance, now set ``trtol=1`` themselves. Before that, the ANOD to
+DISCHARGE deck stopped at 10.30 us and supply_order at 0.770 ms, both at tt, once the extracted
+core and the ramp bias were in. The option is the decks' own, so no other bench moves.
 
 Open observations
 -----------------
@@ -346,11 +347,9 @@ reads them.
   (idd_peak_discharge_ma, pulse_hi), when PD rises and the onset, DAC, sink and reference all
   switch off at once.
 - With VDDL held at 0.6 V, each shifter's input inverter half-drives its pull-down against a
-  latch that holds 1, and VDD draws 10.6 uA at ss_cold (safety deck supply_order). No electrode
-  current flows, because VDDLOK holds everything powered down.
-- When VDDL drops, the long comparator NMOS of ``vddl_det`` drags its sense node several volts
-  below VSS in simulation, and after a joint power-up VDDLOK settles only after 8.7 us at
-  ss_cold and 14.5 us at ss_cold with VDD at 3.6 V (block testbench of ``vddl_det``).
+  latch that holds 1, and VDD draws 9.7 uA at ss_cold against the deck's own 10 uA (safety
+  bench supply_order). No electrode current flows, because VDDLOK holds everything powered
+  down.
 - ``rshunt=1e12`` is set for every simulation, because the high-impedance electrodes in sleep
   and several off stacks made the gear integrator stop with "timestep too small". It adds at
   most a few pA a node.
@@ -610,7 +609,9 @@ The Newton iteration therefore fails at a switching edge inside a long step, and
 junction network ngspice does not recover by cutting the step. The model card is the kit's, so
 the decks now keep the step short: 10 ns everywhere except the 1 ms VDDL ramp, which runs at
 20 ns (52,869 time points, 106,947 Newton iterations and 220 s at tt), and their logic rail has
-2 Ohm and 20 pF. Every case then ran through at each of its corners.
+2 Ohm and 20 pF. Every case then ran through at each of its corners. With the extracted core and the ramp
+bias in, two decks stopped again at tt, and the decks now also set ``trtol=1`` (see Newton
+attempts that run off, which traces the mechanism).
 
 The decks also dropped their own ``rshunt`` of 1 to 3 GOhm. It loaded the VDDL detector, so
 VDDLOK rose near 1.07 V on the ramp at tt instead of 0.92 V, and it drew about 0.9 uA from VDD

@@ -3,7 +3,7 @@ Camtide end of the anodic phase into discharge, with and without the SETTLE gap
 .include ../../ip/camtide.spice
 
 * The truncation tolerance of the co-simulated pulse benches, where XSPICE sets it to 1.
-* With the default of 7 a step can span the onset cascade, a Newton attempt of the kit's
+* With the default of 7 a step can span an onset cascade, a Newton attempt of the kit's
 * MOS model then runs off to NaN, and ngspice stops with "timestep too small".
 .options trtol=1
 

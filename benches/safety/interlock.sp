@@ -1,6 +1,11 @@
 Camtide interlock, every combination of the shifted PD, CATH, ANOD, DIS and VDDLOK bits
 .include ../../ip/core.spice
 
+* The truncation tolerance of the co-simulated pulse benches, where XSPICE sets it to 1.
+* With the default of 7 a step can span an onset cascade, a Newton attempt of the kit's
+* MOS model then runs off to NaN, and ngspice stops with "timestep too small".
+.options trtol=1
+
 * COMBINATION
 * code = 16 PD + 8 CATH + 4 ANOD + 2 DIS + VDDLOK, applied at tcmd after a sleep from power-up.
 .param code=0 tcmd=4u

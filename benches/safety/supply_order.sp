@@ -2,6 +2,11 @@ Camtide logic supply absent or low with the shifter latches in either state
 .include ../../ip/core.spice
 .include ../../ip/camtide.spice
 
+* The truncation tolerance of the co-simulated pulse benches, where XSPICE sets it to 1.
+* With the default of 7 a step can span an onset cascade, a Newton attempt of the kit's
+* MOS model then runs off to NaN, and ngspice stops with "timestep too small".
+.options trtol=1
+
 * CASE
 * VDDL is held at hold_mv, or with ramp=1 rises from there to nominal over 1 ms from 5 us.
 * Each shifter starts in the state given below (1 means its OUT is high).

@@ -1,6 +1,12 @@
 Camtide logic supply lost in the middle of a cathodic phase
 .include ../../ip/core.spice
 .include ../../ip/camtide.spice
+
+* The truncation tolerance of the co-simulated pulse benches, where XSPICE sets it to 1.
+* With the default of 7 a step can span an onset cascade, a Newton attempt of the kit's
+* MOS model then runs off to NaN, and ngspice stops with "timestep too small".
+.options trtol=1
+
 .param tloss=25u
 
 * SUPPLIES
