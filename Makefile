@@ -14,7 +14,15 @@ build/seq_cosim.vvp: rtl/seq.sv benches/seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
-test: rtl pytest signoff signoff-core
+# Stages of the CI, in order, each with its wall time.
+STAGES := rtl layout pytest signoff signoff-core
+
+test:
+	@for stage in $(STAGES); do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "--- stage $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
