@@ -116,3 +116,82 @@ Second review
        with PD falling, 3 us before CATH.
      - pulse_hi and pulse_lo drive the IP from ``rtl/seq.sv`` through ngspice's d_cosim
        (Icarus) and kit 1.2 V buffers.
+
+Review of the first cut
+-----------------------
+
+The first cut was read whole: every block netlist, the pulse bench and its measurement script,
+the sequencer RTL, the sign-off configuration and pending list, and the safety runner, with
+the waveforms of pulse_hi at tt, ss_cold and ff_hot and ngspice's counts of pulse_hi at tt.
+The repairs below were then made, each with the run or row that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - A pulse costs 31,233 Newton iterations, and the sign-off makes about sixty of them,
+       with the drawn core and the model still to come on a machine that may have two cores.
+     - high
+     - The clock moved into the co-simulation wrapper, which changed no count. Standard
+       truncation control halves nothing safely, because the kit's MOS model then lets a
+       Newton attempt run off to NaN. The cost is not halved and stands in signoff/pending.
+     - ngspice's counts, printed by every pulse run (``rusage all``); the attempts in
+       doc/design_notes.rst under CPU time of a pulse; the stage times printed by .ci/run.
+   * - 9
+     - The safety decks are judged by a runner and judge of the project's own, which also
+       parses the pending list.
+     - medium
+     - Each deck is a bench of signoff/camtide.toml that prints its own figures, with rows of
+       the project's own on every case and bound of the old runner. The runner and its tests
+       are gone.
+     - Rows interlock_*, supply_order_*, vddl_loss_* and anod_to_discharge_* of
+       signoff/camtide.toml.
+   * - 10
+     - supply_order stops at tt when VDDLOK rises on the VDDL ramp, and vddl_loss at ss_cold
+       during its supply ramp, so six cases are never judged.
+     - high
+     - Both stops, and two met later, are a Newton attempt of the kit's MOS model running off
+       to NaN inside a long step. The decks run with a 10 ns step (20 ns on the 1 ms ramp),
+       a logic rail with 2 Ohm and 20 pF, and the pulse benches' truncation tolerance.
+     - The same rows at tt, ss_cold and ff_hot.
+   * - 11
+     - Low range overshoots by about 10% in each phase (the high-side ramp charges the low
+       side through the tissue on top of 150 uA), and the first phase after power-up by 18% at
+       tt and 42% at ss_cold (the electrodes float near 1.4 V and E1 dumps into SNK).
+     - high
+     - A PREDISCHARGE state discharges the electrodes before every pulse, and ``onset`` makes
+       a ramp bias for the high-side drivers that drops from 5 uA to 1.25 uA in low range.
+     - Row overshoot_lo of the project's own (pulse_lo.overshoot_pct, 0 to 10%, every corner);
+       row wakeup still holds in high range.
+   * - 12
+     - The SENSE node of ``vddl_det`` swings several volts below VSS when VDDL drops.
+     - medium
+     - The junction is simulated but sits behind the model card's 444 kOhm, and the charge
+       comes from the channel of the long pull-up. Its gate is now fed through 0.3 MOhm of
+       rhigh, and SENSE stays above -0.33 V.
+     - Block testbench of ``vddl_det`` (sense_min_v); vddl_loss prints sense_min_v at its
+       three corners.
+   * - 13
+     - idac, sink, onset and hbridge repeat the same reasons beside every copy of a unit.
+     - low
+     - Each reason is given once, at the first copy or above the group.
+     - The netlists in ip/.
+   * - 14
+     - The blocks were run only at the locked corners, which pair slow MOS with worst-case
+       passives at 3.0 V and fast MOS with best-case passives at 3.6 V.
+     - medium
+     - Each block testbench runs at slow and cold, fast and hot at 3.0 V, slow MOS with
+       best-case passives and fast MOS with worst-case passives.
+     - ``make crossings`` and its record doc/crossings.txt.
+
+Noted and left, as in the first cut: the high electrode is pushed 0.2 to 0.25 V above VDD for a
+few hundred nanoseconds when the high side opens, and it dips below VSS between the low-side
+close and the high-side ramp of the anodic onset. The first cut's CATH command reached the pin
+9.2 ns late at tt through the co-simulation's handling of a step that spans a clock edge, which
+moves the charge of a phase by about 14 pC between runs of different steps.
