@@ -3,15 +3,14 @@ lvl_shift block testbench, delays, static current and lowest VDDL
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 
-.param supply=3.3
-.param logic=1.2
+.param vdd=3.3
+.param vddl=1.2
 
 * SUPPLIES AND INPUT
-VDD VDD 0 {supply}
-VDDL VDDL 0 {logic}
-VIN IN 0 PWL(0 0 100n 0 101n {logic} 600n {logic} 601n 0)
+VDD VDD 0 {vdd}
+VDDL VDDL 0 {vddl}
+VIN IN 0 PWL(0 0 100n 0 101n {vddl} 600n {vddl} 601n 0)
 
 * SHIFTER AND LOAD
 XDUT VDD VDDL 0 IN OUT OUTB lvl_shift

@@ -4,16 +4,15 @@ vddl_det block testbench, thresholds, loss delay, static currents and power-up
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .options method=gear reltol=1e-4
 
-.param vsupply=3.3
-.param vlogic=1.2
-.csparam vsupply={vsupply}
-.csparam vlogic={vlogic}
+.param vdd=3.3
+.param vddl=1.2
+.csparam vsupply={vdd}
+.csparam vlogic={vddl}
 
 * SUPPLIES
-VDD VDD 0 PWL(0 0 2u {vsupply} 1 {vsupply})
+VDD VDD 0 PWL(0 0 2u {vdd} 1 {vdd})
 VDDL VDDL 0 PWL(0 0 1 0)
 VSS VSS 0 0
 
