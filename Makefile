@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl test pytest signoff signoff-core pulse fine-step crossings clean layout layout-png
+.PHONY: all rtl test pytest signoff signoff-core pulse fine-step crossings crossings-record clean layout layout-png
 
 all: rtl
 
@@ -59,11 +59,22 @@ layout-png: build/gds/core.gds
 # CROSSINGS
 # Each block testbench at the crossings of slow and fast MOS with the supply, temperature and
 # passive corners that the locked corners leave out. Outside CI; doc/crossings.txt is the
-# committed record that this target writes, failures included.
+# committed record that these targets write, failures included.
 BLOCKS := cgm_ref lvl_shift vddl_det idac sink hbridge discharge onset
+CROSSINGS := ss_cold_3v0 ff_hot_3v0 ss_bcs_hot_3v0 ff_wcs_cold_3v6
+CROSSING_BENCHES := $(BLOCKS) pulse_hi
 
-crossings:
+crossings: rtl layout
+	{ $(SIGNOFF) sim benches/blocks/crossings.toml $(CROSSING_BENCHES) -j 4 --samples 0 --out build/signoff/crossings 2>&1; \
+	  echo "signoff sim exit status $$?"; } > build/crossings.log
+	$(MAKE) --no-print-directory crossings-record
+
+crossings-record:
 	{ echo "Block testbenches at the crossings, written by make crossings on $$(date -u +%Y-%m-%d)."; \
-	  echo "Configuration benches/blocks/crossings.toml, schematic blocks."; echo; \
-	  $(SIGNOFF) sim benches/blocks/crossings.toml $(BLOCKS) -j 4 --samples 0 --out build/signoff/crossings 2>&1; \
-	  echo "signoff sim exit status $$?"; } > doc/crossings.txt
+	  echo "Configuration benches/blocks/crossings.toml: schematic blocks, and pulse_hi on the whole circuit with the extracted core."; echo; \
+	  echo "SUMMARY BY SIGNOFF SIM"; cat build/crossings.log; \
+	  for block in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	    echo; echo "FIGURES OF $$block AT $$corner"; \
+	    log=build/signoff/crossings/spec/$$block/$$corner/run.log; \
+	    if [ -f $$log ]; then grep -E "^[a-z_0-9]+ += " $$log | awk '{print $$1, "=", $$3}'; else echo "no run log"; fi; \
+	  done; done; } > doc/crossings.txt
