@@ -330,6 +330,78 @@ which have no XSPICE instance, now set ``trtol=1`` themselves. Before that, the 
 DISCHARGE deck stopped at 10.30 us and supply_order at 0.770 ms, both at tt, once the extracted
 core and the ramp bias were in. The option is the decks' own, so no other bench moves.
 
+Crossings
+---------
+
+The locked corners pair slow MOS with worst-case passives at 3.0 V and fast MOS with best-case
+passives at 3.6 V. ``make crossings`` runs every block testbench, and pulse_hi on the whole
+circuit with the extracted core, at four crossings of its own: slow and cold at 3.0 V, fast and
+hot at 3.0 V, slow MOS with best-case passives at 70 C and 3.0 V, and fast MOS with worst-case
+passives at 0 C and 3.6 V. Its record is doc/crossings.txt. No block stopped working and no
+figure left its block's budget, so no row was added. The figures that decide it, from the run
+of 2026-12-21 (schematic blocks, extracted core in pulse_hi):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ss, 0 C, 3.0 V
+     - ff, 70 C, 3.0 V
+     - ss, bcs, 70 C, 3.0 V
+     - ff, wcs, 0 C, 3.6 V
+   * - Reference unit current (uA)
+     - 4.08
+     - 6.20
+     - 6.26
+     - 4.15
+   * - Lowest VDDL at which a shifter switches (V)
+     - 0.70
+     - 0.50
+     - 0.64
+     - 0.56
+   * - Rising threshold of VDDLOK (V)
+     - 0.930
+     - 0.801
+     - 0.865
+     - 0.949
+   * - Bridge on-resistance, PMOS and NMOS (Ohm)
+     - 35, 22
+     - 26, 24
+     - 40, 28
+     - 23, 19
+   * - Discharge switch on-resistance (Ohm)
+     - 28
+     - 32
+     - 36
+     - 23
+   * - Sink compliance at high range, 150 uA in (V)
+     - 0.30
+     - 0.32
+     - 0.33
+     - 0.29
+   * - pulse_hi full-scale error, cathodic and anodic (%)
+     - +0.25, +0.30
+     - +0.02, +0.13
+     - -0.05, +0.07
+     - +0.49, +0.56
+   * - pulse_hi overshoot, largest phase (%)
+     - 0.75
+     - 0.79
+     - 0.91
+     - 1.03
+   * - pulse_hi wake-up (us)
+     - 7.20
+     - 5.33
+     - 5.39
+     - 7.65
+
+The crossing of slow MOS with best-case passives is the one the locked corners miss for
+headroom: the reference runs as fast as at ff_hot, so full scale is 1.87 mA, while the switches
+are slow and the supply is 3.0 V. The sink still holds its current there. The VDDLOK threshold
+stays at least 0.22 V above the lowest VDDL at which a shifter switches, at every crossing, and
+below the 1.08 V of the lowest logic supply.
+
 Open observations
 -----------------
 
