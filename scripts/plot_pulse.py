@@ -45,7 +45,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveforms")
     parser.add_argument("output")
-    parser.add_argument("--title", default="Camtide pulse, high range full scale, tt (schematic)")
+    parser.add_argument("--title", default="Camtide pulse, high range full scale, tt (extracted core)")
     args = parser.parse_args()
     plot(args.waveforms, args.output, args.title)
 
