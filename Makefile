@@ -75,6 +75,7 @@ crossings-record:
 	  echo "SUMMARY BY SIGNOFF SIM"; cat build/crossings.log; \
 	  for block in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	    echo; echo "FIGURES OF $$block AT $$corner"; \
-	    log=build/signoff/crossings/spec/$$block/$$corner/run.log; \
-	    if [ -f $$log ]; then grep -E "^[a-z_0-9]+ += " $$log | awk '{print $$1, "=", $$3}'; else echo "no run log"; fi; \
+	    run=build/signoff/crossings/spec/$$block/$$corner; \
+	    if [ -f $$run/run.log ]; then cat $$run/run.log $$(ls $$run/post.log 2>/dev/null) \
+	      | grep -E "^[a-z_0-9]+ += " | awk '{print $$1, "=", $$3}'; else echo "no run log"; fi; \
 	  done; done; } > doc/crossings.txt
