@@ -330,6 +330,13 @@ which have no XSPICE instance, now set ``trtol=1`` themselves. Before that, the 
 DISCHARGE deck stopped at 10.30 us and supply_order at 0.770 ms, both at tt, once the extracted
 core and the ramp bias were in. The option is the decks' own, so no other bench moves.
 
+The sign-off run of 2026-12-21 met one more stop, in mismatch sample 7 at tt of both pulse
+benches, which share their first 12 us. The same probe, on a copy of that run, showed a quiet
+circuit in sleep: the last point was accepted at 9.5127 us, and the very first iterate of the
+next attempt, 20 ps later, is NaN on every probed node, with no run-off before it. Nothing in the
+bench or the circuit switches there, so this stop is listed in signoff/pending as a fault of the
+simulator, with the statistic of the other 15 samples.
+
 Crossings
 ---------
 
@@ -683,7 +690,11 @@ the decks now keep the step short: 10 ns everywhere except the 1 ms VDDL ramp, w
 20 ns (52,869 time points, 106,947 Newton iterations and 220 s at tt), and their logic rail has
 2 Ohm and 20 pF. Every case then ran through at each of its corners. With the extracted core and the ramp
 bias in, two decks stopped again at tt, and the decks now also set ``trtol=1`` (see Newton
-attempts that run off, which traces the mechanism).
+attempts that run off, which traces the mechanism). With that tolerance the interlock and
+supply_order decks run at a 50 ns step (100 ns on the ramp) and still run through at their
+corners: supply_order takes 27,800 Newton iterations at tt instead of 124,400, and the interlock
+deck 91,900 instead of 170,000, with the same figures to three digits (``signoff sim`` at tt,
+ss_cold and ff_hot).
 
 The decks also dropped their own ``rshunt`` of 1 to 3 GOhm. It loaded the VDDL detector, so
 VDDLOK rose near 1.07 V on the ramp at tt instead of 0.92 V, and it drew about 0.9 uA from VDD

@@ -67,8 +67,8 @@ rshunt dl e2 25k
 .save v(pdh) i(vie) i(vvdd) i(vvdac)
 
 .control
-* The step is held at 10 ns. With the longer steps used before, the Newton iteration failed
-* in the junction network of the kit's hv MOS model at switching edges and ngspice stopped
+* The step is held at 50 ns. With longer steps and the default truncation tolerance, the
+* Newton iteration failed in the kit's hv MOS model at switching edges and ngspice stopped
 * with "timestep too small".
 
 * A phase is legal with PD low, VDDLOK high, DIS low and exactly one of CATH and ANOD.
@@ -77,7 +77,7 @@ rshunt dl e2 25k
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset
-  tran 10n 16u 0 10n
+  tran 10n 16u 0 50n
   echo interlock code $code
 
   let bits = $code

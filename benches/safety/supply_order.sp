@@ -67,9 +67,9 @@ rshunt dl e2 25k
 .save v(vdd) v(vddl) i(vie) i(vvdd) v(xdut.vddlok) v(xdut.cathh) v(xdut.anodh)
 
 .control
-* The step is held at 10 ns in the held cases and at 20 ns on the ramp. With the longer
-* steps used before, the Newton iteration failed in the junction network of the kit's hv
-* MOS model at switching edges and ngspice stopped with "timestep too small".
+* The step is held at 50 ns in the held cases and at 100 ns on the ramp. With longer steps
+* and the default truncation tolerance, the Newton iteration failed in the kit's hv MOS model
+* at switching edges and ngspice stopped with "timestep too small".
 
 * HELD VDDL
 * VDDL at 0 V and at 600 mV, every latch at 1 and then at 0. The CATH and ANOD latches
@@ -85,7 +85,7 @@ foreach hold_mv 0 600
     alterparam s_rng = $state
     alterparam s_t = $state
     reset
-    tran 10n 20u 0 10n
+    tran 10n 20u 0 50n
     echo supply_order vddl $hold_mv mV latches $state
 
     let forced = $state
@@ -126,7 +126,7 @@ alterparam s_dis = 0
 alterparam s_rng = 1
 alterparam s_t = 1
 reset
-tran 20n 1.05m 0 20n
+tran 20n 1.05m 0 100n
 echo supply_order vddl ramp
 
 let supply = v(vdd)[1]
