@@ -7,16 +7,19 @@ is grounded and there is no negative rail, so one current sink under an H-bridge
 current between the electrodes E1 and E2. Both phases use the same sink, DAC code and turn-on
 sequence, so the charge balance does not rest on two matched sources.
 
-The stimulator sleeps between pulses and wakes for each one. Every phase starts with a
+The stimulator sleeps between pulses and wakes for each one. Each pulse starts by shorting both
+electrodes to VSS for a few microseconds, so every phase starts from the same electrode voltages,
+and the electrodes are left at high impedance in sleep. Every phase then starts with a
 peak-reduced turn-on: the low-side switch closes with the first sink unit, the high side then
-closes through a current-starved gate driver whose Miller capacitor ramps the high electrode
-over about 2 us, and the remaining nine units switch on in three steps, one delay apart. The
-delays come from current-starved cells biased from the reference.
+closes through a current-starved gate driver whose Miller capacitor ramps the high electrode,
+and the remaining nine units switch on in three steps, one delay apart. The delays come from
+current-starved cells biased from the reference. The ramp takes about 2 us in high range and
+runs four times slower in low range, where the first unit is already the whole current.
 
 ```
  1.2 V logic              VDD domain (sg13_hv)
  seq.sv --PD,CATH,ANOD,--> lvl_shift x15 --> onset (delay cells, interlock) --LOWC,HIGHC,LOWA,HIGHA--> hbridge --E1,E2--> electrode
-          DIS,RANGE,T[9:0]     vddl_det --VDDLOK--^   |  SEG[3:0]        DISEN --> discharge         ^ SNK
+          DIS,RANGE,T[9:0]     vddl_det --VDDLOK--^   |  SEG[3:0], NRAMP  DISEN --> discharge        ^ SNK
                                                       v                                            |
                                  cgm_ref --PBIAS,NBIAS--> idac --IOUT--> sink ---------------------+
 ```
@@ -30,54 +33,89 @@ delays come from current-starved cells biased from the reference.
 | `sink` | ip/sink.spice | wide-swing cascode NMOS mirror, ratio 1 or 10 in segments of 1, 3, 3 and 3 units |
 | `hbridge` | ip/hbridge.spice | PMOS and NMOS switches with their gate drivers |
 | `discharge` | ip/discharge.spice | NMOS switches from each electrode to VSS |
-| `onset` | ip/onset.spice | current-starved delay chain and safety interlock |
-| `core` | ip/core.spice | idac, sink and hbridge, the cell to be drawn |
+| `onset` | ip/onset.spice | current-starved delay chain, safety interlock and the range-selected ramp bias NRAMP |
+| `core` | ip/core.spice, layout/core.py | idac, sink and hbridge, drawn as one common-centroid cell |
 | `camtide` | ip/camtide.spice | top level |
 | `seq` | rtl/seq.sv | pulse sequencer, 1 MHz, 1.2 V domain |
 
+The sequencer runs each pulse through these states. Every length is a configuration input,
+latched with the code and the range when the pulse starts.
+
+| State | Cycles (default) | PD | CATH | ANOD | DIS |
+|---|---|---|---|---|---|
+| SLEEP | to the end of the 5000-cycle period | 1 | 0 | 0 | 0 |
+| PREDISCHARGE | 3 | 1 | 0 | 0 | 1 |
+| WAKE | 3 | 0 | 0 | 0 | 0 |
+| CATHODIC | 100 | 0 | 1 | 0 | 0 |
+| INTERPHASE | 20 | 0 | 0 | 0 | 0 |
+| ANODIC | 100 | 0 | 0 | 1 | 0 |
+| SETTLE | 2 | 0 | 0 | 0 | 0 |
+| DISCHARGE | 2500 | 1 | 0 | 0 | 1 |
+
 ## Results
 
-Every figure below comes from the schematic (the whole circuit still simulates the schematic core), in the run
-`signoff run signoff/camtide.toml` of 2026-12-20, which ended SIGNOFF OPEN. The range is over the
-five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says otherwise. Rows of
-the specification that need the extracted core (E) are held to the schematic until the layout
-exists.
+The figures below come from the sign-off run of 2026-12-21, `signoff run signoff/camtide.toml`
+and `signoff run signoff/core.toml` as .ci/run makes them. The whole circuit simulates the drawn
+core from its extracted layout (capacitance only) and every other block from its schematic. The
+range is over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says
+otherwise. E marks the rows that the specification holds on the extracted core, S those that it
+holds on the schematic, and M those of the model.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Charge per phase, high-range full scale, typical | 135 to 165 nC | 145.1 to 145.3 nC | tt |
-| Charge per phase, high-range full scale | 75 to 225 nC | 118.3 to 186.1 nC | ss_cold to ff_hot |
-| High-range full-scale error against ten times the DAC current (E) | within 3% | +0.02 to +0.32% | every corner at 3.0 V |
-| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.08% | tt |
-| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | +0.07% | tt |
-| Wake-up to within 2% (S) | at most 10 us | 5.6 to 7.2 us | ff_hot to ss_cold |
-| Onset overshoot, high-range full scale (E) | 0 to 10% | 0.56 to 0.98% | every corner |
-| Quiescent overhead, high-range full scale (S) | at most 400 uA | 175 uA | tt |
-| Reference current after start-up (slow ramp, power-down release) | 1 to 30 uA | 4.09 to 6.34 uA | ss_cold to ff_hot |
-| Low-range full-scale error (stretch) | within 2% | +0.33 to +0.66% | every corner |
-| Power-down supply current (stretch) | below 0.5 uA | 0.047 uA | ff_hot |
+| Charge per phase, high-range full scale, typical | 135 to 165 nC | 145.13 to 145.24 nC | tt |
+| Charge per phase, high-range full scale | 75 to 225 nC | 118.2 to 186.1 nC | ss_cold to ff_hot |
+| High-range full-scale error against ten times the DAC current (E) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
+| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.094 to -0.063% from 15 samples; sample 7 stopped in ngspice (pending) | tt |
+| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.56 to +0.37% from 15 samples; sample 7 stopped in ngspice (pending) | tt |
+| Wake-up to within 2% (S) | at most 10 us | 5.61 to 7.20 us | ff_hot to ss_cold |
+| Onset overshoot, high-range full scale (E) | 0 to 10% | 0.50 to 0.87% | every corner |
+| Quiescent overhead, high-range full scale (S) | at most 400 uA | 180 uA | tt |
+| Reference current after start-up (slow ramp, power-down release), schematic reference | 1 to 30 uA | 4.09 to 6.34 uA | ss_cold to ff_hot |
+| Low-range full-scale error (stretch) | within 2% | +0.32 to +0.64% | every corner |
+| Power-down supply current (stretch) | below 0.5 uA | 0.048 uA | ff_hot |
+| Onset overshoot, low-range full scale (the project's own row) | 0 to 10% | 2.15 to 2.47% | every corner |
+| Drawn core alone, high-range full-scale error (E, signoff/core.toml) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
 | Double-layer voltage after 1000 pulses (M) | within 10 mV | not built yet | |
 | Model against transistors, charge per phase (M) | within 3% | not built yet | |
 | Sequencer testbench, reset test and flow | see signoff/pending | not built yet | |
 
 Full scale follows the untrimmed reference: 1.22 mA at ss_cold and 1.90 mA at ff_hot against
-1.49 mA at tt. The same run's pulse_hi and pulse_lo benches also print the peak supply current
-at each turn-off, the highest electrode voltage of each phase and the electrode voltages 30 us
-into discharge, which the design review asks for. `make fine-step` repeats pulse_hi at tt with a
-ten times finer maximum time step: the overshoot was 0.848% and 0.874% there against 0.848% and
-0.873% at the normal step (schematic).
+1.49 mA at tt. The pulse benches also print the peak supply current at each turn-off, the
+highest electrode voltage of each phase and the electrode voltages 30 us into discharge, which
+the design review asks for. `make fine-step` repeats pulse_hi at tt with a ten times finer
+maximum time step. On 2026-12-21 it gave an overshoot of 0.75056% and 0.78562% against 0.75080%
+and 0.78552% at the normal step (extracted core).
+
+A pulse_hi run at tt costs 32,434 Newton iterations in ngspice, against an aim of 15,000. The
+attempts to halve it are in doc/design_notes.rst (CPU time of a pulse), and the cost stands in
+signoff/pending.
 
 ![One pulse at tt](doc/pulse_tt.png)
 
-The plot is written by `make pulse` (scripts/plot_pulse.py on the pulse_hi run at tt, schematic).
-The lower panel shows the stepped onset: the first unit with the low side, the high electrode's
-ramp, then three steps of three units.
+The plot is written by `make pulse` (scripts/plot_pulse.py on the pulse_hi run at tt, extracted
+core). The middle panel shows the predischarge before the pulse, and the lower panel the stepped
+onset: the first unit with the low side, the high electrode's ramp, then three steps of three
+units.
 
-The safety decks of `make test` (scripts/safety.py) cover the interlock over all 32 combinations
-of the shifted PD, CATH, ANOD, DIS and VDDLOK bits, VDD before VDDL with every shifter forced into
-both states, VDDL lost in mid-phase, and the ANODIC to DISCHARGE transition with and without
-SETTLE. In the run of 2026-12-20, 45 cases passed and 7 are listed misses in signoff/pending:
-six because ngspice stops with "timestep too small" and one supply-current miss at VDDL 0.6 V.
+### Safety
+
+The sign-off configuration also holds rows of the project's own on what no row of the
+specification covers, each on a bench in benches/safety/. Every one was met in the same run.
+
+| Bench | Cases | Worst figure against its bound | Corners |
+|---|---|---|---|
+| interlock | every combination of the shifted PD, CATH, ANOD, DIS and VDDLOK bits | leakage 2.6 pA (0.1 uA), legal phase 1.49 mA (0.75 mA), overhead 180 uA (400 uA), shoot-through 1.78 mA (10 mA) | tt |
+| supply_order | VDD before VDDL, VDDL at 0 V and 0.6 V, every shifter forced to 1 and to 0, and a 1 ms VDDL ramp | leakage 0.028 uA (0.1 uA), VDD current 9.73 uA at 0.6 V and ss_cold (10 uA), VDDLOK 236 us after CATH clears (after it) | tt, ss_cold, ff_hot |
+| vddl_loss | VDDL lost in a cathodic phase | current off after 82 ns (1 us), leakage 9.5 pA after | tt, ss_cold, ff_hot |
+| anod_to_discharge | ANODIC into DISCHARGE with and without SETTLE | shoot-through 1.42 mA (5 mA), charge after DISEN 20 pC (50 pC) | tt |
+
+### Crossings
+
+`make crossings` runs every block testbench and pulse_hi at four corners that the locked ones
+leave out: slow and cold at 3.0 V, fast and hot at 3.0 V, slow MOS with best-case passives and
+fast MOS with worst-case passives. No block stopped working there. The record of 2026-12-21 is
+doc/crossings.txt, and doc/design_notes.rst sums it up.
 
 ## Layout
 
@@ -87,7 +125,7 @@ signoff/core.toml of kind analog, checks the cell alone: DRC in the kit's KLayou
 against ip/core.spice with idac, sink and hbridge, and row core_fullscale on the extracted
 netlist. That row's bench, benches/core_fullscale.sp, biases the drawn core from a copy of the
 schematic reference and drives the electrode through one cathodic and one anodic phase at
-high-range full scale. In the run `signoff run signoff/core.toml` of 2026-12-20, which ended
+high-range full scale. In the run `signoff run signoff/core.toml` of 2026-12-21, which ended
 SIGNOFF PASS:
 
 | Check | Result |
@@ -107,12 +145,15 @@ described in doc/design_notes.rst.
 ## Use
 
 The project needs ngspice 45 with its d_cosim code model and Icarus Verilog 13 (libvvp), the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`,
-the sign-off command of this workplace. On a fresh machine with those tools:
+IHP SG13G2 kit under `PDK_ROOT`, KLayout with a Python that has its module (`PYTHON_EXE`),
+Magic and Netgen for the sign-off's LVS, Python 3 with the packages in requirements.txt, and
+`signoff`, the sign-off command of this workplace. On a fresh machine with those tools:
 
 ```
 make pulse    # one biphasic pulse at typical, plotted to doc/pulse_tt.png
-make test     # measurement-script tests, safety decks, and signoff run on both configurations
+make test     # build, measurement-script tests and signoff run on both configurations, with stage times
+make crossings  # block testbenches at the crossings, recorded in doc/crossings.txt (outside CI)
+make fine-step  # pulse_hi at tt with a ten times finer maximum step
 make layout   # build/gds/core.gds from layout/core.py
 ```
 
@@ -128,9 +169,9 @@ yet and every part of the specification that is not built yet, each with its rea
 |---|---|
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | the sequencer |
-| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown), the co-simulation wrapper, block testbenches in benches/blocks/ and safety decks in benches/safety/ |
+| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown), the core's own testbench, the co-simulation wrapper, block testbenches and the crossings configuration in benches/blocks/, safety benches in benches/safety/ |
 | scripts/ | measurement and plotting scripts |
 | tests/ | tests of the scripts; planted faults in tests/cases/faults/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | layout/ | the core's layout script and the script that draws its picture |
 | doc/ | design review, design notes and plots |
