@@ -10,7 +10,7 @@ XCS SENSE VDD cap_cmim w=3u l=3u $ holds SENSE at VDD during a fast VDD ramp
 * The pull-up gate is fed from VDDL through about 0.3 MOhm. When VDDL drops in nanoseconds, the
 * 1 pF channel of MPU fills and draws about 0.4 pC from SENSE, which took SENSE about 4 V below
 * VSS and forward-biased the drain junction of MN1. Spread over 0.3 us, the kick outruns it.
-XRPG VDDL PG VSS rhigh w=0.5u l=100u $ about 0.3 MOhm, negligible lag on a 1 ms VDDL ramp
+XRPG VDDL PG VSS rppd w=0.5u l=640u $ about 0.32 MOhm, negligible lag on a 1 ms VDDL ramp
 
 * LOSS KICK
 * A fast VDDL drop couples KICK about 1 V below VDD and MK pulls SENSE up within tens of ns.
