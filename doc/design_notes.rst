@@ -656,6 +656,13 @@ a joint power-up in 5.0 us at tt and 7.1 us at ss_cold instead of 5.8 us and 8.7
 cascode under MPU, with a capacitor on its source, was tried first. It kept SENSE above -0.3 V
 too, but it lengthened the settling at ss_cold to 13 us.
 
+That filter was first drawn in ``rhigh``. The design takes its resistors from ``rppd``, so the
+filter is now ``rppd`` of 0.5 um by 640 um (about 0.32 MOhm at tt, against 0.32 MOhm of the
+``rhigh`` strip). With it SENSE stays above -0.20 V at ss_cold in the block testbench and above
+-0.22 V at tt in vddl_loss, and VDDLOK settles after a joint power-up in 7.6 us at ss_cold
+(block testbench of ``vddl_det`` at the crossing of slow and cold, and ``signoff sim`` of
+vddl_loss at tt, schematic).
+
 The same series resistance sits behind every sg13_hv junction and grows with L/W. The long
 devices are MPU (5.6 MOhm), MN7 of ``cgm_ref`` (1.1 MOhm), MN1 and the gate pull-up M5 of
 ``discharge`` (444 kOhm), and the NCAS switches of ``sink`` and the latch PMOS of ``lvl_shift``

@@ -174,7 +174,7 @@ The repairs below were then made, each with the run or row that shows it.
      - medium
      - The junction is simulated but sits behind the model card's 444 kOhm, and the charge
        comes from the channel of the long pull-up. Its gate is now fed through 0.3 MOhm of
-       rhigh, and SENSE stays above -0.33 V.
+       rppd, and SENSE stays above -0.33 V.
      - Block testbench of ``vddl_det`` (sense_min_v); vddl_loss prints sense_min_v at its
        three corners.
    * - 13
