@@ -368,9 +368,9 @@ of 2026-12-21 (schematic blocks, extracted core in pulse_hi):
      - 0.64
      - 0.56
    * - Rising threshold of VDDLOK (V)
-     - 0.930
+     - 0.929
      - 0.801
-     - 0.865
+     - 0.866
      - 0.949
    * - Bridge on-resistance, PMOS and NMOS (Ohm)
      - 35, 22
