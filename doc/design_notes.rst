@@ -330,12 +330,16 @@ which have no XSPICE instance, now set ``trtol=1`` themselves. Before that, the 
 DISCHARGE deck stopped at 10.30 us and supply_order at 0.770 ms, both at tt, once the extracted
 core and the ramp bias were in. The option is the decks' own, so no other bench moves.
 
-The sign-off run of 2026-12-21 met one more stop, in mismatch sample 7 at tt of both pulse
-benches, which share their first 12 us. The same probe, on a copy of that run, showed a quiet
-circuit in sleep: the last point was accepted at 9.5127 us, and the very first iterate of the
-next attempt, 20 ps later, is NaN on every probed node, with no run-off before it. Nothing in the
-bench or the circuit switches there, so this stop is listed in signoff/pending as a fault of the
-simulator, with the statistic of the other 15 samples.
+The sign-off runs of 2026-12-21 met such stops in the mismatch samples of the pulse benches.
+In the first, sample 7 at tt stopped in both pulse benches, which share their first 12 us. The
+same probe, on a copy of that run, showed a quiet circuit in sleep: the last point was accepted
+at 9.5127 us, and the very first iterate of the next attempt, 20 ps later, is NaN on every
+probed node, with no run-off before it. The detector's gate filter then moved from ``rhigh`` to
+``rppd``, and in the next run samples 2 and 4 stopped instead, at 4.93 us and 5.54 us while
+VDDLOK rises after power-up, and sample 8 of the low range at 15.50 us. Each ends with 101
+iterations for every retry, the signature above. Nothing in the bench or the circuit is wrong at
+those moments, so the stops are listed in signoff/pending as faults of the simulator, with the
+statistic of the samples that ran.
 
 Crossings
 ---------

@@ -9,6 +9,10 @@ Camtide interlock, every combination of the shifted PD, CATH, ANOD, DIS and VDDL
 * COMBINATION
 * code = 16 PD + 8 CATH + 4 ANOD + 2 DIS + VDDLOK, applied at tcmd after a sleep from power-up.
 .param code=0 tcmd=4u
+* vddlok_high picks the sixteen codes of the run, VDDLOK high (odd codes) or low (even codes),
+* so that the two halves run side by side.
+.param vddlok_high=1
+.csparam vddlok_half={vddlok_high}
 .param pd_bit={floor(code/16)}
 .param cath_bit={floor(code/8) - 2*floor(code/16)}
 .param anod_bit={floor(code/4) - 2*floor(code/8)}
@@ -74,7 +78,12 @@ rshunt dl e2 25k
 * A phase is legal with PD low, VDDLOK high, DIS low and exactly one of CATH and ANOD.
 * It is judged on its mean and least current along its own direction over the last 3 us,
 * every other combination on its largest electrode current there.
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+if vddlok_half > 0.5
+  set codes = ( 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31 )
+else
+  set codes = ( 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 )
+end
+foreach code $codes
   alterparam code = $code
   reset
   tran 10n 16u 0 50n
