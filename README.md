@@ -55,7 +55,8 @@ latched with the code and the range when the pulse starts.
 ## Results
 
 The figures below come from the sign-off run of 2026-12-21, `signoff run signoff/camtide.toml`
-and `signoff run signoff/core.toml` as .ci/run makes them. The whole circuit simulates the drawn
+and `signoff run signoff/core.toml` as .ci/run made them on a clean clone (SIGNOFF OPEN and
+SIGNOFF PASS). The rows that ngspice could not finish are explained in signoff/pending. The whole circuit simulates the drawn
 core from its extracted layout (capacitance only) and every other block from its schematic. The
 range is over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says
 otherwise. E marks the rows that the specification holds on the extracted core, S those that it
@@ -66,8 +67,8 @@ holds on the schematic, and M those of the model.
 | Charge per phase, high-range full scale, typical | 135 to 165 nC | 145.13 to 145.24 nC | tt |
 | Charge per phase, high-range full scale | 75 to 225 nC | 118.2 to 186.1 nC | ss_cold to ff_hot |
 | High-range full-scale error against ten times the DAC current (E) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
-| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.094 to -0.063% from 15 samples; sample 7 stopped in ngspice (pending) | tt |
-| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.56 to +0.37% from 15 samples; sample 7 stopped in ngspice (pending) | tt |
+| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.097 to -0.060% from 14 samples; ngspice stopped samples 2 and 4 (pending) | tt |
+| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.52 to +0.36% from 13 samples; ngspice stopped samples 2, 4 and 8 (pending) | tt |
 | Wake-up to within 2% (S) | at most 10 us | 5.61 to 7.20 us | ff_hot to ss_cold |
 | Onset overshoot, high-range full scale (E) | 0 to 10% | 0.50 to 0.87% | every corner |
 | Quiescent overhead, high-range full scale (S) | at most 400 uA | 180 uA | tt |
