@@ -157,8 +157,9 @@ The repairs below were then made, each with the run or row that shows it.
        during its supply ramp, so six cases are never judged.
      - high
      - Both stops, and two met later, are a Newton attempt of the kit's MOS model running off
-       to NaN inside a long step. The decks run with a 10 ns step (20 ns on the 1 ms ramp),
-       a logic rail with 2 Ohm and 20 pF, and the pulse benches' truncation tolerance.
+       to NaN inside a long step. The decks run with the pulse benches' truncation
+       tolerance, a maximum step of 10 ns (vddl_loss, anod_to_discharge) or 50 ns (interlock,
+       supply_order; 100 ns on the 1 ms ramp), and a logic rail with 2 Ohm and 20 pF.
      - The same rows at tt, ss_cold and ff_hot.
    * - 11
      - Low range overshoots by about 10% in each phase (the high-side ramp charges the low
