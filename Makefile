@@ -4,9 +4,9 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl test pytest signoff signoff-core pulse fine-step crossings crossings-record clean layout layout-png
+.PHONY: all rtl model test pytest signoff signoff-core pulse fine-step crossings crossings-record clean layout layout-png
 
-all: rtl
+all: rtl model
 
 rtl: build/seq_cosim.vvp
 
@@ -14,8 +14,15 @@ build/seq_cosim.vvp: rtl/seq.sv benches/seq_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
+# MODEL
+model: build/camtide.osdi
+
+build/camtide.osdi: model/camtide.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # Stages of the CI, in order, each with its wall time.
-STAGES := rtl layout pytest signoff signoff-core
+STAGES := rtl model layout pytest signoff signoff-core
 
 test:
 	@for stage in $(STAGES); do \
@@ -27,7 +34,7 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	$(SIGNOFF) run $(CONFIG)
 
 pulse: rtl layout
