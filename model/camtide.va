@@ -8,6 +8,9 @@
 // Smooth logic level of a 1.2 V input, 0 to 1
 `define LEVEL(pin) (0.5 * (1.0 + tanh((V(pin, vss) - 0.5 * V(vddl, vss)) / vlogic)))
 
+// Smooth step of x about zero, 0 to 1
+`define STEP(x, width) (0.5 * (1.0 + tanh((x) / (width))))
+
 module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
                      t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, e1, e2);
     inout vdd, vdac, vddl, vss, pd, cath, anod, dis, rng;
@@ -16,94 +19,110 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
     electrical t0, t1, t2, t3, t4, t5, t6, t7, t8, t9, e1, e2;
 
     // STATE NODES
-    // Each is a level from 0 to 1 on a capacitance of 1 uF, so that its time constants in
-    // microseconds give currents near 1 A and every time dependence is a ddt on one of them.
-    electrical bias;                  // reference and DAC bias
-    electrical cenv, cout, crate;     // cathodic envelope, onset output and its rate
-    electrical aenv, aout, arate;     // anodic envelope, onset output and its rate
-    electrical disen;                 // discharge switch gate
+    // Each is a level from 0 to 1 on 1 uF, so that time constants in microseconds give
+    // currents near 1 A. Every time dependence of the model is a ddt on one of them.
+    electrical bias;                        // reference and DAC bias
+    electrical cfirst, cramp, crest, crate; // cathodic first unit, high-side ramp, other units and their rate
+    electrical afirst, aramp, arest, arate; // the same, anodic
+    electrical disen;                       // discharge switch gate
 
     // GAIN
-    parameter real unit_hi = 150e-6 from (0:inf);      // electrode current per DAC unit, high range (A)
-    parameter real unit_lo = 15e-6 from (0:inf);       // the same, low range (A)
-    parameter real anodic_gain = 1.0 from (0.5:2.0);   // anodic over cathodic current, high range
+    parameter real unit_hi = 150e-6 from (0:inf);        // electrode current per DAC unit, high range (A)
+    parameter real unit_lo = 15e-6 from (0:inf);         // the same, low range (A)
+    parameter real anodic_gain = 1.0 from (0.5:2.0);     // anodic over cathodic current, high range
     parameter real anodic_gain_lo = 1.0 from (0.5:2.0);  // the same, low range
-    parameter real dac_unit = 15e-6 from (0:inf);      // VDAC current per unit (A)
+    parameter real dac_unit = 15e-6 from (0:inf);        // VDAC current per unit (A)
 
     // WAKE-UP
-    parameter real tau_wake = 0.8e-6 from (0:inf);     // bias time constant after PD falls (s)
+    parameter real tau_wake = 0.8e-6 from (0:inf);       // bias after PD falls (s)
 
-    // ONSET AND TURN-OFF
-    parameter real tau_on = 1.0e-6 from (0:inf);       // envelope rise, high range, cathodic (s)
-    parameter real tau_off = 0.3e-6 from (0:inf);      // envelope fall, high range, cathodic (s)
-    parameter real tau_on_anod = 1.0e-6 from (0:inf);  // the same two, anodic
-    parameter real tau_off_anod = 0.3e-6 from (0:inf);
-    parameter real f_onset = 1.0e6 from (0:inf);       // natural frequency of the onset, high range (Hz)
-    parameter real zeta = 1.0 from (0.05:10);          // damping of the onset
-    parameter real tau_on_lo = 4.0e-6 from (0:inf);    // the same three, low range
-    parameter real tau_off_lo = 0.3e-6 from (0:inf);
-    parameter real f_onset_lo = 0.25e6 from (0:inf);
+    // ONSET AND TURN-OFF, HIGH RANGE
+    // Both phases run the same sequence. The first unit of the sink comes on with the low side,
+    // the others once the high side has ramped, through a second-order section.
+    parameter real first = 0.1 from (0:1];               // share of the first unit
+    parameter real delay_first = 1.0e-6 from (0:inf);    // high-side ramp, to half of the first unit (s)
+    parameter real tau_first = 0.1e-6 from (0:inf);      // first unit's rise (s)
+    parameter real tau_tail = 0.5e-6 from (0:inf);       // first unit's fall after the command (s)
+    parameter real delay = 2.0e-6 from (0:inf);          // high-side ramp, to half of the other units (s)
+    parameter real f_onset = 2.0e6 from (0:inf);         // natural frequency of the other units (Hz)
+    parameter real zeta = 1.0 from (0.05:10);            // their damping
+
+    // ONSET AND TURN-OFF, LOW RANGE
+    // The first unit is the whole range, and it follows the high side's ramp from the command.
+    parameter real tau_first_lo = 2.0e-6 from (0:inf);
+    parameter real tau_tail_lo = 0.5e-6 from (0:inf);
 
     // SWITCHES
-    parameter real r_high = 40 from (0:inf);           // high-side switch (Ohm)
-    parameter real r_discharge = 40 from (0:inf);      // each discharge switch (Ohm)
+    parameter real r_high = 40 from (0:inf);             // high-side switch (Ohm)
+    parameter real tau_open = 0.1e-6 from (0:inf);       // high side opening after the command (s)
+    parameter real r_discharge = 40 from (0:inf);        // each discharge switch (Ohm)
     parameter real tau_discharge = 0.3e-6 from (0:inf);  // discharge gate ramp (s)
-    parameter real v_compliance = 0.15 from (0:inf);   // sink saturation knee (V)
-    parameter real g_off = 1e-11 from [0:inf);         // electrode leakage with every switch open (S)
+    parameter real v_compliance = 0.15 from (0:inf);     // sink saturation knee (V)
+    parameter real g_off = 1e-11 from [0:inf);           // electrode leakage with every switch open (S)
 
-    parameter real vlogic = 0.02 from (0:inf);         // width of a logic threshold (V)
-    parameter real vddl_good = 0.8 from (0:inf);       // VDDL detector threshold (V)
+    parameter real vlogic = 0.02 from (0:inf);           // width of a logic threshold (V)
+    parameter real vddl_good = 0.8 from (0:inf);         // VDDL detector threshold (V)
 
-    real awake, phase_c, phase_a, discharge_cmd, code, unit, high, rise, fall, omega, sharp;
-    real icath, ianod, ehigh, elow;
+    real awake, good, phase_c, phase_a, discharge_cmd, code, unit, high, share, omega;
+    real rise, fall, ramp, sharp, gate, start, icath, ianod;
 
     analog begin
         // COMMANDS
-        awake = (1.0 - `LEVEL(pd)) * 0.5 * (1.0 + tanh((V(vddl, vss) - vddl_good) / vlogic));
+        good = `STEP(V(vddl, vss) - vddl_good, vlogic);
+        awake = (1.0 - `LEVEL(pd)) * good;
         phase_c = awake * `LEVEL(cath) * (1.0 - `LEVEL(anod)) * (1.0 - `LEVEL(dis));
         phase_a = awake * `LEVEL(anod) * (1.0 - `LEVEL(cath)) * (1.0 - `LEVEL(dis));
-        discharge_cmd = `LEVEL(dis) * (1.0 - `LEVEL(cath)) * (1.0 - `LEVEL(anod))
-                      * 0.5 * (1.0 + tanh((V(vddl, vss) - vddl_good) / vlogic));
+        discharge_cmd = good * `LEVEL(dis) * (1.0 - `LEVEL(cath)) * (1.0 - `LEVEL(anod));
         code = `LEVEL(t0) + `LEVEL(t1) + `LEVEL(t2) + `LEVEL(t3) + `LEVEL(t4)
-              + `LEVEL(t5) + `LEVEL(t6) + `LEVEL(t7) + `LEVEL(t8) + `LEVEL(t9);
+             + `LEVEL(t5) + `LEVEL(t6) + `LEVEL(t7) + `LEVEL(t8) + `LEVEL(t9);
         high = `LEVEL(rng);
         unit = high * unit_hi + (1.0 - high) * unit_lo;
+        share = high * first + (1.0 - high);
+        omega = 2.0 * `M_PI * f_onset;
 
         // BIAS
         I(bias) <+ `STATE * (ddt(V(bias)) + (V(bias) - awake) / tau_wake);
 
-        // ONSET
-        // The envelope rises with tau_on and falls with tau_off, and a second-order section
-        // shapes it. The section keeps the area of the envelope, so the charge of a phase is
-        // set by the two time constants alone.
-        omega = 2.0 * `M_PI * (high * f_onset + (1.0 - high) * f_onset_lo);
-        rise = high * tau_on + (1.0 - high) * tau_on_lo;
-        fall = high * tau_off + (1.0 - high) * tau_off_lo;
-        sharp = 0.5 * (1.0 + tanh((phase_c - V(cenv)) / 0.01));
-        I(cenv) <+ `STATE * (ddt(V(cenv)) + (V(cenv) - phase_c) * (sharp / rise + (1.0 - sharp) / fall));
-        I(cout) <+ `STATE * (ddt(V(cout)) - omega * V(crate));
-        I(crate) <+ `STATE * (ddt(V(crate)) - omega * (V(cenv) - V(cout)) + 2.0 * zeta * omega * V(crate));
-        rise = high * tau_on_anod + (1.0 - high) * tau_on_lo;
-        fall = high * tau_off_anod + (1.0 - high) * tau_off_lo;
-        sharp = 0.5 * (1.0 + tanh((phase_a - V(aenv)) / 0.01));
-        I(aenv) <+ `STATE * (ddt(V(aenv)) + (V(aenv) - phase_a) * (sharp / rise + (1.0 - sharp) / fall));
-        I(aout) <+ `STATE * (ddt(V(aout)) - omega * V(arate));
-        I(arate) <+ `STATE * (ddt(V(arate)) - omega * (V(aenv) - V(aout)) + 2.0 * zeta * omega * V(arate));
+        // CATHODIC ONSET
+        // The low electrode carries no current until the high side starts to ramp, so the first
+        // unit starts at a low level of the ramp and the other units at half of it. The first
+        // unit rises and falls with its own time constants, and the others stop with the command.
+        // The ramp opens fast, so that no high side is left on into the next phase.
+        rise = high * tau_first + (1.0 - high) * tau_first_lo;
+        fall = high * tau_tail + (1.0 - high) * tau_tail_lo;
+        ramp = delay / ln(2.0);
+        start = phase_c * (high * `STEP(V(cramp) - 1.0 + exp(-delay_first / ramp), 0.02) + 1.0 - high);
+        sharp = `STEP(start - V(cfirst), 0.01);
+        I(cfirst) <+ `STATE * (ddt(V(cfirst)) + (V(cfirst) - start) * (sharp / rise + (1.0 - sharp) / fall));
+        sharp = `STEP(phase_c - V(cramp), 0.01);
+        I(cramp) <+ `STATE * (ddt(V(cramp)) + (V(cramp) - phase_c) * (sharp / ramp + (1.0 - sharp) / tau_open));
+        gate = phase_c * `STEP(V(cramp) - 0.5, 0.02);
+        I(crest) <+ `STATE * (ddt(V(crest)) - omega * V(crate));
+        I(crate) <+ `STATE * (ddt(V(crate)) - omega * (gate - V(crest)) + 2.0 * zeta * omega * V(crate));
+
+        // ANODIC ONSET
+        start = phase_a * (high * `STEP(V(aramp) - 1.0 + exp(-delay_first / ramp), 0.02) + 1.0 - high);
+        sharp = `STEP(start - V(afirst), 0.01);
+        I(afirst) <+ `STATE * (ddt(V(afirst)) + (V(afirst) - start) * (sharp / rise + (1.0 - sharp) / fall));
+        sharp = `STEP(phase_a - V(aramp), 0.01);
+        I(aramp) <+ `STATE * (ddt(V(aramp)) + (V(aramp) - phase_a) * (sharp / ramp + (1.0 - sharp) / tau_open));
+        gate = phase_a * `STEP(V(aramp) - 0.5, 0.02);
+        I(arest) <+ `STATE * (ddt(V(arest)) - omega * V(arate));
+        I(arate) <+ `STATE * (ddt(V(arate)) - omega * (gate - V(arest)) + 2.0 * zeta * omega * V(arate));
 
         // DISCHARGE GATE
         I(disen) <+ `STATE * (ddt(V(disen)) + (V(disen) - discharge_cmd) / tau_discharge);
 
         // BRIDGE AND SINK
         // The low electrode of a phase takes the sink current, which falls off near VSS, and the
-        // high one is switched to VDD.
-        icath = code * unit * V(bias) * max(V(cout), 0.0);
-        ianod = (high * anodic_gain + (1.0 - high) * anodic_gain_lo) * code * unit * V(bias) * max(V(aout), 0.0);
-        elow = tanh(max(V(e1, vss), 0.0) / v_compliance);
-        ehigh = tanh(max(V(e2, vss), 0.0) / v_compliance);
-        I(e1, vss) <+ icath * elow;
-        I(e2, vss) <+ ianod * ehigh;
-        I(vdd, e2) <+ V(vdd, e2) * min(max(V(cenv), 0.0), 1.0) / r_high;
-        I(vdd, e1) <+ V(vdd, e1) * min(max(V(aenv), 0.0), 1.0) / r_high;
+        // high one follows VDD through the high side as it ramps.
+        icath = code * unit * V(bias) * (share * V(cfirst) + (1.0 - share) * phase_c * V(crest));
+        ianod = (high * anodic_gain + (1.0 - high) * anodic_gain_lo) * code * unit * V(bias)
+              * (share * V(afirst) + (1.0 - share) * phase_a * V(arest));
+        I(e1, vss) <+ max(icath, 0.0) * tanh(max(V(e1, vss), 0.0) / v_compliance);
+        I(e2, vss) <+ max(ianod, 0.0) * tanh(max(V(e2, vss), 0.0) / v_compliance);
+        I(vdd, e2) <+ V(vdd, e2) * min(max(V(cramp), 0.0), 1.0) / r_high;
+        I(vdd, e1) <+ V(vdd, e1) * min(max(V(aramp), 0.0), 1.0) / r_high;
 
         // DISCHARGE SWITCHES
         I(e1, vss) <+ V(e1, vss) * (g_off + min(max(V(disen), 0.0), 1.0) / r_discharge);

@@ -141,14 +141,14 @@ def main():
         handle.write(card)
 
     # MODEL RUNS
-    deck = write_deck(folder, "model_pulse.sp", "Camtide model, one pulse", [header], FULL_SCALE + card
+    deck = write_deck(folder, "model_pulse.sp", "Camtide model, one pulse", [header, stdcell], FULL_SCALE + card
                       + inline(os.path.join(benches, "model/pulse.spice"), root),
                       f"set tstep = 0.2u\nset tstop = {PULSE_STOP}\n")
     total += simulate(folder, deck)[1]
     stop = FIRST_START + (PULSES - 1) * PERIOD + DISCHARGE_END + 1e-6
-    deck = write_deck(folder, "train.sp", "Camtide model, 1000 pulses", [header], FULL_SCALE + card
+    deck = write_deck(folder, "train.sp", "Camtide model, 1000 pulses", [header], card
                       + inline(os.path.join(benches, "model/train.spice"), root),
-                      f"set tstep = 1u\nset tstop = {stop:.6f}\nset tmax = 10u\n")
+                      f"set tstep = 1u\nset tstop = {stop:.6f}\nset tmax = 50u\n")
     total += simulate(folder, deck)[1]
     residues = train_figure(os.path.join(folder, "train.txt"), vddl)
 
@@ -171,13 +171,14 @@ def main():
     print(f"vdl_peak_mv = {max(abs(value) for value in residues) * 1e3:.6g}")
     for key in ("unit_hi", "unit_lo", "dac_unit"):
         print(f"{key}_ua = {parameters[key] * 1e6:.6g}")
-    for key in ("tau_wake", "tau_on", "tau_off", "tau_on_anod", "tau_off_anod"):
+    for key in ("tau_wake", "delay_first", "tau_first", "delay", "tau_tail"):
         print(f"{key}_us = {parameters[key] * 1e6:.6g}")
     print(f"f_onset_mhz = {parameters['f_onset'] * 1e-6:.6g}")
     print(f"zeta = {parameters['zeta']:.6g}")
+    print(f"first_unit = {parameters['first']:.6g}")
     print(f"r_discharge_ohm = {parameters['r_discharge']:.6g}")
     print(f"iterations = {total}")
-    print(f"# onset shape rms {details['cathodic']['shape_rms']:.3g}, switches {details['r_low']:.4g} and {details['r_high_side']:.4g} Ohm")
+    print(f"onset_shape_rms = {details['onset']['shape_rms']:.6g}")
 
 
 if __name__ == "__main__":

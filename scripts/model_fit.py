@@ -11,10 +11,13 @@ from waveform import WaveformError
 SETTLED = 0.02            # wake-up: within 2% of final
 FINAL_WINDOW = 3e-6       # mean over the last 3 us of a phase
 SHAPE_WINDOW = 6e-6       # onset fitted over this long after the command
-STEP = 2e-9               # integration step of the model's onset
+STEP = 5e-9               # integration step of the model's onset
+FREQUENCIES = np.geomspace(0.3e6, 10e6, 24)      # grid of the onset's natural frequency
+DAMPINGS = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0]
 GAIN_NAMES = ["i_hi_cath", "i_hi_anod", "i_lo_anod", "i_lo_cath", "dac_hi", "dac_lo"]
-ONSET_COLUMNS = ["v(pdh)", "v(dish)", "v(cathh)", "v(anodh)", "ie", "idac", "v(e1)", "v(e2)"]
+ONSET_COLUMNS = ["v(pdh)", "v(dish)", "v(cathh)", "ie", "idac", "v(e1)", "v(e2)"]
 UNITS = 10
+OPEN = 1e-9               # conductance below which the discharge switches count as open (S)
 
 
 def measures(text, names):
@@ -61,9 +64,7 @@ def edges(wave):
     found["pd_fall"] = waveform.edge(time, wave["v(pdh)"], level, "fall", "PDH")
     found["cath_rise"] = waveform.edge(time, wave["v(cathh)"], level, "rise", "CATHH", found["pd_fall"])
     found["cath_fall"] = waveform.edge(time, wave["v(cathh)"], level, "fall", "CATHH", found["cath_rise"])
-    found["anod_rise"] = waveform.edge(time, wave["v(anodh)"], level, "rise", "ANODH", found["cath_fall"])
-    found["anod_fall"] = waveform.edge(time, wave["v(anodh)"], level, "fall", "ANODH", found["anod_rise"])
-    found["dis_rise"] = waveform.edge(time, wave["v(dish)"], level, "rise", "DISH", found["anod_fall"])
+    found["dis_rise"] = waveform.edge(time, wave["v(dish)"], level, "rise", "DISH", found["cath_fall"])
     return found
 
 
@@ -82,26 +83,32 @@ def settling_time(time, values, start, stop, final):
     return float(t0 + (band - v0) * (t1 - t0) / (v1 - v0) - start)
 
 
-def onset_response(time, tau_rise, omega, zeta):
-    """Step response of the model's onset: a first-order envelope and a second-order section."""
-    steps = int(math.ceil(time[-1] / STEP)) + 1
-    grid = np.arange(steps) * STEP
-    envelope, output, rate = 0.0, 0.0, 0.0
-    trace = np.empty(steps)
-    # Backward Euler on each state, as the model's ddt under gear would take it.
+def onset_model(duration, first, delay_first, tau_first, delay, omega, zeta):
+    """The model's high-range onset from the command, sampled every STEP for duration. Each
+    parameter may be an array, for as many onsets side by side."""
+    shape = np.broadcast(first, delay_first, tau_first, delay, omega, zeta).shape
+    steps = int(round(duration / STEP)) + 1
+    ramp = np.asarray(delay) / math.log(2)
+    start_level = 1 - np.exp(-np.asarray(delay_first) / ramp)
+    unit, level, rest, rate = (np.zeros(shape) for _ in range(4))
+    trace = np.empty((steps,) + shape)
+    # Backward Euler on each state, as ngspice's gear takes the model's ddt at small steps.
     for index in range(steps):
-        trace[index] = output
-        envelope = (envelope + STEP / tau_rise) / (1 + STEP / tau_rise)
+        trace[index] = first * unit + (1 - first) * rest
+        level = (level + STEP / ramp) / (1 + STEP / ramp)
+        start = 0.5 * (1 + np.tanh((level - start_level) / 0.02))
+        unit = (unit + start * STEP / tau_first) / (1 + STEP / tau_first)
+        gate = 0.5 * (1 + np.tanh((level - 0.5) / 0.02))
         determinant = 1 + 2 * zeta * omega * STEP + (omega * STEP) ** 2
-        output, rate = (
-            (output * (1 + 2 * zeta * omega * STEP) + omega * STEP * (rate + omega * STEP * envelope)) / determinant,
-            (rate + omega * STEP * (envelope - output)) / determinant,
+        rest, rate = (
+            (rest * (1 + 2 * zeta * omega * STEP) + omega * STEP * (rate + omega * STEP * gate)) / determinant,
+            (rate + omega * STEP * (gate - rest)) / determinant,
         )
-    return np.interp(time, grid, trace)
+    return trace
 
 
-def fit_phase(time, current, rise, fall, next_edge):
-    """Onset and turn-off of one phase: final current, its time constants and its shape."""
+def areas(time, current, rise, fall, next_edge):
+    """Final current of a phase, the charge its onset loses and its turn-off adds, in seconds of it."""
     final = waveform.mean(time, current, fall - FINAL_WINDOW, fall)
     if final <= 0:
         raise WaveformError(f"the phase's final current is {final:.3g} A, not in its direction")
@@ -112,48 +119,83 @@ def fit_phase(time, current, rise, fall, next_edge):
     tail = waveform.integral(time, current / final, fall, next_edge)
     if lost <= 0 or tail <= 0:
         raise WaveformError(f"onset area {lost:.3g} s and turn-off area {tail:.3g} s must both be positive")
+    return final, lost, tail
 
-    # The shape is fitted on a coarse grid of natural frequency and damping, and the envelope
-    # time constant then gives the onset exactly its lost charge.
-    shape_time = np.linspace(0, SHAPE_WINDOW, 400)
-    target = np.interp(rise + shape_time, time, current / final)
-    best = None
-    for frequency in np.geomspace(0.1e6, 5e6, 24):
-        omega = 2 * math.pi * frequency
-        for zeta in (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0):
-            tau_rise = lost - 2 * zeta / omega
-            if tau_rise < 20e-9:
-                continue
-            error = float(np.mean((onset_response(shape_time, tau_rise, omega, zeta) - target) ** 2))
-            if best is None or error < best[0]:
-                best = (error, tau_rise, omega, zeta)
-    if best is None:
-        raise WaveformError(f"no onset shape gives the lost area of {lost * 1e6:.3g} us")
-    error, tau_rise, omega, zeta = best
+
+def first_unit(grid, target):
+    """Share of the first unit, read on its plateau before the other units, the time at which it
+    starts and its rise time constant."""
+    rest = np.nonzero(target > 0.55)[0]
+    if len(rest) == 0:
+        raise WaveformError("the onset never reaches 55% of the final current")
+    half = np.nonzero(target > 0.05)[0]
+    if len(half) == 0 or half[0] >= rest[0]:
+        raise WaveformError("the onset has no first unit ahead of the others")
+    plateau = target[(grid > grid[half[0]] + 0.25e-6) & (grid < grid[rest[0]] - 0.25e-6)]
+    if len(plateau) < 5:
+        raise WaveformError("the onset has no plateau of the first unit")
+    share = float(np.median(plateau))
+    if not 0.02 < share < 0.5:
+        raise WaveformError(f"the first unit carries {share:.3g} of the current")
+    middle = grid[np.nonzero(target > 0.5 * share)[0][0]]
+    most = grid[np.nonzero(target > 0.9 * share)[0][0]]
+    tau_first = max(float(most - middle) / math.log(5), STEP)
+    return share, max(float(middle) - tau_first * math.log(2), STEP), tau_first
+
+
+def fit_shape(grid, target, lost, share, delay_first, tau_first, omega, zeta):
+    """Delay of the other units that gives the onset exactly its lost charge, for each shape. The
+    onset is taken as settled past the window."""
+    delay = (lost - share * (delay_first + tau_first)) / (1 - share) - 2 * zeta / omega
+    delay = np.maximum(delay, 0.05e-6)
+    for _ in range(3):
+        trace = onset_model(grid[-1], share, delay_first, tau_first, delay, omega, zeta)
+        modelled = np.sum(STEP * (2 - trace[1:] - trace[:-1]) / 2, axis=0)
+        delay = np.maximum(delay + (lost - modelled) / (1 - share), 0.05e-6)
+    trace = onset_model(grid[-1], share, delay_first, tau_first, delay, omega, zeta)
+    error = np.sqrt(np.mean((trace - target.reshape((-1,) + (1,) * np.ndim(delay))) ** 2, axis=0))
+    return delay, error
+
+
+def fit_phase(time, current, rise, fall, next_edge):
+    """Onset and turn-off of one phase. The second-order shape is fitted on a grid of natural
+    frequency and damping. The other units stop with the command, so the first unit carries the
+    whole turn-off."""
+    final, lost, tail = areas(time, current, rise, fall, next_edge)
+    grid = np.arange(int(round(SHAPE_WINDOW / STEP)) + 1) * STEP
+    target = np.interp(rise + grid, time, current / final)
+    share, delay_first, tau_first = first_unit(grid, target)
+    frequency, zeta = np.meshgrid(FREQUENCIES, DAMPINGS)
+    frequency, zeta = frequency.ravel(), zeta.ravel()
+    delay, error = fit_shape(grid, target, lost, share, delay_first, tau_first, 2 * math.pi * frequency, zeta)
+    best = int(np.argmin(error))
+    omega = 2 * math.pi * frequency[best]
     return {
         "final": final,
         "lost": lost,
         "tail": tail,
-        "tau_on": tau_rise,
-        "tau_off": max(tail - 2 * zeta / omega, 20e-9),
-        "f_onset": omega / (2 * math.pi),
-        "zeta": zeta,
-        "shape_rms": math.sqrt(error),
+        "first": share,
+        "delay_first": delay_first,
+        "tau_first": tau_first,
+        "delay": float(delay[best]),
+        "tau_tail": tail / share,
+        "f_onset": float(frequency[best]),
+        "zeta": float(zeta[best]),
+        "shape_rms": float(error[best]),
     }
 
 
-def discharge_resistance(wave, found, stop):
-    """Each discharge switch's resistance from the electrode current that the double layer drives."""
+def discharge_resistance(wave, stop):
+    """Resistance of each discharge switch, from the electrode current that the double layer
+    drives through both of them in series. Switches that carry no current read as open."""
     time = wave["time"]
     start = stop - 2e-6
     current = waveform.mean(time, wave["ie"], start, stop)
-    if current <= 0:
-        raise WaveformError(f"the discharge current is {current:.3g} A, not out of the double layer")
-    low = -waveform.mean(time, wave["v(e1)"], start, stop) / current
-    high = waveform.mean(time, wave["v(e2)"], start, stop) / current
-    if low <= 0 or high <= 0:
-        raise WaveformError(f"discharge switch resistances {low:.3g} and {high:.3g} Ohm are not both positive")
-    return low, high
+    across = waveform.mean(time, wave["v(e2)"] - wave["v(e1)"], start, stop)
+    if abs(across) < 1e-3 and abs(current) < 1e-6:
+        raise WaveformError("the double layer is empty at the discharge, so the switches cannot be read")
+    conductance = current / across if across != 0 else math.inf
+    return 0.5 / conductance if conductance > OPEN else 0.5 / OPEN
 
 
 def fit(gain_log, onset_wave):
@@ -164,16 +206,10 @@ def fit(gain_log, onset_wave):
     dac = waveform.mean(time, onset_wave["idac"], found["cath_fall"] - FINAL_WINDOW, found["cath_fall"])
     wake = settling_time(time, onset_wave["idac"], found["pd_fall"], found["cath_fall"], dac)
     parameters["tau_wake"] = wake / math.log(1 / SETTLED)
-    cathodic = fit_phase(time, -onset_wave["ie"], found["cath_rise"], found["cath_fall"], found["anod_rise"])
-    anodic = fit_phase(time, onset_wave["ie"], found["anod_rise"], found["anod_fall"], found["dis_rise"])
-    parameters.update({key: cathodic[key] for key in ("tau_on", "tau_off", "f_onset", "zeta")})
-    parameters["tau_on_anod"] = anodic["lost"] - 2 * cathodic["zeta"] / (2 * math.pi * cathodic["f_onset"])
-    parameters["tau_off_anod"] = max(anodic["tail"] - 2 * cathodic["zeta"] / (2 * math.pi * cathodic["f_onset"]), 20e-9)
-    if parameters["tau_on_anod"] < 20e-9:
-        raise WaveformError(f"the anodic onset loses {anodic['lost'] * 1e6:.3g} us, less than the cathodic shape")
-    low, high = discharge_resistance(onset_wave, found, time[-1])
-    parameters["r_discharge"] = (low + high) / 2
-    return parameters, {"cathodic": cathodic, "anodic": anodic, "r_low": low, "r_high_side": high}
+    onset = fit_phase(time, -onset_wave["ie"], found["cath_rise"], found["cath_fall"], found["dis_rise"])
+    parameters.update({key: onset[key] for key in ("first", "delay_first", "tau_first", "tau_tail", "delay", "f_onset", "zeta")})
+    parameters["r_discharge"] = discharge_resistance(onset_wave, time[-1])
+    return parameters, {"onset": onset}
 
 
 def model_card(name, parameters):

@@ -10,9 +10,8 @@ import waveform
 from waveform import WaveformError
 
 # EDGES OF THE SYNTHETIC ONSET RUN
-PD_FALL, CATH_RISE, CATH_FALL = 5e-6, 8e-6, 28e-6
-ANOD_RISE, ANOD_FALL, DIS_RISE, END = 32e-6, 42e-6, 44e-6, 52e-6
-FREQUENCY = np.geomspace(0.1e6, 5e6, 24)[14]   # a point of the fit's own grid
+PD_FALL, CATH_RISE, CATH_FALL, DIS_RISE, END = 5e-6, 8e-6, 28e-6, 30e-6, 38e-6
+FREQUENCY = model_fit.FREQUENCIES[12]   # a point of the fit's own grid
 ZETA = 0.8
 GAIN_LOG = """
 i_hi_cath           =  -1.490000e-03 from=  9.000000e-06 to=  1.000000e-05
@@ -31,22 +30,21 @@ def logic(time, intervals, high=3.3):
     return level
 
 
-def phase(time, rise, fall, amps, tau_on, tau_off):
+def phase(time, rise, fall, amps, delay_first, delay, tau_tail, first=0.1, tau_first=0.1e-6):
     """The model's own onset from rise and its turn-off from fall."""
     omega = 2 * math.pi * FREQUENCY
-    shape = np.zeros_like(time)
-    on = (time >= rise) & (time < fall)
-    shape[on] = model_fit.onset_response(time[on] - rise, tau_on, omega, ZETA)
+    trace = model_fit.onset_model(fall - rise, first, delay_first, tau_first, delay, omega, ZETA)
+    grid = np.arange(len(trace)) * model_fit.STEP
+    shape = np.interp(time - rise, grid, trace) * (time >= rise)
     off = time >= fall
-    shape[off] = 1 - model_fit.onset_response(time[off] - fall, tau_off, omega, ZETA)
+    shape[off] = first * np.exp(-(time[off] - fall) / tau_tail)
     return amps * shape
 
 
-def onset_run(cath=1.5e-3, anod=1.5e-3, tau_on=1.2e-6, tau_off=0.4e-6, tau_on_anod=0.6e-6,
-              tau_wake=0.8e-6, r_low=30.0, r_high=40.0, discharge=27e-6):
+def onset_run(cath=1.5e-3, delay=2.4e-6, tau_tail=0.5e-6, tau_wake=0.8e-6, r_low=30.0, r_high=40.0,
+              discharge=27e-6):
     time = np.arange(0, END, 10e-9)
-    ie = -phase(time, CATH_RISE, CATH_FALL, cath, tau_on, tau_off) * (time < ANOD_RISE)
-    ie += phase(time, ANOD_RISE, ANOD_FALL, anod, tau_on_anod, tau_off) * (time < DIS_RISE)
+    ie = -phase(time, CATH_RISE, CATH_FALL, cath, 1.0e-6, delay, tau_tail) * (time < DIS_RISE)
     late = time >= DIS_RISE + 1e-6
     ie[late] = discharge
     awake = time >= PD_FALL
@@ -56,11 +54,10 @@ def onset_run(cath=1.5e-3, anod=1.5e-3, tau_on=1.2e-6, tau_off=0.4e-6, tau_on_an
         "v(pdh)": logic(time, [(0, PD_FALL), (DIS_RISE, END + 1)]),
         "v(dish)": logic(time, [(2e-6, PD_FALL), (DIS_RISE, END + 1)]),
         "v(cathh)": logic(time, [(CATH_RISE, CATH_FALL)]),
-        "v(anodh)": logic(time, [(ANOD_RISE, ANOD_FALL)]),
         "ie": ie,
         "idac": idac,
-        "v(e1)": np.where(late, -discharge * r_low, 1.0),
-        "v(e2)": np.where(late, discharge * r_high, 3.0),
+        "v(e1)": np.where(late, -discharge * r_low if discharge else -0.03, 1.0),
+        "v(e2)": np.where(late, discharge * r_high if discharge else 0.03, 3.0),
     }
 
 
@@ -74,27 +71,31 @@ def test_fit_recovers_a_known_model():
     assert parameters["anodic_gain_lo"] == pytest.approx(152 / 148, rel=1e-6)
     assert parameters["dac_unit"] == pytest.approx(15e-6, rel=1e-6)
     assert parameters["tau_wake"] == pytest.approx(0.8e-6, rel=0.02)
-    assert parameters["f_onset"] == pytest.approx(FREQUENCY, rel=1e-6)
-    assert parameters["zeta"] == ZETA
-    assert parameters["tau_on"] == pytest.approx(1.2e-6, rel=0.02)
-    assert parameters["tau_on_anod"] == pytest.approx(0.6e-6, rel=0.04)
-    assert parameters["tau_off"] == pytest.approx(0.4e-6, rel=0.04)
-    assert details["r_low"] == pytest.approx(30.0, rel=1e-3)
-    assert details["r_high_side"] == pytest.approx(40.0, rel=1e-3)
+    # Neighbouring points of the grid of frequency and damping give nearly the same shape.
+    assert parameters["f_onset"] == pytest.approx(FREQUENCY, rel=0.2)
+    assert parameters["zeta"] == pytest.approx(ZETA, abs=0.15)
+    assert parameters["first"] == pytest.approx(0.1, rel=0.01)
+    assert parameters["tau_first"] == pytest.approx(0.1e-6, rel=0.25)
+    assert parameters["delay_first"] == pytest.approx(1.0e-6, rel=0.05)
+    assert parameters["delay"] == pytest.approx(2.4e-6, rel=0.02)
+    assert parameters["tau_tail"] == pytest.approx(0.5e-6, rel=0.05)
+    assert details["onset"]["shape_rms"] < 0.01
     assert parameters["r_discharge"] == pytest.approx(35.0, rel=1e-3)
 
 
-def test_phases_keep_their_own_onset():
-    parameters = model_fit.fit(GAIN_LOG, onset_run(tau_on=0.6e-6, tau_on_anod=1.2e-6))[0]
-    assert parameters["tau_on"] == pytest.approx(0.6e-6, rel=0.04)
-    assert parameters["tau_on_anod"] == pytest.approx(1.2e-6, rel=0.04)
+def test_later_units_move_with_their_delay():
+    parameters = model_fit.fit(GAIN_LOG, onset_run(delay=1.6e-6))[0]
+    assert parameters["delay"] == pytest.approx(1.6e-6, rel=0.02)
+    assert parameters["delay_first"] == pytest.approx(1.0e-6, rel=0.05)
 
 
 def test_lost_charge_of_the_onset_is_kept_exactly():
-    omega = 2 * math.pi * FREQUENCY
-    found = model_fit.fit(GAIN_LOG, onset_run(tau_on=2.4e-6))[1]["cathodic"]
-    assert found["lost"] == pytest.approx(2.4e-6 + 2 * ZETA / omega, rel=0.01)
-    assert found["tau_on"] + 2 * found["zeta"] / (2 * math.pi * found["f_onset"]) == pytest.approx(found["lost"], rel=1e-9)
+    found = model_fit.fit(GAIN_LOG, onset_run(delay=3.2e-6))[1]["onset"]
+    trace = model_fit.onset_model(model_fit.SHAPE_WINDOW, found["first"], found["delay_first"], found["tau_first"],
+                                  found["delay"], 2 * math.pi * found["f_onset"], found["zeta"])
+    lost = float(np.sum(model_fit.STEP * (2 - trace[1:] - trace[:-1]) / 2))
+    assert lost == pytest.approx(found["lost"], rel=1e-3)
+    assert found["delay"] == pytest.approx(3.2e-6, rel=0.02)
 
 
 def test_slow_wake_doubles_its_time_constant():
@@ -104,12 +105,31 @@ def test_slow_wake_doubles_its_time_constant():
 
 def test_phase_in_the_wrong_direction_fails():
     with pytest.raises(WaveformError, match="not in its direction"):
-        model_fit.fit(GAIN_LOG, onset_run(anod=-1.5e-3))
+        model_fit.fit(GAIN_LOG, onset_run(cath=-1.5e-3))
 
 
-def test_discharge_into_the_double_layer_fails():
-    with pytest.raises(WaveformError, match="discharge current"):
-        model_fit.fit(GAIN_LOG, onset_run(discharge=-27e-6))
+def test_open_discharge_switches_read_as_open():
+    parameters = model_fit.fit(GAIN_LOG, onset_run(discharge=0.0))[0]
+    assert parameters["r_discharge"] == pytest.approx(0.5 / model_fit.OPEN)
+
+
+def test_current_against_the_double_layer_reads_as_open():
+    parameters = model_fit.fit(GAIN_LOG, onset_run(r_low=-30.0, r_high=-40.0))[0]
+    assert parameters["r_discharge"] == pytest.approx(0.5 / model_fit.OPEN)
+
+
+def test_double_layer_of_either_sign_gives_the_same_switches():
+    parameters = model_fit.fit(GAIN_LOG, onset_run(discharge=-27e-6))[0]
+    assert parameters["r_discharge"] == pytest.approx(35.0, rel=1e-3)
+
+
+def test_empty_double_layer_fails():
+    run = onset_run()
+    late = run["time"] >= DIS_RISE + 1e-6
+    for name in ("ie", "v(e1)", "v(e2)"):
+        run[name] = np.where(late, 0.0, run[name])
+    with pytest.raises(WaveformError, match="empty"):
+        model_fit.fit(GAIN_LOG, run)
 
 
 # GAIN LOG

@@ -1,8 +1,8 @@
 * REFERENCE, ONSET AND DISCHARGE
-* The analog chain below the level shifters, from power-down through a shortened pulse into the
-* electrode: wake-up, the cathodic onset and turn-off, the anodic onset and turn-off, then
-* discharge with DIS and PD asserted. The anodic phase is half as long as the cathodic one, so
-* the double layer keeps about 30 mV for the discharge switches to carry.
+* The analog chain below the level shifters, from power-down through a shortened cathodic phase
+* into the electrode: wake-up, onset and turn-off, then discharge with DIS and PD asserted. The
+* phase leaves about 60 mV on the double layer for the discharge switches to carry. Both phases
+* run the same onset sequence, so the anodic one is left out.
 
 * The truncation tolerance of the co-simulated pulse benches, where XSPICE sets it to 1.
 * With the default of 7 a step can span an onset cascade and ngspice stops.
@@ -14,20 +14,19 @@ vvdac vdac 0 pwl(0 0 2u {vdd})
 
 * CONTROLS
 * VDD-level commands as the level shifters give them, through 1 kOhm with 20 ns edges:
-* predischarge from 2 us to 5 us, wake at 5 us, cathodic from 8 us to 28 us, anodic from
-* 32 us to 42 us, settle, discharge from 44 us.
+* predischarge from 2 us to 5 us, wake at 5 us, cathodic from 8 us to 28 us, settle, discharge
+* from 30 us.
 .param tr=20n
-vpdh pdhs 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0 44u 0 {44u+tr} {vdd})
-vdish dishs 0 pwl(0 0 2u 0 {2u+tr} {vdd} 5u {vdd} {5u+tr} 0 44u 0 {44u+tr} {vdd})
+vpdh pdhs 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0 30u 0 {30u+tr} {vdd})
+vdish dishs 0 pwl(0 0 2u 0 {2u+tr} {vdd} 5u {vdd} {5u+tr} 0 30u 0 {30u+tr} {vdd})
 vcathh cathhs 0 pwl(0 0 8u 0 {8u+tr} {vdd} 28u {vdd} {28u+tr} 0)
-vanodh anodhs 0 pwl(0 0 32u 0 {32u+tr} {vdd} 42u {vdd} {42u+tr} 0)
-vth ths 0 pwl(0 0 5u 0 {5u+tr} {vdd} 44u {vdd} {44u+tr} 0)
-vrngh rnghs 0 pwl(0 0 5u 0 {5u+tr} {vdd} 44u {vdd} {44u+tr} 0)
+vth ths 0 pwl(0 0 5u 0 {5u+tr} {vdd} 30u {vdd} {30u+tr} 0)
+vrngh rnghs 0 pwl(0 0 5u 0 {5u+tr} {vdd} 30u {vdd} {30u+tr} 0)
 vok oks 0 pwl(0 0 2u {vdd})
 rpdh pdhs pdh 1k
 rdish dishs dish 1k
 rcathh cathhs cathh 1k
-ranodh anodhs anodh 1k
+ranodh 0 anodh 1k
 rth ths th 1k
 rrngh rnghs rngh 1k
 rok oks vddlok 1k
@@ -58,15 +57,15 @@ rtissue tissue dl 1k
 cdl dl e2 0.5u
 rshunt dl e2 25k
 
-.save v(pdh) v(dish) v(cathh) v(anodh) i(vie) i(vvdac) v(e1) v(e2)
+.save v(pdh) v(dish) v(cathh) i(vie) i(vvdac) v(e1) v(e2)
 
 .control
-tran 0.2u 52u
+tran 0.2u 38u
 rusage all
 let ie = i(vie)
 let idac = -i(vvdac)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata onset.txt v(pdh) v(dish) v(cathh) v(anodh) ie idac v(e1) v(e2)
+wrdata onset.txt v(pdh) v(dish) v(cathh) ie idac v(e1) v(e2)
 .endc
