@@ -714,3 +714,246 @@ VDDL held at 0.6 V and every latch at 1, VDD drew 10.64 uA at ss_cold with ``rsh
 9.73 uA with the sign-off's 1 TOhm (supply_order, schematic), against the deck's 10 uA. The
 current itself is the shifter latch that holds 1 against its half-on pull-down, as noted in
 the open observations above.
+
+Sequencer testbench
+-------------------
+
+The bench ``sequencer`` (``python3 scripts/sequencer_bench.py``) runs rtl/seq.sv twice. In the
+first run, Icarus runs the sequencer and a checker inside ngspice's d_cosim, and the sequencer
+drives the behavioural model through 2 kOhm and 20 fF on each pin into the specification's
+electrode. In the second, Icarus runs the reset test alone. The script compiles both into the
+run's folder, so a patched rtl/seq.sv is what runs, and it needs build/camtide.osdi from
+``make model``. It prints ``errors`` (failed checks of the first run) and ``unknown_outputs``.
+
+The checker keeps its own reference of the state table. A pulse starts on the clock edge at
+which EN is high, the configuration is legal and the latched period has passed since the last
+start, and the code, the range and every length are latched on that edge. At each falling edge
+we compare PD, CATH, ANOD, DIS, RANGE, T[9:0] and CFG_ERR with the reference. RANGE and T carry
+the latched range and code from WAKE to SETTLE and are 0 elsewhere, and CFG_ERR follows the
+configuration one cycle later. A wrong output is reported once per state visit, with the pulse,
+the state, the cycle and both values. Two checks stand apart from that comparison: DIS or PD
+rising in the cycle after ANOD (SETTLE left out), and a pulse leaving SLEEP while EN is low or
+the configuration is illegal.
+
+Every field of the configuration, EN included, is rewritten at random (fixed seed) on the first
+and the middle cycle of every state, and every 50 cycles of SLEEP, so the pulse in progress sees
+a new code, range and length in each state. Whenever the next edge may start a pulse, the next
+step of a fixed schedule is written instead. Between pulses 3 and 4 the schedule holds, for four
+due edges each with EN high, a zero in each length and in the period, lengths one cycle longer
+than the period, and codes 11 and 15, and then a legal configuration with EN low. The pulses,
+in cycles of 1 us:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 8 10 8 8 10 8 10 10 32
+
+   * - Pulse
+     - Code
+     - Range
+     - PREDIS.
+     - WAKE
+     - Phase
+     - INTERPH.
+     - SETTLE
+     - DISCH.
+     - Period
+     - Purpose
+   * - 1
+     - 10
+     - high
+     - 3
+     - 3
+     - 40
+     - 10
+     - 2
+     - 100
+     - 200
+     -
+   * - 2
+     - 5
+     - high
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 7
+     - every length at its minimum, filling the period
+   * - 3
+     - 1
+     - high
+     - 2
+     - 3
+     - 20
+     - 1
+     - 1
+     - 30
+     - 100
+     -
+   * - 4
+     - 4
+     - high
+     - 3
+     - 3
+     - 20
+     - 4
+     - 2
+     - 20
+     - 72
+     - filling the period
+   * - 5
+     - 10
+     - low
+     - 15
+     - 8
+     - 60
+     - 6
+     - 6
+     - 50
+     - 250
+     - longest PREDISCHARGE
+   * - 6
+     - 3
+     - low
+     - 4
+     - 3
+     - 30
+     - 5
+     - 4
+     - 40
+     - 120
+     -
+   * - 7
+     - 0
+     - high
+     - 5
+     - 3
+     - 25
+     - 3
+     - 2
+     - 20
+     - 90
+     - code 0
+   * - 8
+     - 7
+     - high
+     - 1
+     - 130
+     - 300
+     - 140
+     - 15
+     - 600
+     - 1500
+     - upper bits of WAKE, phase and INTERPHASE, longest SETTLE
+   * - 9
+     - 2
+     - high
+     - 2
+     - 3
+     - 15
+     - 2
+     - 3
+     - 4100
+     - 8200
+     - upper bits of DISCHARGE and period
+   * - 10
+     - 8
+     - low
+     - 6
+     - 4
+     - 40
+     - 4
+     - 4
+     - 30
+     - 140
+     -
+   * - 11
+     - 6
+     - high
+     - 2
+     - 5
+     - 12
+     - 3
+     - 1
+     - 9
+     - 60
+     -
+   * - 12
+     - 9
+     - high
+     - 4
+     - 3
+     - 35
+     - 2
+     - 5
+     - 25
+     - 120
+     -
+   * - 13
+     - 2
+     - low
+     - 3
+     - 3
+     - 50
+     - 8
+     - 7
+     - 40
+     - 200
+     -
+
+On the ngspice side, each phase's charge is the electrode current from its command's rise to
+the next command's rise (PD's rise after the anodic phase), as in the pulse testbenches. It is
+held to code x unit current x command width, less the area that the first-order envelope loses
+at the onset and gives back at the turn-off, with the unit current, the anodic gain and the time
+constants read from the model instance. The tolerance is 1% of that charge and 25 pC. The
+tissue charges the low electrode's 5 pF pad to about VDD when the high side closes (16.5 pC at
+3.3 V), and a one-cycle SETTLE or INTERPHASE cuts about 0.3% of the turn-off tail. A doubled
+cathodic current and an anodic current of the wrong sign, each in a private copy of the model,
+failed 11 of the 11 held phases of that kind with a non-zero code. The phases are counted
+before any is measured, so a sequencer that drops a phase fails a check rather than a
+measurement.
+
+Pulse 2 is printed and not held. Its phases are shorter than the onset, and a one-cycle WAKE
+leaves the model's discharge switch about 4% on (its gate falls with 0.3 us) when the cathodic
+phase starts. That pulse carried 0.76 nC cathodic against 0.40 nC expected, and a WAKE of 2
+cycles still added about 30 pC, so every pulse whose charge is held has a WAKE of 3 cycles or
+more. The specification does not forbid a shorter WAKE, and no transistor run has yet shown
+whether the circuit's discharge switch overlaps the cathodic onset in the same way.
+
+The reset test forces every register of ``seq`` to X (the state register, an enum that Icarus
+cannot force without its type, must start unknown instead), holds every input at X, asserts
+reset with the clock unknown, clocks it eight times with the inputs still unknown, and then
+releases it into a pulse. ``unknown_outputs`` counts the output bits that were X or Z at any
+of the 49 samples.
+
+The co-simulation uses a 100 ns unit, the coarsest that holds the clock's half period.
+ngspice accepts a step up to about 0.1 us before an output change that Icarus has already
+reached, which printed "time reversal" errors with the 10 ns unit of seq_cosim.sv (backups of
+up to 153 ns). Because Icarus advances in whole units, an edge reaches the model up to 0.1 us
+late, so the charge is held to the width measured at the model's pin. The checker's own
+comparisons are cycle-exact in Icarus.
+
+The bench found one bug in rtl/seq.sv. A configuration whose lengths add up to exactly the
+period is legal, but the next pulse started one cycle late, because a pulse could start only
+from SLEEP, and such a pulse leaves no SLEEP cycle. Pulse 2 of the schedule showed it. A pulse
+may now also start from the last DISCHARGE cycle, so the period holds. The planted fault
+``anodic_length_unlatched`` loads the anodic length from the live input instead of the latched
+one, and the bench reports 243 failed checks with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Result (``signoff sim signoff/camtide.toml sequencer --corner tt``)
+     - Value
+   * - Pulses and output comparisons
+     - 13 and 77,469, none failed
+   * - Held phase charges, largest gap to the expected charge
+     - 21 pC (cathodic), 24.5 pC (anodic), 1.45% at most
+   * - Output bits unknown after reset
+     - 0 of 16
+   * - ngspice cost (``rusage all``)
+     - 39,584 time points, 88,212 Newton iterations
+   * - CPU time of the bench, Icarus and ngspice
+     - about 6 s (9 s wall)

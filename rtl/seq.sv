@@ -57,8 +57,11 @@ module seq (
 
   logic        awake;
 
+  // A pulse whose lengths fill its period leaves no SLEEP cycle, so the next one may start
+  // from the last DISCHARGE cycle.
   assign period_done = elapsed >= period_q - 14'd1;
-  assign start = state == SLEEP && en && legal && period_done;
+  assign start = (state == SLEEP || (state == DISCHARGE && remaining == 0)) && en && legal
+               && period_done;
   assign awake = next_state != SLEEP && next_state != PREDISCHARGE && next_state != DISCHARGE;
 
   always_comb begin
