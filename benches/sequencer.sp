@@ -69,24 +69,30 @@ rshunt dl e2 25k
 pre_osdi camtide.osdi
 set num_threads=1
 
-* The checker's schedule ends at 11.07 ms, where it prints its summary.
-tran 0.5u 11.1m 0 1u
+* The checker's schedule ends at 11.07 ms, where it prints its summary. The maximum step is the
+* co-simulation's time unit, so that a rejected step never backs up past a time that Icarus has
+* already run, which it reports as a time reversal.
+tran 0.1u 11.1m 0 0.1u
 rusage all
 
 * CHARGE OF EACH PHASE
 * A phase's charge is the electrode current from its command's rise to the next command's rise
-* (PD's after the anodic phase), as in the pulse testbenches. It is held to code x unit current x command width, less the area
-* that the first-order envelope loses at the onset and gives back at the turn-off.
+* (PD's after the anodic phase), as in the pulse testbenches. It is held to code x unit current x
+* command width, less the charge that the onset loses and plus what the turn-off gives back. In
+* high range the first unit starts after delay_first and rises with tau_first, the other units
+* reach half after delay and then rise through the second-order section, which loses
+* 2 zeta / omega, and the first unit's tail lasts tau_tail. In low range the first unit is the
+* whole current and follows the command with tau_first_lo and tau_tail_lo.
 let unit_hi = @camtide_va[unit_hi]
 let unit_lo = @camtide_va[unit_lo]
 let gain_hi = @camtide_va[anodic_gain]
 let gain_lo = @camtide_va[anodic_gain_lo]
-let on_cath = @camtide_va[tau_on]
-let off_cath = @camtide_va[tau_off]
-let on_anod = @camtide_va[tau_on_anod]
-let off_anod = @camtide_va[tau_off_anod]
-let on_lo = @camtide_va[tau_on_lo]
-let off_lo = @camtide_va[tau_off_lo]
+let first = @camtide_va[first]
+let lost_hi = first * (@camtide_va[delay_first] + @camtide_va[tau_first])
+let lost_hi = lost_hi + (1 - first) * (@camtide_va[delay] + @camtide_va[zeta] / (pi * @camtide_va[f_onset]))
+let tail_hi = first * @camtide_va[tau_tail]
+let on_lo = @camtide_va[tau_first_lo]
+let off_lo = @camtide_va[tau_tail_lo]
 let code_sum = (v(t0) + v(t1) + v(t2) + v(t3) + v(t4) + v(t5) + v(t6) + v(t7) + v(t8) + v(t9)) / 1.2
 
 * Tolerance: 1% of the charge and 25 pC. The tissue charges the low electrode's 5 pF pad to about
@@ -127,7 +133,7 @@ let complete = min(complete, pulses)
 
 let failed = 0
 let phases = 0
-if cathodic ne pulses or anodic ne pulses
+if abs(cathodic - pulses) gt 0.5 or abs(anodic - pulses) gt 0.5
   echo "failed: the model sees $&cathodic cathodic and $&anodic anodic phases, $&pulses expected"
   let failed = failed + 1
 end
@@ -144,14 +150,11 @@ while k le complete
   let width = t_off - t_on
   if high gt 0.6
     let units = floor(code + 0.5) * unit_hi
-    let rise = on_cath
-    let fall = off_cath
+    let expected = -units * (width - lost_hi + tail_hi)
   else
     let units = floor(code + 0.5) * unit_lo
-    let rise = on_lo
-    let fall = off_lo
+    let expected = -units * (width - on_lo * (1 - exp(-width / on_lo)) + off_lo)
   end
-  let expected = -units * (width - (rise - fall) * (1 - exp(-width / rise)))
   let limit = relative * abs(expected) + pad
   echo "charge of pulse $&k, cathodic: $&q C, $&expected C expected, code $&code, RANGE at $&high V, width $&width s"
   if held[k - 1] and abs(q - expected) gt limit
@@ -170,14 +173,11 @@ while k le complete
   let width = t_off - t_on
   if high gt 0.6
     let units = floor(code + 0.5) * unit_hi * gain_hi
-    let rise = on_anod
-    let fall = off_anod
+    let expected = units * (width - lost_hi + tail_hi)
   else
     let units = floor(code + 0.5) * unit_lo * gain_lo
-    let rise = on_lo
-    let fall = off_lo
+    let expected = units * (width - on_lo * (1 - exp(-width / on_lo)) + off_lo)
   end
-  let expected = units * (width - (rise - fall) * (1 - exp(-width / rise)))
   let limit = relative * abs(expected) + pad
   echo "charge of pulse $&k, anodic: $&q C, $&expected C expected, code $&code, RANGE at $&high V, width $&width s"
   if held[k - 1] and abs(q - expected) gt limit
