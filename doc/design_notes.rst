@@ -904,9 +904,9 @@ in cycles of 1 us:
 
 On the ngspice side, each phase's charge is the electrode current from its command's rise to
 the next command's rise (PD's rise after the anodic phase), as in the pulse testbenches. It is
-held to code x unit current x command width, less the area that the first-order envelope loses
-at the onset and gives back at the turn-off, with the unit current, the anodic gain and the time
-constants read from the model instance. The tolerance is 1% of that charge and 25 pC. The
+held to code x unit current x command width, less the charge that the model's onset loses and
+plus the charge of its turn-off tail, with the unit current, the anodic gain, the delays and the
+time constants read from the model instance (see Behavioural model). The tolerance is 1% of that charge and 25 pC. The
 tissue charges the low electrode's 5 pF pad to about VDD when the high side closes (16.5 pC at
 3.3 V), and a one-cycle SETTLE or INTERPHASE cuts about 0.3% of the turn-off tail. A doubled
 cathodic current and an anodic current of the wrong sign, each in a private copy of the model,
@@ -927,12 +927,13 @@ reset with the clock unknown, clocks it eight times with the inputs still unknow
 releases it into a pulse. ``unknown_outputs`` counts the output bits that were X or Z at any
 of the 49 samples.
 
-The co-simulation uses a 100 ns unit, the coarsest that holds the clock's half period.
-ngspice accepts a step up to about 0.1 us before an output change that Icarus has already
-reached, which printed "time reversal" errors with the 10 ns unit of seq_cosim.sv (backups of
-up to 153 ns). Because Icarus advances in whole units, an edge reaches the model up to 0.1 us
-late, so the charge is held to the width measured at the model's pin. The checker's own
-comparisons are cycle-exact in Icarus.
+The co-simulation uses a 100 ns unit, the coarsest that holds the clock's half period, and
+the transient's maximum step is that unit. ngspice rejects a step and backs up past a time that
+Icarus has already run, which Icarus reports as a time reversal and the script counts as a
+failed run. With the 10 ns unit of seq_cosim.sv the backups reached 153 ns, and with a 1 us
+maximum step the fitted model of the model bench met one at 10.75 ms. Because Icarus advances in
+whole units, an edge reaches the model up to 0.1 us late, so the charge is held to the width
+measured at the model's pin. The checker's own comparisons are cycle-exact in Icarus.
 
 The bench found one bug in rtl/seq.sv. A configuration whose lengths add up to exactly the
 period is legal, but the next pulse started one cycle late, because a pulse could start only
@@ -950,10 +951,10 @@ one, and the bench reports 243 failed checks with it.
    * - Pulses and output comparisons
      - 13 and 77,469, none failed
    * - Held phase charges, largest gap to the expected charge
-     - 21 pC (cathodic), 24.5 pC (anodic), 1.45% at most
+     - 15 pC (pulse 6, cathodic), 1.2% at most
    * - Output bits unknown after reset
      - 0 of 16
    * - ngspice cost (``rusage all``)
-     - 39,584 time points, 88,212 Newton iterations
+     - 149,597 time points, 312,474 Newton iterations
    * - CPU time of the bench, Icarus and ngspice
-     - about 6 s (9 s wall)
+     - 23 s (38 s wall)

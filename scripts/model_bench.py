@@ -51,14 +51,22 @@ def write_deck(folder, name, title, includes, body, settings=""):
     return path
 
 
-def simulate(folder, deck):
-    """One ngspice run in the bench's folder; its log, or an error if it did not finish."""
+def start(folder, deck):
+    """One ngspice run in the bench's folder, started in the background."""
+    log = open(deck[:-3] + ".log", "w")
+    process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return process, log, deck
+
+
+def finish(run):
+    """The log of a run, or an error if it did not finish."""
+    process, log, deck = run
+    status = process.wait()
+    log.close()
     log_path = deck[:-3] + ".log"
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    with open(log_path) as log:
-        text = log.read()
+    with open(log_path) as handle:
+        text = handle.read()
     if status != 0:
         raise BenchError(f"ngspice exited with {status} on {os.path.basename(deck)}, see {log_path}")
     for failure in ("Timestep too small", "simulation(s) aborted", "doAnalyses: ", "Error:"):
@@ -70,6 +78,10 @@ def simulate(folder, deck):
         raise BenchError(f"no transient statistics in {log_path}")
     print(f"# {os.path.basename(deck)}: {points[0]} time points, {iterations[0]} Newton iterations")
     return text, int(iterations[0])
+
+
+def simulate(folder, deck):
+    return finish(start(folder, deck))
 
 
 def phase_charges(wave):
@@ -121,17 +133,37 @@ def main():
         handle.write(f"osdi {model}\n")
     benches = os.path.join(root, "benches")
     stdcell = os.path.join(kit, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    total = 0
+
+    # TRANSISTOR PULSE
+    # The longest run of the bench, so it starts first and runs beside the block runs and the
+    # model's runs, which together take less time.
+    deck = write_deck(folder, "pulse.sp", "Camtide pulse, high range, full scale, for the model",
+                      [header, netlist, os.path.join(root, "ip/camtide.spice"), stdcell],
+                      FULL_SCALE + inline(os.path.join(benches, "pulse.spice"), root),
+                      f"set tstep = 0.2u\nset tstop = {PULSE_STOP}\n")
+    transistors = start(folder, deck)
+    try:
+        figures = fit_and_run(folder, root, header, netlist, stdcell, vddl)
+    except BaseException:
+        transistors[0].kill()
+        raise
+    circuit_cost = figures.pop("circuit_iterations") + finish(transistors)[1]
+    report(folder, figures, circuit_cost)
+
+
+def fit_and_run(folder, root, header, netlist, stdcell, vddl):
+    """The block runs, the fit and the model's runs, with what the figures need of them."""
+    benches = os.path.join(root, "benches")
+    circuit_cost, model_cost = 0, 0
 
     # BLOCK RUNS
     deck = write_deck(folder, "gain.sp", "Camtide model fit, DAC and sink gain", [header, netlist],
                       inline(os.path.join(benches, "model/gain.spice"), root))
     gain_log, cost = simulate(folder, deck)
-    total += cost
+    circuit_cost += cost
     deck = write_deck(folder, "onset.sp", "Camtide model fit, reference, onset and discharge", [header, netlist],
                       inline(os.path.join(benches, "model/onset.spice"), root))
-    cost = simulate(folder, deck)[1]
-    total += cost
+    circuit_cost += simulate(folder, deck)[1]
     onset_wave = waveform.read(os.path.join(folder, "onset.txt"), model_fit.ONSET_COLUMNS)
 
     # FIT
@@ -144,27 +176,24 @@ def main():
     deck = write_deck(folder, "model_pulse.sp", "Camtide model, one pulse", [header, stdcell], FULL_SCALE + card
                       + inline(os.path.join(benches, "model/pulse.spice"), root),
                       f"set tstep = 0.2u\nset tstop = {PULSE_STOP}\n")
-    total += simulate(folder, deck)[1]
+    model_cost += simulate(folder, deck)[1]
     stop = FIRST_START + (PULSES - 1) * PERIOD + DISCHARGE_END + 1e-6
     deck = write_deck(folder, "train.sp", "Camtide model, 1000 pulses", [header], card
                       + inline(os.path.join(benches, "model/train.spice"), root),
                       f"set tstep = 1u\nset tstop = {stop:.6f}\nset tmax = 50u\n")
-    total += simulate(folder, deck)[1]
+    model_cost += simulate(folder, deck)[1]
     residues = train_figure(os.path.join(folder, "train.txt"), vddl)
+    return {"parameters": parameters, "details": details, "residues": residues,
+            "circuit_iterations": circuit_cost, "model_iterations": model_cost}
 
-    # TRANSISTOR PULSE
-    deck = write_deck(folder, "pulse.sp", "Camtide pulse, high range, full scale, for the model",
-                      [header, netlist, os.path.join(root, "ip/camtide.spice"), stdcell],
-                      FULL_SCALE + inline(os.path.join(benches, "pulse.spice"), root),
-                      f"set tstep = 0.2u\nset tstop = {PULSE_STOP}\n")
-    total += simulate(folder, deck)[1]
 
-    # FIGURES
+def report(folder, figures, circuit_cost):
+    parameters, details, residues = figures["parameters"], figures["details"], figures["residues"]
     columns = ["v(pd)", "v(cath)", "v(anod)", "v(dis)", "ie"]
     circuit = phase_charges(waveform.read(os.path.join(folder, "pulse.txt"), columns))
     model = phase_charges(waveform.read(os.path.join(folder, "model_pulse.txt"), columns))
     print(f"vdl_mv = {residues[-1] * 1e3:.6g}")
-    for phase, (ours, theirs) in enumerate(zip(model, circuit)):
+    for ours, theirs in zip(model, circuit):
         print(f"q_error_pct = {(ours / theirs - 1) * 100:.6g}")
     print(f"q_circuit_nc = {circuit[0] * 1e9:.6g}")
     print(f"q_circuit_nc = {circuit[1] * 1e9:.6g}")
@@ -177,7 +206,8 @@ def main():
     print(f"zeta = {parameters['zeta']:.6g}")
     print(f"first_unit = {parameters['first']:.6g}")
     print(f"r_discharge_ohm = {parameters['r_discharge']:.6g}")
-    print(f"iterations = {total}")
+    print(f"circuit_iterations = {circuit_cost}")
+    print(f"model_iterations = {figures['model_iterations']}")
     print(f"onset_shape_rms = {details['onset']['shape_rms']:.6g}")
 
 
