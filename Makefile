@@ -79,3 +79,9 @@ crossings-record:
 	    if [ -f $$run/run.log ]; then cat $$run/run.log $$(ls $$run/post.log 2>/dev/null) \
 	      | grep -E "^[a-z_0-9]+ += " | awk '{print $$1, "=", $$3}'; else echo "no run log"; fi; \
 	  done; done; } > doc/crossings.txt
+
+# SEQUENCER FLOW
+# rtl/seq.sv through the stock OpenROAD flow into build/flow, with its three figures.
+.PHONY: flow
+flow:
+	flow/run.sh

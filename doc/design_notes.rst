@@ -714,3 +714,14 @@ VDDL held at 0.6 V and every latch at 1, VDD drew 10.64 uA at ss_cold with ``rsh
 9.73 uA with the sign-off's 1 TOhm (supply_order, schematic), against the deck's 10 uA. The
 current itself is the shifter latch that holds 1 against its half-on pull-down, as noted in
 the open observations above.
+
+Sequencer flow
+--------------
+
+The flow's platform folder holds two slow and two fast libraries of the standard cells, for
+1.08 V and 1.35 V and for 1.32 V and 1.65 V. A first timing run on the routed sequencer picked
+its Liberty by a wildcard, so the second file of each pair replaced the first, and the corners
+were timed at 1.35 V and 1.65 V. Hold slack at the fast corner read 0.093 ns instead of
+0.145 ns at 1.32 V. The timing runs now take each corner's files from the flow's own
+SLOW_LIB_FILES and FAST_LIB_FILES, which name the 1.08 V and 1.32 V libraries of the 1.2 V
+domain.

@@ -143,6 +143,30 @@ SIGNOFF PASS:
 The picture is written by `make layout-png` (layout/picture.py on the GDS). The floorplan is
 described in doc/design_notes.rst.
 
+## Sequencer flow
+
+The sequencer goes from rtl/seq.sv to a routed layout through the stock OpenROAD flow scripts
+of the ihp-sg13g2 platform, by `make flow` or the sign-off's bench flow, both of which run
+flow/run.sh. Its settings are in flow/config.mk, and flow/seq.sdc holds the 1 MHz clock, port
+delays of 20% of the period and the 5% derate (0.95 early, 1.05 late). The flow repairs the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The script then times
+the final database at each corner alone with the flow's extracted parasitics, checks its DRC,
+antennas and unrouted nets again, and prints `violations`, `setup_slack_ns` and
+`hold_slack_ns` as the worst of the two corners. Everything it builds stays in build/flow, or
+in the sign-off's own folder. The figures below come from `signoff sim signoff/camtide.toml
+flow --corner tt` on 2026-12-21, which gave the same layout as a `make flow` run.
+
+| Figure | Result |
+|---|---|
+| Cells after synthesis | 1,179 (16,343 um2) |
+| Cells after routing | 1,326 (18,371 um2), of which 108 flip-flops, 29 in the clock tree and 204 buffers of the repair |
+| Die | 251.1 by 251.1 um, core 45,621 um2 |
+| DRC, antenna and routing violations | 0 |
+| Worst setup slack, slow and fast | 793.25 ns and 797.19 ns |
+| Worst hold slack, slow and fast | 0.400 ns and 0.145 ns |
+| Run time, machine lightly loaded | 6.3 min wall, 8.9 min CPU |
+| Run time, beside other simulations (`signoff sim` and `make flow`) | 9.5 and 10.0 min wall, 13.9 min CPU each |
+
 ## Use
 
 The project needs ngspice 45 with its d_cosim code model and Icarus Verilog 13 (libvvp), the
