@@ -958,3 +958,14 @@ one, and the bench reports 243 failed checks with it.
      - 149,597 time points, 312,474 Newton iterations
    * - CPU time of the bench, Icarus and ngspice
      - 23 s (38 s wall)
+
+Sequencer flow
+--------------
+
+The flow's platform folder holds two slow and two fast libraries of the standard cells, for
+1.08 V and 1.35 V and for 1.32 V and 1.65 V. A first timing run on the routed sequencer picked
+its Liberty by a wildcard, so the second file of each pair replaced the first, and the corners
+were timed at 1.35 V and 1.65 V. Hold slack at the fast corner read 0.093 ns instead of
+0.145 ns at 1.32 V. The timing runs now take each corner's files from the flow's own
+SLOW_LIB_FILES and FAST_LIB_FILES, which name the 1.08 V and 1.32 V libraries of the 1.2 V
+domain.
