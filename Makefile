@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl model test pytest signoff signoff-core pulse fine-step crossings crossings-record clean layout layout-png
+.PHONY: all rtl model model-curve test pytest signoff signoff-core pulse fine-step crossings crossings-record clean layout layout-png
 
 all: rtl model
 
@@ -20,6 +20,12 @@ model: build/camtide.osdi
 build/camtide.osdi: model/camtide.va
 	@mkdir -p build
 	openvaf $< -o $@
+
+# doc/double_layer.png is committed; it is drawn from the model bench's 1000-pulse runs of a
+# sign-off run at the five corners.
+RUN ?= build/signoff/camtide
+model-curve:
+	$(PYTHON) scripts/plot_model.py $(RUN) doc/double_layer.png
 
 # Stages of the CI, in order, each with its wall time.
 STAGES := rtl model layout pytest signoff signoff-core

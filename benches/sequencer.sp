@@ -82,7 +82,7 @@ rusage all
 * high range the first unit starts after delay_first and rises with tau_first, the other units
 * reach half after delay and then rise through the second-order section, which loses
 * 2 zeta / omega, and the first unit's tail lasts tau_tail. In low range the first unit is the
-* whole current and follows the command with tau_first_lo and tau_tail_lo.
+* whole current, with delay_first_lo, tau_first_lo and tau_tail_lo.
 let unit_hi = @camtide_va[unit_hi]
 let unit_lo = @camtide_va[unit_lo]
 let gain_hi = @camtide_va[anodic_gain]
@@ -91,8 +91,8 @@ let first = @camtide_va[first]
 let lost_hi = first * (@camtide_va[delay_first] + @camtide_va[tau_first])
 let lost_hi = lost_hi + (1 - first) * (@camtide_va[delay] + @camtide_va[zeta] / (pi * @camtide_va[f_onset]))
 let tail_hi = first * @camtide_va[tau_tail]
-let on_lo = @camtide_va[tau_first_lo]
-let off_lo = @camtide_va[tau_tail_lo]
+let lost_lo = @camtide_va[delay_first_lo] + @camtide_va[tau_first_lo]
+let tail_lo = @camtide_va[tau_tail_lo]
 let code_sum = (v(t0) + v(t1) + v(t2) + v(t3) + v(t4) + v(t5) + v(t6) + v(t7) + v(t8) + v(t9)) / 1.2
 
 * Tolerance: 1% of the charge and 25 pC. The tissue charges the low electrode's 5 pF pad to about
@@ -153,7 +153,7 @@ while k le complete
     let expected = -units * (width - lost_hi + tail_hi)
   else
     let units = floor(code + 0.5) * unit_lo
-    let expected = -units * (width - on_lo * (1 - exp(-width / on_lo)) + off_lo)
+    let expected = -units * (width - lost_lo + tail_lo)
   end
   let limit = relative * abs(expected) + pad
   echo "charge of pulse $&k, cathodic: $&q C, $&expected C expected, code $&code, RANGE at $&high V, width $&width s"
@@ -176,7 +176,7 @@ while k le complete
     let expected = units * (width - lost_hi + tail_hi)
   else
     let units = floor(code + 0.5) * unit_lo * gain_lo
-    let expected = units * (width - on_lo * (1 - exp(-width / on_lo)) + off_lo)
+    let expected = units * (width - lost_lo + tail_lo)
   end
   let limit = relative * abs(expected) + pad
   echo "charge of pulse $&k, anodic: $&q C, $&expected C expected, code $&code, RANGE at $&high V, width $&width s"

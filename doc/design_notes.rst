@@ -951,11 +951,11 @@ one, and the bench reports 243 failed checks with it.
    * - Pulses and output comparisons
      - 13 and 77,469, none failed
    * - Held phase charges, largest gap to the expected charge
-     - 15 pC (pulse 6, cathodic), 1.2% at most
+     - 15 pC (pulse 13, cathodic), 1.1% at most
    * - Output bits unknown after reset
      - 0 of 16
    * - ngspice cost (``rusage all``)
-     - 149,597 time points, 312,474 Newton iterations
+     - 149,494 time points, 312,417 Newton iterations
    * - CPU time of the bench, Icarus and ngspice
      - 23 s (38 s wall)
 
@@ -969,3 +969,73 @@ were timed at 1.35 V and 1.65 V. Hold slack at the fast corner read 0.093 ns ins
 0.145 ns at 1.32 V. The timing runs now take each corner's files from the flow's own
 SLOW_LIB_FILES and FAST_LIB_FILES, which name the 1.08 V and 1.32 V libraries of the 1.2 V
 domain.
+
+Behavioural model
+-----------------
+
+model/camtide.va is pin for pin the ``camtide`` subcircuit. OpenVAF compiles it (``make model``,
+build/camtide.osdi). Its dynamics are internal nodes of 1 uF integrated by ``ddt``, because
+OpenVAF compiles the event and delay operators but evaluates them wrongly. The commands come
+from the deck through smooth logic thresholds at half of VDDL.
+
+- The bias follows power-down with one time constant, the wake-up (``tau_wake``).
+- In high range a phase's current is the sink's first unit plus the other nine. The first unit
+  starts when the high-side ramp reaches a low level (``delay_first``) and rises with
+  ``tau_first``. The others pass once the ramp reaches half (``delay``) and rise through a
+  second-order section (``f_onset``, ``zeta``). At the command's fall the nine stop and the first
+  unit decays with ``tau_tail``. In low range the first unit is the whole current, with its own
+  start, rise and tail. The model bench runs high range alone, so these three were read once from
+  pulse_lo at tt (extracted core, 2.68 us, 0.34 us and 0.48 us) with the fit's definitions.
+- The electrode current is code x unit current x bias x onset, taken from the low electrode with
+  a soft compliance near VSS. The high electrode is switched to VDD through ``r_high`` as the
+  ramp closes it, and each discharge switch is ``r_discharge`` to VSS.
+
+The bench ``model`` (scripts/model_bench.py) fits the model at each corner from two block runs
+through the sign-off's header and netlist, so the core is simulated from its extraction:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Run
+     - Circuit and stimulus
+     - Parameters
+   * - benches/model/gain.spice
+     - reference and drawn core, every unit on, 1 kOhm load, four static states
+     - ``unit_hi``, ``unit_lo``, ``anodic_gain``, ``anodic_gain_lo``, ``dac_unit``
+   * - benches/model/onset.spice
+     - reference, onset, drawn core and discharge switches into the electrode: wake-up, a 20 us
+       cathodic phase, then DIS and PD asserted
+     - ``tau_wake``, ``first``, ``delay_first``, ``tau_first``, ``delay``, ``f_onset``,
+       ``zeta``, ``tau_tail``, ``r_discharge``
+
+The wake-up is the DAC current's settling to 2% after PDH falls, divided by ln 50. The onset
+shape is fitted on a grid of natural frequency and damping over the first 6 us, and for each
+point of the grid ``delay`` is set so that the model loses exactly the charge that the
+transistors lose in the onset. ``tau_tail`` gives the turn-off exactly its charge too. Each
+switch's resistance comes from the current that the double layer drives through both switches,
+and switches that carry no current read as open.
+
+The fitted model then runs two decks. benches/model/pulse.spice is the pulse testbench's own
+stimulus and electrode with the model in place of the circuit, and its charge per phase is held
+to the transistor pulse's (``q_error_pct``, row model_charge). benches/model/train.spice runs the
+specification's sequence 1000 times from pulse sources, and ``vdl_mv`` is the double-layer
+voltage at the end of the 1000th discharge (row double_layer). The bench also runs one
+transistor pulse of the whole circuit (the pulse testbench, high range, full scale, to 2 us past
+DIS rising), beside the other runs because it is the longest of them.
+
+Failures met while building it:
+
+- The onset run stopped with "timestep too small" at 8.25 us (tt), at the cathodic onset. The
+  run has no XSPICE instance, so it integrated with ngspice's default ``trtol`` of 7. Both block
+  runs now set ``trtol=1``, as the safety decks do (see Newton attempts that run off).
+- The first model had one envelope with a rise and a fall time constant and a second-order
+  section. It kept the charge, but its onset missed the transistors' by 14% rms (tt), because
+  the real onset carries no current for about 1.1 us, then one unit, then the other nine at
+  about 2.6 us. The first unit with its own start and the nine gated by the ramp bring it to
+  2.8% rms.
+- With the pulse testbench's stimulus, a model pulse took 4,750 time points, and 1000 pulses
+  would have taken hours. The co-simulated sequencer and the kit buffers hold the step near
+  10 ns throughout, so the train runs from pulse sources with the sequencer's default lengths.
+  It also runs at ngspice's default ``reltol`` of 1e-3: at 1e-4 it took twice the time points
+  (2,157,000 for 1000 pulses at tt), and the figure of 19 pulses moved by less than 0.001 mV.

@@ -50,9 +50,11 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
     parameter real zeta = 0.8 from (0.05:10);            // their damping
 
     // ONSET AND TURN-OFF, LOW RANGE
-    // The first unit is the whole range, and it follows the high side's ramp from the command.
-    parameter real tau_first_lo = 2.0e-6 from (0:inf);
-    parameter real tau_tail_lo = 0.5e-6 from (0:inf);
+    // The first unit is the whole range. The model bench runs high range alone, so these are
+    // read once from pulse_lo at tt on the extracted core, with the fit's own definitions.
+    parameter real delay_first_lo = 2.68e-6 from (0:inf);
+    parameter real tau_first_lo = 0.34e-6 from (0:inf);
+    parameter real tau_tail_lo = 0.48e-6 from (0:inf);
 
     // SWITCHES
     parameter real r_high = 40 from (0:inf);             // high-side switch (Ohm)
@@ -66,7 +68,7 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
     parameter real vddl_good = 0.8 from (0:inf);         // VDDL detector threshold (V)
 
     real awake, good, phase_c, phase_a, discharge_cmd, code, unit, high, share, omega;
-    real rise, fall, ramp, sharp, gate, start, icath, ianod;
+    real rise, fall, ramp, sharp, gate, start, level, icath, ianod;
 
     analog begin
         // COMMANDS
@@ -87,13 +89,14 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
 
         // CATHODIC ONSET
         // The low electrode carries no current until the high side starts to ramp, so the first
-        // unit starts at a low level of the ramp and the other units at half of it. The first
+        // unit starts at a level of the ramp and the other units at half of it. The first
         // unit rises and falls with its own time constants, and the others stop with the command.
         // The ramp opens fast, so that no high side is left on into the next phase.
         rise = high * tau_first + (1.0 - high) * tau_first_lo;
         fall = high * tau_tail + (1.0 - high) * tau_tail_lo;
         ramp = delay / ln(2.0);
-        start = phase_c * (high * `STEP(V(cramp) - 1.0 + exp(-delay_first / ramp), 0.02) + 1.0 - high);
+        level = 1.0 - exp(-(high * delay_first + (1.0 - high) * delay_first_lo) / ramp);
+        start = phase_c * `STEP(V(cramp) - level, 0.02);
         sharp = `STEP(start - V(cfirst), 0.01);
         I(cfirst) <+ `STATE * (ddt(V(cfirst)) + (V(cfirst) - start) * (sharp / rise + (1.0 - sharp) / fall));
         sharp = `STEP(phase_c - V(cramp), 0.01);
@@ -103,7 +106,7 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
         I(crate) <+ `STATE * (ddt(V(crate)) - omega * (gate - V(crest)) + 2.0 * zeta * omega * V(crate));
 
         // ANODIC ONSET
-        start = phase_a * (high * `STEP(V(aramp) - 1.0 + exp(-delay_first / ramp), 0.02) + 1.0 - high);
+        start = phase_a * `STEP(V(aramp) - level, 0.02);
         sharp = `STEP(start - V(afirst), 0.01);
         I(afirst) <+ `STATE * (ddt(V(afirst)) + (V(afirst) - start) * (sharp / rise + (1.0 - sharp) / fall));
         sharp = `STEP(phase_a - V(aramp), 0.01);
