@@ -1016,11 +1016,11 @@ transistors lose in the onset. ``tau_tail`` gives the turn-off exactly its charg
 switch's resistance comes from the current that the double layer drives through both switches,
 and switches that carry no current read as open.
 
-The fitted model then runs two decks. benches/model/pulse.spice is the pulse testbench's own
-stimulus and electrode with the model in place of the circuit, and its charge per phase is held
-to the transistor pulse's (``q_error_pct``, row model_charge). benches/model/train.spice runs the
-specification's sequence 1000 times from pulse sources, and ``vdl_mv`` is the double-layer
-voltage at the end of the 1000th discharge (row double_layer). The bench also runs one
+The fitted model then runs two decks from pulse sources with the sequencer's default lengths
+(benches/model/sequence.spice). benches/model/pulse.spice runs one pulse, whose charge per
+phase is held to the transistor pulse's (``q_error_pct``, row model_charge), each counted from
+its own command edges. benches/model/train.spice runs 1000 pulses, and ``vdl_mv`` is the
+double-layer voltage at the end of the 1000th discharge (row double_layer). The bench also runs one
 transistor pulse of the whole circuit (the pulse testbench, high range, full scale, to 2 us past
 DIS rising), beside the other runs because it is the longest of them.
 
@@ -1039,3 +1039,6 @@ Failures met while building it:
   10 ns throughout, so the train runs from pulse sources with the sequencer's default lengths.
   It also runs at ngspice's default ``reltol`` of 1e-3: at 1e-4 it took twice the time points
   (2,157,000 for 1000 pulses at tt), and the figure of 19 pulses moved by less than 0.001 mV.
+- The model's single pulse still ran the co-simulated sequencer, and at ss_cold ngspice backed a
+  rejected step of the model to 15.47 us, before an edge that Icarus had already run at 15.5 us
+  ("time reversal"). The model's pulse now runs from the same pulse sources as the train.

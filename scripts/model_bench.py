@@ -143,7 +143,7 @@ def main():
                       f"set tstep = 0.2u\nset tstop = {PULSE_STOP}\n")
     transistors = start(folder, deck)
     try:
-        figures = fit_and_run(folder, root, header, netlist, stdcell, vddl)
+        figures = fit_and_run(folder, root, header, netlist, vddl)
     except BaseException:
         transistors[0].kill()
         raise
@@ -151,7 +151,7 @@ def main():
     report(folder, figures, circuit_cost)
 
 
-def fit_and_run(folder, root, header, netlist, stdcell, vddl):
+def fit_and_run(folder, root, header, netlist, vddl):
     """The block runs, the fit and the model's runs, with what the figures need of them."""
     benches = os.path.join(root, "benches")
     circuit_cost, model_cost = 0, 0
@@ -173,7 +173,7 @@ def fit_and_run(folder, root, header, netlist, stdcell, vddl):
         handle.write(card)
 
     # MODEL RUNS
-    deck = write_deck(folder, "model_pulse.sp", "Camtide model, one pulse", [header, stdcell], FULL_SCALE + card
+    deck = write_deck(folder, "model_pulse.sp", "Camtide model, one pulse", [header], card
                       + inline(os.path.join(benches, "model/pulse.spice"), root),
                       f"set tstep = 0.2u\nset tstop = {PULSE_STOP}\n")
     model_cost += simulate(folder, deck)[1]

@@ -1,10 +1,7 @@
 * MODEL PULSE
-* The pulse testbench's stimulus and electrode with the fitted model in place of the circuit.
+* One pulse of the fitted model into the electrode, for the charge of each phase.
 
-.include ../pulse_stimulus.spice
-
-* IP
-ndut vdd vdac vddl 0 pd cath anod dis rng t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 e1 e2 camtide_fit
+.include sequence.spice
 
 .save v(pd) v(cath) v(anod) v(dis) i(vie) i(vvdd) i(vvdac) i(vvddl) v(e1) v(e2) v(dl)
 
