@@ -176,3 +176,47 @@ yet and every part of the specification that is not built yet, each with its rea
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | layout/ | the core's layout script and the script that draws its picture |
 | doc/ | design review, design notes and plots |
+
+## Datasheet curves
+
+The plots below are generated files, each written by a make target from a named run. E marks
+the plots of the extracted core.
+
+| Plot | Target | Run | Contents |
+|---|---|---|---|
+| doc/dac_transfer.png | `make dac-curve` | `signoff sim signoff/core.toml dac_transfer --corner tt,ss_cold,ff_hot --samples 0` | E1 current at codes 0 to 10 in both ranges, with INL and DNL (E) |
+| doc/onsets.png | `make curves` | pulse_hi and pulse_lo of a sign-off run of signoff/camtide.toml (`RUN`, default build/signoff/camtide) | one full-scale pulse at tt, and the onset of each phase at the five corners in both ranges (E) |
+| doc/fullscale_corners.png | `make curves` | the same run, with the pulse_hi runs at 3.0 V that row fullscale_hi adds | final current of each phase and the DAC current at every corner, and the spread against tt (E) |
+
+Bench dac_transfer of signoff/core.toml biases the drawn core from a copy of the schematic
+reference and holds E1, the low electrode of the cathodic diagonal, at its mid-phase voltage
+(1.6 V in high range, 0.2 V below VDD in low range). It solves one operating point a code,
+because the stepped transient stopped at random code edges. scripts/dac_linearity.py fits the
+line through codes 0 and 10, writes the per-code table dac_transfer.txt in each run folder, and
+fails when run.log shows an operating point that did not converge or that ngspice finished as
+a transient. No row reads the bench, so `signoff run signoff/core.toml` does not run it. The
+figures are those of nominal devices, without mismatch.
+
+| Corner | High-range full scale | INL, DNL (LSB) | Low-range full scale | INL, DNL (LSB) |
+|---|---|---|---|---|
+| ss_cold | 1.2245 mA | 0.0018, 0.0008 | 122.61 uA | 0.0032, 0.0014 |
+| tt | 1.4924 mA | 0.0017, 0.0007 | 149.53 uA | 0.0032, 0.0014 |
+| ff_hot | 1.9000 mA | 0.0012, 0.0006 | 190.47 uA | 0.0026, 0.0012 |
+
+![DAC transfer, INL and DNL](doc/dac_transfer.png)
+
+doc/dac_transfer.png is written by `make dac-curve` from build/signoff/core.sim.dac_transfer.
+
+![Onsets at five corners](doc/onsets.png)
+
+doc/onsets.png is written by `make curves` from build/signoff/camtide. Each onset is normalised
+to the mean current of the last 5 us of its phase. The overshoot is 0.50 to 0.87% in high range
+and 2.15 to 2.47% in low range. Each anodic phase also carries a pulse of 58 to 90 uA, about
+150 ns wide, 0.3 to 0.5 us after ANOD, which stays below the final current and so adds nothing
+to the overshoot.
+
+![Full scale against corner](doc/fullscale_corners.png)
+
+doc/fullscale_corners.png is written by `make curves` from build/signoff/camtide. Full scale
+follows the untrimmed reference from -17.9% at ss_cold to +27.3% at ff_hot against tt in high
+range, and from -18.0% to +27.4% in low range.
