@@ -21,14 +21,12 @@ SERIES = {
 
 
 def collect(run):
-    found = {}
-    for name, bench in pulse_runs.BENCHES.items():
-        for corner in pulse_runs.CORNERS:
-            found[name, corner] = pulse_runs.finals(pulse_runs.read(run, bench, corner), RATIO[name])
+    paths = {(name, corner): pulse_runs.path(run, bench, corner)
+             for name, bench in pulse_runs.BENCHES.items() for corner in pulse_runs.CORNERS}
     for corner in pulse_runs.CORNERS:
         folder = f"{corner}_{pulse_runs.LOW_SUPPLY}"
-        found["hi", folder] = pulse_runs.finals(pulse_runs.read(run, "pulse_hi", folder), RATIO["hi"])
-    return found
+        paths["hi", folder] = pulse_runs.path(run, "pulse_hi", folder)
+    return {(name, folder): pulse_runs.finals(pulse_runs.read(path), RATIO[name]) for (name, folder), path in paths.items()}
 
 
 def plot(run, output):

@@ -19,10 +19,12 @@ STYLE = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "t
 
 
 def collect(run):
+    paths = {(name, corner): pulse_runs.path(run, bench, corner)
+             for name, bench in pulse_runs.BENCHES.items() for corner in pulse_runs.CORNERS}
     onsets, whole = {}, {}
-    for name, bench in pulse_runs.BENCHES.items():
+    for name in pulse_runs.BENCHES:
         for corner in pulse_runs.CORNERS:
-            wave = pulse_runs.read(run, bench, corner)
+            wave = pulse_runs.read(paths[name, corner])
             onsets[name, corner] = pulse_runs.onsets(wave, BEFORE, AFTER[name])
             if corner == "tt":
                 whole[name] = wave

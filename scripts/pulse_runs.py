@@ -18,8 +18,8 @@ def path(run, bench, corner):
     return found
 
 
-def read(run, bench, corner):
-    return waveform.read(path(run, bench, corner), pulse_figures.COLUMNS)
+def read(found):
+    return waveform.read(found, pulse_figures.COLUMNS)
 
 
 def onsets(wave, before, after):

@@ -80,14 +80,12 @@ def test_spread_without_tt_fails():
 
 # WHOLE RUNS
 
-def make_run(base, skip=None):
+def make_run(base):
     folders = [("pulse_hi", corner) for corner in pulse_runs.CORNERS]
     folders += [("pulse_lo", corner) for corner in pulse_runs.CORNERS]
     folders += [("pulse_hi", f"{corner}_{pulse_runs.LOW_SUPPLY}") for corner in pulse_runs.CORNERS]
     scale = {"tt": 1.0, "ss_cold": 0.8, "ss_hot": 0.9, "ff_cold": 1.1, "ff_hot": 1.25}
     for bench, folder in folders:
-        if (bench, folder) == skip:
-            continue
         corner = folder.split(f"_{pulse_runs.LOW_SUPPLY}")[0]
         amps = scale[corner] * (1.5e-3 if bench == "pulse_hi" else 150e-6)
         dac = scale[corner] * 150e-6
@@ -125,21 +123,25 @@ def test_fullscale_plot_of_a_whole_run(whole_run, tmp_path):
     ("plot_onsets.py", ("pulse_lo", "ss_hot")),
     ("plot_fullscale.py", ("pulse_hi", "ff_cold_vdd_3.0")),
 ])
-def test_missing_corner_fails(tmp_path, script, skip):
-    done = run(script, make_run(tmp_path / "run", skip), tmp_path / "plot.png")
+def test_missing_corner_fails(whole_run, tmp_path, script, skip):
+    base = shutil.copytree(whole_run, tmp_path / "run")
+    (base / "spec" / skip[0] / skip[1] / "pulse.txt").unlink()
+    done = run(script, base, tmp_path / "plot.png")
     assert done.returncode == 1
     assert f"{skip[0]}/{skip[1]}/pulse.txt" in done.stderr
     assert not (tmp_path / "plot.png").exists()
 
 
-def test_garbled_waveform_fails(tmp_path):
-    base = make_run(tmp_path / "run")
+def test_garbled_waveform_fails(whole_run, tmp_path):
+    base = shutil.copytree(whole_run, tmp_path / "run")
     path = base / "spec" / "pulse_hi" / "tt" / "pulse.txt"
     lines = path.read_text().split("\n")
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines))
     for script in ("plot_onsets.py", "plot_fullscale.py"):
-        assert run(script, base, tmp_path / "plot.png").returncode == 1
+        done = run(script, base, tmp_path / "plot.png")
+        assert done.returncode == 1
+        assert "pulse_hi/tt/pulse.txt: could not convert" in done.stderr
 
 
 # DAC PLOT
