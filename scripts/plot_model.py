@@ -47,7 +47,8 @@ def main(argv):
     for axis in (train, pulse):
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=8)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.text(0.01, 0.005, f"Written by make model-curve from {args.run} (bench model).", fontsize=6, color="gray")
     figure.savefig(args.png)
 
 

@@ -1,0 +1,512 @@
+Camtide biphasic current stimulator
+===================================
+
+Camtide is a biphasic, charge-balanced current stimulator IP for an implantable closed-loop
+neuromodulation chip on IHP SG13G2. It drives up to 1.5 mA between two electrodes from a
+single 3.0 to 3.6 V supply, with its phases commanded by 1.2 V logic. The substrate is grounded
+and there is no negative rail, so one current sink under an H-bridge reverses the current
+between the electrodes. Both phases use the same sink, DAC code and turn-on sequence, so the
+charge balance does not rest on two matched sources. The stimulator sleeps between pulses,
+wakes from power-down for each one and starts every phase without a current spike.
+
+Features
+--------
+
+- 1.5 mA full scale into 1 kOhm, ten thermometer-coded DAC units, two ranges (ratio 10 and 1)
+- Peak-reduced turn-on: the low side closes with the first sink unit, the high electrode
+  ramps through a current-starved gate driver, and the other nine units follow in three steps
+- Passive discharge of both electrodes after each pulse, electrodes at high impedance in sleep
+- Wake-up from power-down within 10 us, reference start-up included
+- Safe with any state of the logic inputs and with the 1.2 V supply absent, low or lost
+- Pulse sequencer in synthesisable SystemVerilog with a 1 MHz clock, every length programmable
+- Behavioural Verilog-A model fitted from block simulations at each corner
+- No feedback amplifier: the currents are set by an open-loop mirror chain from a constant-gm
+  reference, so there is no loop whose stability must be shown
+
+Block diagram
+-------------
+
+::
+
+   1.2 V logic              VDD domain (sg13_hv)
+   seq.sv --PD,CATH,ANOD,--> lvl_shift x15 --> onset (delay cells, interlock) --LOWC,HIGHC,LOWA,HIGHA--> hbridge --E1,E2--> electrode
+            DIS,RANGE,T[9:0]     vddl_det --VDDLOK--^   |  SEG[3:0], NRAMP  DISEN --> discharge        ^ SNK
+                                                        v                                            |
+                                   cgm_ref --PBIAS,NBIAS--> idac --IOUT--> sink ---------------------+
+
+The DAC, sink and bridge form one common-centroid core, drawn in KLayout from the kit's
+devices. The other blocks are hand-written SPICE subcircuits.
+
+.. image:: core_layout.png
+   :width: 600
+
+The core, 250 by 132.8 um (written by ``make layout-png`` from build/gds/core.gds).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V. Feeds the bridge's high side, the reference, the shifters and the logic of
+       the onset block
+   * - VDAC
+     - supply
+     - Supply of the DAC units alone, at VDD. Its current is the DAC current
+   * - VDDL
+     - supply
+     - 1.2 V logic supply of the input shifters, sensed by the VDDL detector
+   * - VSS
+     - ground
+     - Ground and substrate
+   * - PD
+     - input, 1.2 V
+     - Power-down, high in sleep and discharge
+   * - CATH, ANOD
+     - input, 1.2 V
+     - Cathodic and anodic phase commands. A diagonal closes only when exactly one is high
+   * - DIS
+     - input, 1.2 V
+     - Closes both discharge switches once all four bridge gates are open
+   * - RANGE
+     - input, 1.2 V
+     - High range (ratio 10) when high, low range (ratio 1) when low
+   * - T0 to T9
+     - input, 1.2 V
+     - Thermometer code of the DAC, 0 to 10 units
+   * - E1, E2
+     - analog
+     - Electrodes. The cathodic phase drives current out of the tissue into E1
+
+The sequencer (rtl/seq.sv) drives PD, CATH, ANOD, DIS, RANGE and T from its configuration:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Port
+     - Width
+     - Function
+   * - clk, rst_n
+     - 1
+     - 1 MHz clock and asynchronous reset, active low (enters SLEEP with PD high)
+   * - en
+     - 1
+     - Starts a pulse at each period while high
+   * - amp
+     - 4
+     - Code, 0 to 10
+   * - range_sel
+     - 1
+     - Range
+   * - predischarge_cycles, wake_cycles, phase_cycles, gap_cycles, settle_cycles,
+       discharge_cycles, period_cycles
+     - 4, 8, 10, 8, 4, 13, 14
+     - Lengths of the states in clock cycles; the phase length holds for both phases
+   * - pd, cath, anod, dis, rng, therm
+     - 1 to 10
+     - To the IP's pins
+   * - cfg_err
+     - 1
+     - High while the configuration is illegal (a zero length, a code above 10 or lengths
+       longer than the period); no pulse starts then
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - VDD, VDAC
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - VDDL
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Electrode: tissue in series with the double layer, shunted by 25 kOhm
+     -
+     - 1 kOhm, 0.5 uF
+     -
+   * - Pad capacitance on each electrode
+     -
+     - 5 pF
+     -
+
+The five corners of every figure below are tt (3.3 V, 27 C), ss_cold and ss_hot (slow MOS,
+worst-case passives, 3.0 V, 0 and 70 C) and ff_cold and ff_hot (fast MOS, best-case passives,
+3.6 V, 0 and 70 C).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the sign-off run that .ci/run made on a clean clone of the
+repository at commit f49902b on 2026-12-21 (``signoff run signoff/camtide.toml``), unless its
+row names another run. The range runs over the five corners unless the corner column says
+otherwise. The source is E for the whole circuit with the drawn core simulated from its
+extraction and every other block from its schematic, S for a schematic alone and M for the
+model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 16 6 8
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Corners
+     - Source
+     - Row
+   * - Charge of each phase, high-range full scale, typical
+     - 135 to 165 nC
+     - 145.13 to 145.24 nC
+     - tt
+     - E
+     - phase_charge_typ
+   * - Charge of each phase, high-range full scale
+     - 75 to 225 nC
+     - 118.24 to 186.12 nC
+     - ss_cold to ff_hot
+     - E
+     - phase_charge
+   * - High-range full-scale current against ten times the DAC current, at 3.0 V
+     - within 3%
+     - +0.015 to +0.302%
+     - every corner at 3.0 V
+     - E
+     - fullscale_hi
+   * - Cathodic-to-anodic charge mismatch, high-range full scale, mean and 3 sigma of 16 samples
+     - within 4%
+     - -0.094 to -0.063%, from the 14 samples that ngspice finished
+     - tt
+     - E
+     - mismatch_hi
+   * - Cathodic-to-anodic charge mismatch, low-range full scale, mean and 3 sigma of 16 samples
+     - within 4%
+     - -0.58 to +0.38%, from the 14 samples that ngspice finished
+     - tt
+     - E
+     - mismatch_lo
+   * - Wake-up from power-down to within 2% of the final current, reference start-up included
+     - at most 10 us
+     - 5.61 to 7.20 us
+     - ff_hot to ss_cold
+     - E
+     - wakeup
+   * - Onset overshoot, high-range full scale
+     - 0 to 10%
+     - 0.50 to 0.87%
+     - every corner
+     - E
+     - overshoot
+   * - Double-layer voltage at the end of discharge after 1000 pulses
+     - within 10 mV
+     - +0.016 to +0.025 mV
+     - every corner
+     - M
+     - double_layer
+   * - Quiescent overhead at high-range full scale, load current excluded
+     - at most 400 uA
+     - 180 uA
+     - tt
+     - E
+     - overhead
+   * - Model against transistors, charge of each phase
+     - within 3%
+     - -0.032 to +0.066%
+     - every corner
+     - M against E
+     - model_charge
+   * - Low-range full-scale current against the DAC current (stretch)
+     - within 2%
+     - +0.32 to +0.64%
+     - every corner
+     - E
+     - fullscale_lo
+   * - Power-down supply current (stretch)
+     - below 0.5 uA
+     - 0.048 uA
+     - ff_hot
+     - E
+     - powerdown
+   * - Reference current after a slow supply ramp and after power-down release
+     - 1 to 30 uA
+     - 4.09 to 6.34 uA
+     - ss_cold to ff_hot
+     - S
+     - startup
+   * - Onset overshoot, low-range full scale
+     - 0 to 10%
+     - 2.15 to 2.47%
+     - every corner
+     - E
+     - overshoot_lo
+   * - Drawn core alone, high-range full-scale error at 3.0 V (``signoff run signoff/core.toml``)
+     - within 3%
+     - +0.02 to +0.30%
+     - every corner at 3.0 V
+     - E
+     - core_fullscale
+   * - Sequencer testbench around the model, failed checks
+     - 0
+     - 0 of 77,469 output comparisons and 24 held phase charges
+     - RTL
+     - M
+     - sequencer_bench
+   * - Sequencer outputs unknown after reset (Icarus)
+     - 0
+     - 0 of 16
+     - RTL
+     -
+     - sequencer_reset
+   * - Sequencer through the stock OpenROAD flow, DRC, antenna and routing violations
+     - 0
+     - 0
+     - slow and fast Liberty
+     -
+     - flow_violations
+   * - Worst setup slack, 1 MHz, 5% derate
+     - at least 0
+     - 792.55 ns
+     - slow and fast Liberty
+     -
+     - flow_setup
+   * - Worst hold slack, 5% derate
+     - at least 0
+     - 0.097 ns
+     - slow and fast Liberty
+     -
+     - flow_hold
+
+The rows marked S in the specification (mismatch, wake-up and overhead) are held here on the
+extracted core as well, because the whole circuit runs with it. Two mismatch samples of each
+range stop in ngspice with "timestep too small" at the reference's release from reset or at a
+cathodic onset, where a Newton attempt of the kit's MOS model ends in NaN and every retry starts
+from it. Both rows stay open for that reason, and the samples that finished are far inside the
+limit.
+
+The design has no feedback amplifier, so no loop's stability is shown. The constant-gm
+reference is its one self-biased block. Bench startup shows its start-up at every corner, after
+a 1 ms supply ramp and after a release from power-down (row startup, schematic reference), and
+the planted fault startup_sense_latch, a start-up branch that lets go before the loop carries
+current, fails that row. Every pulse also starts the reference from power-down (row wakeup).
+
+Full scale follows the untrimmed reference, which is reported rather than bound:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Full scale (cathodic phase)
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_cold
+     - ff_hot
+   * - High range
+     - 1.224 mA
+     - 1.470 mA
+     - 1.492 mA
+     - 1.596 mA
+     - 1.899 mA
+   * - Against tt
+     - -17.9%
+     - -1.5%
+     -
+     - +6.9%
+     - +27.3%
+   * - Low range
+     - 122.6 uA
+     - 147.3 uA
+     - 149.5 uA
+     - 160.1 uA
+     - 190.5 uA
+
+The DAC's linearity, from one operating point a code of the drawn core with nominal devices
+(``make dac-curve``, 2026-12-21, E):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 24 20 20
+
+   * - Corner
+     - High-range full scale
+     - Worst INL, DNL (LSB)
+     - Low-range full scale
+     - Worst INL, DNL (LSB)
+   * - ss_cold
+     - 1.2245 mA
+     - 0.0018, 0.0008
+     - 122.61 uA
+     - 0.0032, 0.0014
+   * - tt
+     - 1.4924 mA
+     - 0.0017, 0.0007
+     - 149.53 uA
+     - 0.0032, 0.0014
+   * - ff_hot
+     - 1.9000 mA
+     - 0.0012, 0.0006
+     - 190.47 uA
+     - 0.0026, 0.0012
+
+Pulse sequence and timing
+-------------------------
+
+The sequencer runs each pulse through the states below on its 1 MHz clock. Every length is a
+configuration input, latched with the code and the range on the clock edge that starts the
+pulse, so a host write never changes a pulse in progress. The defaults give the specification's
+pulse at 200 pulses per second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 8 8 8 8 26
+
+   * - State
+     - Cycles (default)
+     - PD
+     - CATH
+     - ANOD
+     - DIS
+     - Purpose
+   * - SLEEP
+     - to the end of the 5000-cycle period
+     - 1
+     - 0
+     - 0
+     - 0
+     - electrodes at high impedance
+   * - PREDISCHARGE
+     - 3
+     - 1
+     - 0
+     - 0
+     - 1
+     - both electrodes to VSS, so every phase starts alike
+   * - WAKE
+     - 3
+     - 0
+     - 0
+     - 0
+     - 0
+     - reference and DAC settle
+   * - CATHODIC
+     - 100
+     - 0
+     - 1
+     - 0
+     - 0
+     -
+   * - INTERPHASE
+     - 20
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - ANODIC
+     - 100
+     - 0
+     - 0
+     - 1
+     - 0
+     -
+   * - SETTLE
+     - 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - anodic turn-off completes before the discharge switches close
+   * - DISCHARGE
+     - 2500
+     - 1
+     - 0
+     - 0
+     - 1
+     - passive discharge, about five time constants of the electrode
+
+RANGE and T carry the latched range and code from WAKE to SETTLE and are low elsewhere. Each
+phase turns on in three steps, timed by current-starved delay cells biased from the reference:
+the low side closes with the first sink unit, the high electrode ramps through the high side's
+current-starved gate driver, and the other nine units follow in three steps one delay apart.
+The phase ends in the reverse order. In low range the first unit is the whole current and the
+high-side ramp runs four times slower.
+
+Behavioural model
+-----------------
+
+model/camtide.va is a Verilog-A model of the IP, pin for pin with the ``camtide`` subcircuit,
+compiled to OSDI by OpenVAF (``make model``) for ngspice. It holds a range gain (electrode
+current per DAC unit in each range and the anodic over cathodic ratio), the DAC current, the
+wake-up time constant of the bias, the onset of a phase (the first unit's start and rise, the
+other units' delay and a second-order section), the turn-off tail, the high-side switch and the
+discharge switches' resistance. The electrode stays outside, in the deck. Every time dependence
+is an internal node integrated by ``ddt``, and the commands come from the logic pins.
+
+The sign-off's bench ``model`` fits it at each corner from block runs of the drawn core
+(extracted) and the schematic blocks: the reference and core in four static states for the
+gains, and the reference, onset block, core and discharge switches through wake-up, a cathodic
+phase and a discharge for the rest. The low-range onset is not refitted at each corner, because
+the bench runs high range alone; its defaults come from pulse_lo at tt.
+
+Curves
+------
+
+Each plot is a generated file, written by the make target named under it from the run that it
+names. E marks the extracted core in the whole circuit, and M the model.
+
+.. image:: pulse_tt.png
+   :width: 700
+
+One full-scale pulse at tt (E). Written by ``make pulse`` (scripts/plot_pulse.py on the pulse_hi
+run at tt). The middle panel shows the predischarge before the pulse, and the lower panel the
+stepped onset.
+
+.. image:: onsets.png
+   :width: 700
+
+One pulse at tt in both ranges, and the onset of each phase at the five corners in both ranges
+(E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of a sign-off run. Each
+onset is normalised to the mean current of the last 5 us of its phase. Each anodic onset also
+carries a pulse of 58 to 90 uA, about 150 ns wide, 0.3 to 0.5 us after ANOD, which stays below
+the final current.
+
+.. image:: fullscale_corners.png
+   :width: 700
+
+Full scale against corner (E), which reports the untrimmed reference's absolute spread. Written
+by ``make curves`` from the same run.
+
+.. image:: dac_transfer.png
+   :width: 700
+
+The DAC's transfer and its INL and DNL in both ranges (E), from one operating point a code of
+the drawn core with E1 held at its mid-phase voltage, at tt and at the two extremes of full
+scale. Written by ``make dac-curve`` from ``signoff sim signoff/core.toml dac_transfer --corner
+tt,ss_cold,ff_hot --samples 0``. The figures are those of nominal devices, so they show the
+systematic error of the mirror chain alone. The spread of matched units is covered by the
+charge-mismatch rows.
+
+.. image:: double_layer.png
+   :width: 700
+
+Double-layer voltage at the end of each discharge over the 1000-pulse train, and over the last
+pulse, at the five corners (M). Written by ``make model-curve`` from the model bench's runs of a
+sign-off run.

@@ -55,9 +55,11 @@ latched with the code and the range when the pulse starts.
 ## Results
 
 The figures below come from the sign-off run of 2026-12-21, `signoff run signoff/camtide.toml`
-and `signoff run signoff/core.toml` as .ci/run made them on a clean clone (SIGNOFF OPEN and
-SIGNOFF PASS). The rows that ngspice could not finish are explained in signoff/pending. The whole circuit simulates the drawn
-core from its extracted layout (capacitance only) and every other block from its schematic. The
+and `signoff run signoff/core.toml` as .ci/run made them on a clean clone of commit f49902b
+(SIGNOFF OPEN and SIGNOFF PASS). The rows that ngspice could not finish are explained in
+signoff/pending. The datasheet, doc/datasheet.rst, gives every row with its source and run,
+and the curves. The whole circuit simulates the drawn core from its extracted layout
+(capacitance only) and every other block from its schematic. The
 range is over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says
 otherwise. E marks the rows that the specification holds on the extracted core, S those that it
 holds on the schematic, and M those of the model.
@@ -67,8 +69,8 @@ holds on the schematic, and M those of the model.
 | Charge per phase, high-range full scale, typical | 135 to 165 nC | 145.13 to 145.24 nC | tt |
 | Charge per phase, high-range full scale | 75 to 225 nC | 118.2 to 186.1 nC | ss_cold to ff_hot |
 | High-range full-scale error against ten times the DAC current (E) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
-| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.097 to -0.060% from 14 samples; ngspice stopped samples 2 and 4 (pending) | tt |
-| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.52 to +0.36% from 13 samples; ngspice stopped samples 2, 4 and 8 (pending) | tt |
+| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.094 to -0.063% from 14 samples; ngspice stopped samples 4 and 13 (pending) | tt |
+| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.58 to +0.38% from 14 samples; ngspice stopped samples 13 and 15 (pending) | tt |
 | Wake-up to within 2% (S) | at most 10 us | 5.61 to 7.20 us | ff_hot to ss_cold |
 | Onset overshoot, high-range full scale (E) | 0 to 10% | 0.50 to 0.87% | every corner |
 | Quiescent overhead, high-range full scale (S) | at most 400 uA | 180 uA | tt |
@@ -77,9 +79,12 @@ holds on the schematic, and M those of the model.
 | Power-down supply current (stretch) | below 0.5 uA | 0.048 uA | ff_hot |
 | Onset overshoot, low-range full scale (the project's own row) | 0 to 10% | 2.15 to 2.47% | every corner |
 | Drawn core alone, high-range full-scale error (E, signoff/core.toml) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
-| Double-layer voltage after 1000 pulses (M) | within 10 mV | not built yet | |
-| Model against transistors, charge per phase (M) | within 3% | not built yet | |
-| Sequencer testbench, reset test and flow | see signoff/pending | not built yet | |
+| Double-layer voltage after 1000 pulses (M) | within 10 mV | +0.016 to +0.025 mV | every corner |
+| Model against transistors, charge per phase (M) | within 3% | -0.032 to +0.066% | every corner |
+| Sequencer testbench around the model, failed checks | 0 | 0 | RTL |
+| Sequencer outputs unknown after reset (Icarus) | 0 | 0 | RTL |
+| Sequencer through the stock OpenROAD flow, violations | 0 | 0 | slow and fast Liberty |
+| Worst setup and hold slack, 5% derate | at least 0 | 792.55 ns and 0.097 ns | slow and fast Liberty |
 
 Full scale follows the untrimmed reference: 1.22 mA at ss_cold and 1.90 mA at ff_hot against
 1.49 mA at tt. The pulse benches also print the peak supply current at each turn-off, the
@@ -88,7 +93,7 @@ the design review asks for. `make fine-step` repeats pulse_hi at tt with a ten t
 maximum time step. On 2026-12-21 it gave an overshoot of 0.75056% and 0.78562% against 0.75080%
 and 0.78552% at the normal step (extracted core).
 
-A pulse_hi run at tt costs 32,434 Newton iterations in ngspice, against an aim of 15,000. The
+A pulse_hi run at tt costs 32,586 Newton iterations in ngspice, against an aim of 15,000. The
 attempts to halve it are in doc/design_notes.rst (CPU time of a pulse), and the cost stands in
 signoff/pending.
 
@@ -154,7 +159,11 @@ the final database at each corner alone with the flow's extracted parasitics, ch
 antennas and unrouted nets again, and prints `violations`, `setup_slack_ns` and
 `hold_slack_ns` as the worst of the two corners. Everything it builds stays in build/flow, or
 in the sign-off's own folder. The figures below come from `signoff sim signoff/camtide.toml
-flow --corner tt` on 2026-12-21, which gave the same layout as a `make flow` run.
+flow --corner tt` on 2026-12-21, which gave the same layout as a `make flow` run. The sign-off
+run of the same day on a clean clone (commit f49902b) routed a different layout from the same
+settings and seed, with setup slacks of 792.55 ns and 796.93 ns and hold slacks of 0.275 ns and
+0.097 ns (slow and fast), in 381 s wall and 519 s CPU. Why the two folders routed differently
+was not traced, so the rows are held on each run's own figures.
 
 | Figure | Result |
 |---|---|
@@ -180,6 +189,10 @@ make test     # build, measurement-script tests and signoff run on both configur
 make crossings  # block testbenches at the crossings, recorded in doc/crossings.txt (outside CI)
 make fine-step  # pulse_hi at tt with a ten times finer maximum step
 make layout   # build/gds/core.gds from layout/core.py
+make model    # build/camtide.osdi from model/camtide.va (OpenVAF)
+make flow     # rtl/seq.sv through the stock OpenROAD flow into build/flow
+make curves model-curve  # the datasheet's curves from a sign-off run (RUN, default build/signoff/camtide)
+make dac-curve  # the DAC's transfer, INL and DNL from operating points of the drawn core
 ```
 
 `signoff run signoff/camtide.toml` simulates every bench at the five locked corners and with
@@ -194,53 +207,33 @@ yet and every part of the specification that is not built yet, each with its rea
 |---|---|
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | the sequencer |
-| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown), the core's own testbench, the co-simulation wrapper, block testbenches and the crossings configuration in benches/blocks/, safety benches in benches/safety/ |
+| model/ | the Verilog-A model |
+| flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and checks |
+| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown), the core's own testbenches, the co-simulation wrapper, the sequencer's testbenches, block testbenches and the crossings configuration in benches/blocks/, safety benches in benches/safety/, the model bench's decks in benches/model/ |
 | scripts/ | measurement and plotting scripts |
 | tests/ | tests of the scripts; planted faults in tests/cases/faults/ |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | layout/ | the core's layout script and the script that draws its picture |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |
 
-## Datasheet curves
+## Datasheet
 
-The plots below are generated files, each written by a make target from a named run. E marks
-the plots of the extracted core.
+doc/datasheet.rst describes the IP as its users need it: pins, operating conditions, every row
+of the specification with its limit, its figure over the corners, its source and its run, the
+pulse sequence and the curves. Its plots are generated files, each written by a make target from
+a named run:
 
 | Plot | Target | Run | Contents |
 |---|---|---|---|
-| doc/dac_transfer.png | `make dac-curve` | `signoff sim signoff/core.toml dac_transfer --corner tt,ss_cold,ff_hot --samples 0` | E1 current at codes 0 to 10 in both ranges, with INL and DNL (E) |
+| doc/pulse_tt.png | `make pulse` | `signoff sim signoff/camtide.toml pulse_hi --corner tt` | one pulse at tt (E) |
 | doc/onsets.png | `make curves` | pulse_hi and pulse_lo of a sign-off run of signoff/camtide.toml (`RUN`, default build/signoff/camtide) | one full-scale pulse at tt, and the onset of each phase at the five corners in both ranges (E) |
 | doc/fullscale_corners.png | `make curves` | the same run, with the pulse_hi runs at 3.0 V that row fullscale_hi adds | final current of each phase and the DAC current at every corner, and the spread against tt (E) |
+| doc/dac_transfer.png | `make dac-curve` | `signoff sim signoff/core.toml dac_transfer --corner tt,ss_cold,ff_hot --samples 0` | E1 current at codes 0 to 10 in both ranges, with INL and DNL (E) |
+| doc/double_layer.png | `make model-curve` | the model bench's runs of the same sign-off run | double-layer voltage over the 1000-pulse train at the five corners (M) |
+| doc/core_layout.png | `make layout-png` | build/gds/core.gds | the drawn core |
 
-Bench dac_transfer of signoff/core.toml biases the drawn core from a copy of the schematic
-reference and holds E1, the low electrode of the cathodic diagonal, at its mid-phase voltage
-(1.6 V in high range, 0.2 V below VDD in low range). It solves one operating point a code,
-because the stepped transient stopped at random code edges. scripts/dac_linearity.py fits the
-line through codes 0 and 10, writes the per-code table dac_transfer.txt in each run folder, and
-fails when run.log shows an operating point that did not converge or that ngspice finished as
-a transient. No row reads the bench, so `signoff run signoff/core.toml` does not run it. The
-figures are those of nominal devices, without mismatch.
-
-| Corner | High-range full scale | INL, DNL (LSB) | Low-range full scale | INL, DNL (LSB) |
-|---|---|---|---|---|
-| ss_cold | 1.2245 mA | 0.0018, 0.0008 | 122.61 uA | 0.0032, 0.0014 |
-| tt | 1.4924 mA | 0.0017, 0.0007 | 149.53 uA | 0.0032, 0.0014 |
-| ff_hot | 1.9000 mA | 0.0012, 0.0006 | 190.47 uA | 0.0026, 0.0012 |
-
-![DAC transfer, INL and DNL](doc/dac_transfer.png)
-
-doc/dac_transfer.png is written by `make dac-curve` from build/signoff/core.sim.dac_transfer.
-
-![Onsets at five corners](doc/onsets.png)
-
-doc/onsets.png is written by `make curves` from build/signoff/camtide. Each onset is normalised
-to the mean current of the last 5 us of its phase. The overshoot is 0.50 to 0.87% in high range
-and 2.15 to 2.47% in low range. Each anodic phase also carries a pulse of 58 to 90 uA, about
-150 ns wide, 0.3 to 0.5 us after ANOD, which stays below the final current and so adds nothing
-to the overshoot.
-
-![Full scale against corner](doc/fullscale_corners.png)
-
-doc/fullscale_corners.png is written by `make curves` from build/signoff/camtide. Full scale
-follows the untrimmed reference from -17.9% at ss_cold to +27.3% at ff_hot against tt in high
-range, and from -18.0% to +27.4% in low range.
+Bench dac_transfer of signoff/core.toml solves one operating point a code, because a stepped
+transient stopped at random code edges. scripts/dac_linearity.py fits the line through codes 0
+and 10 and fails when run.log shows an operating point that did not converge or that ngspice
+finished as a transient. No row reads the bench, so `signoff run signoff/core.toml` does not run
+it.
