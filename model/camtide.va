@@ -27,27 +27,27 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
     electrical disen;                       // discharge switch gate
 
     // GAIN
-    // Defaults are the model bench's fit at tt on the extracted core; the bench fits every
-    // corner anew.
-    parameter real unit_hi = 149.3e-6 from (0:inf);       // electrode current per DAC unit, high range (A)
-    parameter real unit_lo = 14.95e-6 from (0:inf);       // the same, low range (A)
-    parameter real anodic_gain = 1.0 from (0.5:2.0);     // anodic over cathodic current, high range
-    parameter real anodic_gain_lo = 1.0 from (0.5:2.0);  // the same, low range
-    parameter real dac_unit = 14.88e-6 from (0:inf);       // VDAC current per unit (A)
+    // Defaults down to the low range are the model bench's fit at tt on the extracted core, and
+    // the bench fits every corner anew.
+    parameter real unit_hi = 149.3e-6 from (0:inf);     // electrode current per DAC unit, high range (A)
+    parameter real unit_lo = 14.95e-6 from (0:inf);     // the same, low range (A)
+    parameter real anodic_gain = 1.0 from (0.5:2.0);    // anodic over cathodic current, high range
+    parameter real anodic_gain_lo = 1.0 from (0.5:2.0); // the same, low range
+    parameter real dac_unit = 14.88e-6 from (0:inf);    // VDAC current per unit (A)
 
     // WAKE-UP
-    parameter real tau_wake = 0.77e-6 from (0:inf);      // bias after PD falls (s)
+    parameter real tau_wake = 0.77e-6 from (0:inf);     // bias after PD falls (s)
 
     // ONSET AND TURN-OFF, HIGH RANGE
     // Both phases run the same sequence. The first unit of the sink comes on with the low side,
     // the others once the high side has ramped, through a second-order section.
-    parameter real first = 0.109 from (0:1];             // share of the first unit
-    parameter real delay_first = 1.15e-6 from (0:inf);   // high-side ramp, to half of the first unit (s)
-    parameter real tau_first = 0.096e-6 from (0:inf);     // first unit's rise (s)
-    parameter real tau_tail = 0.55e-6 from (0:inf);      // first unit's fall after the command (s)
-    parameter real delay = 2.62e-6 from (0:inf);         // high-side ramp, to half of the other units (s)
-    parameter real f_onset = 0.64e6 from (0:inf);         // natural frequency of the other units (Hz)
-    parameter real zeta = 0.8 from (0.05:10);            // their damping
+    parameter real first = 0.109 from (0:1];            // share of the first unit
+    parameter real delay_first = 1.15e-6 from (0:inf);  // high-side ramp, to the start of the first unit (s)
+    parameter real tau_first = 0.096e-6 from (0:inf);   // first unit's rise (s)
+    parameter real tau_tail = 0.55e-6 from (0:inf);     // first unit's fall after the command (s)
+    parameter real delay = 2.62e-6 from (0:inf);        // high-side ramp, to half of the other units (s)
+    parameter real f_onset = 0.64e6 from (0:inf);       // natural frequency of the other units (Hz)
+    parameter real zeta = 0.8 from (0.05:10);           // their damping
 
     // ONSET AND TURN-OFF, LOW RANGE
     // The first unit is the whole range. The model bench runs high range alone, so these are
@@ -57,15 +57,17 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
     parameter real tau_tail_lo = 0.48e-6 from (0:inf);
 
     // SWITCHES
-    parameter real r_high = 40 from (0:inf);             // high-side switch (Ohm)
-    parameter real tau_open = 0.1e-6 from (0:inf);       // high side opening after the command (s)
+    // The bench fits r_discharge alone. The others are set near the design's values, and none
+    // moves the charge of a phase while the sink has headroom.
+    parameter real r_high = 40 from (0:inf);            // high-side switch (Ohm)
+    parameter real tau_open = 0.1e-6 from (0:inf);      // high side opening after the command (s)
     parameter real r_discharge = 28 from (0:inf);       // each discharge switch (Ohm)
-    parameter real tau_discharge = 0.3e-6 from (0:inf);  // discharge gate ramp (s)
-    parameter real v_compliance = 0.15 from (0:inf);     // sink saturation knee (V)
-    parameter real g_off = 1e-11 from [0:inf);           // electrode leakage with every switch open (S)
+    parameter real tau_discharge = 0.3e-6 from (0:inf); // discharge gate ramp (s)
+    parameter real v_compliance = 0.15 from (0:inf);    // sink saturation knee (V)
+    parameter real g_off = 1e-11 from [0:inf);          // electrode leakage with every switch open (S)
 
-    parameter real vlogic = 0.02 from (0:inf);           // width of a logic threshold (V)
-    parameter real vddl_good = 0.8 from (0:inf);         // VDDL detector threshold (V)
+    parameter real vlogic = 0.02 from (0:inf);          // width of a logic threshold (V)
+    parameter real vddl_good = 0.8 from (0:inf);        // VDDL detector threshold (V)
 
     real awake, good, phase_c, phase_a, discharge_cmd, code, unit, high, share, omega;
     real rise, fall, ramp, sharp, gate, start, level, icath, ianod;
