@@ -101,6 +101,12 @@ below are ngspice's own (``rusage all`` after the transient, on one thread):
      - 2,593
      - 30,680
 
+The stimulus of the pulse benches later moved into benches/pulse_stimulus.spice, which the
+model bench shares. The same circuit then took 10,423 time points (2,594 rejected) and 32,586
+iterations at tt in the sign-off run of f49902b, because ngspice reads the netlist in another
+order. The charges stayed the same to five digits (145.13 and 145.24 nC), and the overshoots
+moved from 0.7508% and 0.7855% to 0.7512% and 0.7857%.
+
 Where the points fall, read from the accepted time points of the first cut: 1,125 of the 7,570
 accepted points lie in the flat parts at the 0.2 us step. The rest come in about twenty bursts,
 each a few hundred points at steps of 5 to 50 ps: the level shifters and the onset gates at
@@ -1042,3 +1048,49 @@ Failures met while building it:
 - The model's single pulse still ran the co-simulated sequencer, and at ss_cold ngspice backed a
   rejected step of the model to 15.47 us, before an edge that Icarus had already run at 15.5 us
   ("time reversal"). The model's pulse now runs from the same pulse sources as the train.
+
+Sign-off time
+-------------
+
+The clean-clone run of .ci/run at f49902b on 2026-12-21 ended SIGNOFF OPEN (only the two
+mismatch rows, which are pending) and SIGNOFF PASS for the core, and caught all four planted
+faults. ``make test`` took 7,167 s on 8 cores and 39,728 s of user CPU (662 CPU-minutes). The
+stages took 0 s (rtl), 1 s (model), 3 s (layout), 13 s (pytest), 7,041 s (signoff) and 110 s
+(signoff-core). The aim is 30 minutes on 8 cores, and it is missed on this machine.
+
+This machine is about five times slower for each Newton iteration than the one of the run
+before. pulse_hi at tt took 32,586 iterations and 777 s of analysis time here, against 32,434
+iterations and 163 s there. The ngspice analysis time of the run divides as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Benches
+     - Analysis time (s)
+     - Share
+   * - pulse_hi, 26 runs (5 corners, 5 at 3.0 V, 16 samples)
+     - 18,366
+     - 42%
+   * - pulse_lo, 21 runs
+     - 11,200
+     - 26%
+   * - model, 5 corners (block runs and transistor pulse)
+     - 4,853
+     - 11%
+   * - model under the planted fault shifter_outputs_swapped, 5 corners
+     - 4,315
+     - 10%
+   * - safety benches (supply_order, interlock, vddl_loss, anod_to_discharge)
+     - 4,415
+     - 10%
+   * - the model's own runs (one pulse and 1000 pulses, both runs)
+     - 336
+     - 1%
+
+The flow took 381 s wall and 519 s CPU beside the simulations. The model bench costs
+52,400 Newton iterations of the transistor circuit a corner (gain 5,900, onset 14,800, pulse
+32,300 at tt), or 1.6 pulses of pulse_hi, within the two pulses that its planted fault can
+afford. The three faults of signoff/camtide.toml ran after every other run, two model corners
+at a time, and took 1,774 s at the end. The pulse runs stay the lever (see CPU time of a
+pulse).
