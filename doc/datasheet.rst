@@ -483,7 +483,8 @@ stepped onset.
    :width: 700
 
 One pulse at tt in both ranges, and the onset of each phase at the five corners in both ranges
-(E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of a sign-off run. Each
+(E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of the sign-off run of
+f49902b. Each
 onset is normalised to the mean current of the last 5 us of its phase. Each anodic onset also
 carries a pulse of 58 to 90 uA, about 150 ns wide, 0.3 to 0.5 us after ANOD, which stays below
 the final current.
@@ -508,5 +509,5 @@ charge-mismatch rows.
    :width: 700
 
 Double-layer voltage at the end of each discharge over the 1000-pulse train, and over the last
-pulse, at the five corners (M). Written by ``make model-curve`` from the model bench's runs of a
-sign-off run.
+pulse, at the five corners (M). Written by ``make model-curve`` from the model bench's runs of
+the sign-off run of f49902b.
