@@ -148,6 +148,29 @@ SIGNOFF PASS:
 The picture is written by `make layout-png` (layout/picture.py on the GDS). The floorplan is
 described in doc/design_notes.rst.
 
+## Model and sequencer testbench
+
+model/camtide.va is a Verilog-A model of the IP, pin for pin with the `camtide` subcircuit,
+which OpenVAF compiles for ngspice (`make model`). The sign-off's bench model
+(scripts/model_bench.py) fits it at each corner from block runs of the drawn core and the
+schematic blocks, runs it for 1000 pulses into the electrode (row double_layer) and compares
+one pulse of it with one transistor pulse of the whole circuit (row model_charge). The fitted
+parameters at each corner are printed by the bench. The model's structure, its fit and the
+failures met while building it are in doc/design_notes.rst (Behavioural model).
+
+The bench sequencer (scripts/sequencer_bench.py) runs rtl/seq.sv around the model in ngspice
+through d_cosim, with a checker that holds every state, its length and its outputs to its own
+reference of the state table while every length, the code and the range are rewritten in each
+state, and holds each phase's charge to the model's. It then runs the reset test in Icarus. The
+planted faults and the rows that catch them:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_sense_latch | the reference's start-up sense pull-down gated by the kick | row startup |
+| shifter_outputs_swapped | the outputs of the T9 level shifter swapped in the top level | row model_charge (+11.1% at every corner) |
+| sink_segment_swap | two sink segments swapped in the drawn core | LVS of signoff/core.toml |
+| anodic_length_unlatched | the anodic length taken from the live input instead of the latched one | row sequencer_bench (243 failed checks) |
+
 ## Sequencer flow
 
 The sequencer goes from rtl/seq.sv to a routed layout through the stock OpenROAD flow scripts
