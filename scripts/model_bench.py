@@ -15,7 +15,7 @@ from waveform import WaveformError
 
 PULSES = 1000
 PERIOD = 5e-3             # 5000 cycles of the 1 MHz clock
-FIRST_START = 10e-6       # reset ends at 9.5 us and the first pulse starts on the next clock edge
+FIRST_START = 10e-6       # first pulse of benches/model/sequence.spice
 DISCHARGE_END = 2.728e-3  # from the start of a pulse to the end of its discharge
 PULSE_STOP = 240e-6       # two microseconds past DIS rising, where the anodic charge ends
 FULL_SCALE = ".param range_bit=1 amp3=1 amp2=0 amp1=1 amp0=0\n"
@@ -103,11 +103,17 @@ def discharge_ends(time, dis, level):
     return ends
 
 
-def train_figure(path, vddl):
-    wave = waveform.read(path, ["v(dis)", "vdl"])
-    ends = discharge_ends(wave["time"], wave["v(dis)"], 0.5 * vddl)
+def train_ends(path, wave, level):
+    """End of every discharge of the train, which must hold exactly PULSES of them."""
+    ends = discharge_ends(wave["time"], wave["v(dis)"], level)
     if len(ends) != PULSES:
         raise WaveformError(f"{path}: {len(ends)} discharges end in the run, {PULSES} expected")
+    return ends
+
+
+def train_figure(path, vddl):
+    wave = waveform.read(path, ["v(dis)", "vdl"])
+    ends = train_ends(path, wave, 0.5 * vddl)
     return [float(np.interp(end, wave["time"], wave["vdl"])) for end in ends]
 
 

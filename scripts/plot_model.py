@@ -20,9 +20,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 def residues(path):
     """Double-layer voltage at the end of each discharge, and the whole trace of the last pulse."""
     wave = waveform.read(path, ["v(dis)", "vdl"])
-    ends = model_bench.discharge_ends(wave["time"], wave["v(dis)"], 0.5 * np.max(wave["v(dis)"]))
-    if len(ends) != model_bench.PULSES:
-        raise WaveformError(f"{path}: {len(ends)} discharges end in the run, {model_bench.PULSES} expected")
+    ends = model_bench.train_ends(path, wave, 0.5 * np.max(wave["v(dis)"]))
     last = wave["time"] >= ends[-1] - model_bench.DISCHARGE_END
     return np.interp(ends, wave["time"], wave["vdl"]), wave["time"][last] - wave["time"][last][0], wave["vdl"][last]
 
