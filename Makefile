@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl model model-curve test pytest signoff signoff-core pulse fine-step crossings crossings-record clean layout layout-png
+.PHONY: all rtl model model-curve test pytest signoff signoff-core newton pulse fine-step crossings crossings-record clean layout layout-png
 
 all: rtl model
 
@@ -28,7 +28,7 @@ model-curve:
 	$(PYTHON) scripts/plot_model.py $(RUN) doc/double_layer.png
 
 # Stages of the CI, in order, each with its wall time.
-STAGES := rtl model layout pytest signoff signoff-core
+STAGES := rtl model layout pytest signoff signoff-core newton
 
 test:
 	@for stage in $(STAGES); do \
@@ -64,6 +64,11 @@ build/gds/core.gds: layout/core.py
 
 signoff-core: layout
 	$(SIGNOFF) run signoff/core.toml
+
+# Newton iterations of every ngspice run of both sign-off runs, each also weighted by its MOS
+# count; a run without its count fails.
+newton:
+	$(PYTHON) scripts/newton_sum.py build/signoff/camtide build/signoff/core --runs build/newton_runs.txt
 
 # doc/core_layout.png is committed; layout/picture.py writes it from the GDS.
 layout-png: build/gds/core.gds

@@ -40,6 +40,7 @@ rshunt dl e2 25k
 
 .control
 tran 0.1u 60u
+rusage totiter traniter tranpoints accept rejected
 let isupply = -(i(vvdd) + i(vvdac) + i(vvddl))
 meas tran ipd avg isupply from=40u to=60u
 let idd_ua = ipd * 1e6

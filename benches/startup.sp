@@ -25,6 +25,7 @@ cwnbias nbias 0 150f
 
 .control
 tran 0.5u 1.35m
+rusage totiter traniter tranpoints accept rejected
 meas tran iref_ramp avg i(vmeasp) from=1.15m to=1.19m
 meas tran iref_release avg i(vmeasp) from=1.33m to=1.35m
 meas tran iref_n_release avg i(vmeasn) from=1.33m to=1.35m

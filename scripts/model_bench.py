@@ -3,6 +3,7 @@ and compares one pulse of it with one transistor pulse of the whole circuit."""
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -143,8 +144,12 @@ def main():
     # TRANSISTOR PULSE
     # The longest run of the bench, so it starts first and runs beside the block runs and the
     # model's runs, which together take less time.
+    # The top level is copied beside the deck, so that the folder keeps what ran after a
+    # planted fault's copy of the project is gone.
+    top = os.path.join(folder, "camtide.spice")
+    shutil.copyfile(os.path.join(root, "ip/camtide.spice"), top)
     deck = write_deck(folder, "pulse.sp", "Camtide pulse, high range, full scale, for the model",
-                      [header, netlist, os.path.join(root, "ip/camtide.spice"), stdcell],
+                      [header, netlist, top, stdcell],
                       FULL_SCALE + inline(os.path.join(benches, "pulse.spice"), root),
                       f"set tstep = 0.2u\nset tstop = {PULSE_STOP}\n")
     transistors = start(folder, deck)

@@ -117,7 +117,9 @@ def main():
 
     # CO-SIMULATION WITH THE MODEL
     shutil.copyfile(model, os.path.join(folder, "camtide.osdi"))
-    output, progress = run(["ngspice", "-b", os.path.join(root, DECK)], folder, "sequencer")
+    # The deck runs from a copy beside its log, so that the run's folder holds what ran.
+    shutil.copyfile(os.path.join(root, DECK), os.path.join(folder, "sequencer.sp"))
+    output, progress = run(["ngspice", "-b", "sequencer.sp"], folder, "sequencer")
     trouble = ngspice_trouble(output + progress)
     if trouble:
         raise BenchError(f"ngspice reports '{trouble[0]}', see {folder}/sequencer.log")
