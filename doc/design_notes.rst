@@ -976,6 +976,23 @@ were timed at 1.35 V and 1.65 V. Hold slack at the fast corner read 0.093 ns ins
 SLOW_LIB_FILES and FAST_LIB_FILES, which name the 1.08 V and 1.32 V libraries of the 1.2 V
 domain.
 
+The sign-off run of f49902b routed the sequencer with hold slacks of 0.275 ns and 0.097 ns (slow
+and fast), where the flow's first record gave 0.400 ns and 0.145 ns from the same settings and
+seed. The flow itself repeats exactly. Two runs of flow/run.sh at ff779e5, started together
+into separate folders under /tmp, wrote byte-identical results at every stage: the synthesised
+netlist, the floorplan, each placement step, the clock tree, global and detailed routing, fill,
+and 6_final.odb, .def and .v. Only 6_final.gds and 6_final.spef differ, in the time stamps of
+their headers. The thread count is fixed (``NUM_CORES = 2``, and ``-threads 2`` in the script's
+own timing runs), placement and routing take ``OR_SEED = 1``, and the two folders' absolute
+paths reached no result. Both runs gave the sign-off run's figures.
+
+The first record came from another netlist. The flow was committed on a branch whose
+rtl/seq.sv did not yet start a pulse from the last DISCHARGE cycle, and the merge brought that
+change in. The tree of that commit (728796f), run through the same script, gives 1,179 cells
+after synthesis, 1,326 after routing and hold slacks of 0.400 ns and 0.145 ns again, against
+1,071 and 1,221 cells for the present RTL. The README's figures are now those of the present
+RTL. Any change to rtl/seq.sv moves them, so they are renewed with it.
+
 Behavioural model
 -----------------
 

@@ -181,23 +181,21 @@ slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The scri
 the final database at each corner alone with the flow's extracted parasitics, checks its DRC,
 antennas and unrouted nets again, and prints `violations`, `setup_slack_ns` and
 `hold_slack_ns` as the worst of the two corners. Everything it builds stays in build/flow, or
-in the sign-off's own folder. The figures below come from `signoff sim signoff/camtide.toml
-flow --corner tt` on 2026-12-21, which gave the same layout as a `make flow` run. The sign-off
-run of the same day on a clean clone (commit f49902b) routed a different layout from the same
-settings and seed, with setup slacks of 792.55 ns and 796.93 ns and hold slacks of 0.275 ns and
-0.097 ns (slow and fast), in 381 s wall and 519 s CPU. Why the two folders routed differently
-was not traced, so the rows are held on each run's own figures.
+in the sign-off's own folder. The figures below come from two runs of flow/run.sh on
+2026-12-21 at commit ff779e5, started together into separate folders, which wrote identical
+databases at every stage and the same figures as the sign-off run of f49902b. Figures recorded
+before then, with 1,179 cells after synthesis and hold slacks of 0.400 ns and 0.145 ns, came
+from an earlier rtl/seq.sv (Design notes, Sequencer flow).
 
 | Figure | Result |
 |---|---|
-| Cells after synthesis | 1,179 (16,343 um2) |
-| Cells after routing | 1,326 (18,371 um2), of which 108 flip-flops, 29 in the clock tree and 204 buffers of the repair |
-| Die | 251.1 by 251.1 um, core 45,621 um2 |
+| Cells after synthesis | 1,071 (15,247 um2) |
+| Cells after routing | 1,221 (17,407 um2), of which 108 flip-flops, 29 in the clock tree and 197 buffers of the repair |
+| Die | 243.7 by 243.7 um, core 42,522 um2 |
 | DRC, antenna and routing violations | 0 |
-| Worst setup slack, slow and fast | 793.25 ns and 797.19 ns |
-| Worst hold slack, slow and fast | 0.400 ns and 0.145 ns |
-| Run time, machine lightly loaded | 6.3 min wall, 8.9 min CPU |
-| Run time, beside other simulations (`signoff sim` and `make flow`) | 9.5 and 10.0 min wall, 13.9 min CPU each |
+| Worst setup slack, slow and fast | 792.55 ns and 796.93 ns |
+| Worst hold slack, slow and fast | 0.275 ns and 0.097 ns |
+| Run time, two runs at once beside other simulations | 6.1 and 6.4 min wall |
 
 ## Use
 
