@@ -83,6 +83,27 @@ def linearity(currents):
     return lsb, (currents - ideal) / lsb, np.diff(currents) / lsb - 1
 
 
+def spread(tables):
+    """INL and DNL of each sample in each range, from {sample: table}, with the worst sample and
+    the 3-sigma figure: the largest over the codes (or steps) of the mean's magnitude plus three
+    standard deviations of the samples."""
+    if len(tables) < 2:
+        raise TableError(f"{len(tables)} samples, at least two are needed for a standard deviation")
+    names = list(tables)
+    result = {}
+    for name in RANGES:
+        inl, dnl = zip(*(linearity(currents(tables[sample], name))[1:] for sample in names))
+        found = {"inl": np.array(inl), "dnl": np.array(dnl)}
+        for kind in ("inl", "dnl"):
+            values = found[kind]
+            worst = np.max(np.abs(values), axis=1)
+            found[f"{kind}_worst"] = float(np.max(worst))
+            found[f"{kind}_worst_sample"] = names[int(np.argmax(worst))]
+            found[f"{kind}_3sigma"] = float(np.max(np.abs(values.mean(axis=0)) + 3 * values.std(axis=0, ddof=1)))
+        result[name] = found
+    return result
+
+
 def currents(table, name, column="ie_a"):
     return [table[name][code][column] for code in CODES]
 

@@ -175,3 +175,32 @@ def test_dac_plot_unconverged_corner_fails(tmp_path):
     done = run("plot_dac.py", base, tmp_path / "dac.png")
     assert done.returncode == 1
     assert "ff_hot" in done.stderr
+
+
+def test_dac_plot_with_mismatch_samples(tmp_path):
+    base = dac_run(tmp_path / "run", ["tt", "ss_cold", "ff_hot"])
+    samples = dac_run(tmp_path / "samples", [f"tt_sample_{number}" for number in (1, 2, 3)])
+    # Sample 2 carries half the bow, so the mean INL at code 7 is -5/12 LSB.
+    table = samples / "spec" / "dac_transfer" / "tt_sample_2" / "dac_codes.txt"
+    lines = table.read_text().splitlines()
+    ideal = {"hi": 150e-6, "lo": 15e-6}
+    halved = [lines[0]]
+    for fields in map(str.split, lines[1:]):
+        code = int(fields[1])
+        bow = float(fields[2]) / ideal[fields[0]] - code
+        halved.append(" ".join([fields[0], fields[1], f"{ideal[fields[0]] * (code + bow / 2):.9g}", fields[3]]))
+    table.write_text("\n".join(halved) + "\n")
+    done = run("plot_dac.py", base, tmp_path / "dac.png", "--samples", samples, "--count", 3)
+    assert done.returncode == 0, done.stderr
+    assert "hi tt samples: INL worst 0.5000 LSB (sample 1)" in done.stdout
+    assert "lo tt samples: DNL worst 0.1500 LSB (sample 1)" in done.stdout
+    sigma = np.std([-0.5, -0.25, -0.5], ddof=1)
+    assert f"hi tt samples: INL worst 0.5000 LSB (sample 1), mean and 3 sigma {5 / 12 + 3 * sigma:.4f} LSB" in done.stdout
+
+
+def test_dac_plot_missing_sample_fails(tmp_path):
+    base = dac_run(tmp_path / "run", ["tt", "ss_cold", "ff_hot"])
+    samples = dac_run(tmp_path / "samples", ["tt_sample_1", "tt_sample_3"])
+    done = run("plot_dac.py", base, tmp_path / "dac.png", "--samples", samples, "--count", 3)
+    assert done.returncode == 1
+    assert "tt_sample_2" in done.stderr

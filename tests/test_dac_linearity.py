@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 import sys
@@ -185,3 +186,43 @@ def test_unconverged_log_fails(tmp_path, change, message):
     done = run(table_from(lines(), tmp_path, change(LOG.read_text())))
     assert done.returncode == 1
     assert message in done.stderr
+
+
+# MISMATCH SAMPLES
+
+def sample(scale):
+    """A table whose INL in both ranges is scale times the bow."""
+    return {"hi": {code: row(150e-6 * (code + scale * BOW[code])) for code in range(11)},
+            "lo": {code: row(15e-6 * (code + scale * BOW[code])) for code in range(11)}}
+
+
+def test_spread_known_answer():
+    found = dac_linearity.spread({"a": sample(1), "b": sample(-1)})["hi"]
+    assert found["inl"].shape == (2, 11)
+    assert found["dnl"].shape == (2, 10)
+    # Two samples of +x and -x have a mean of zero and a standard deviation of x times sqrt 2.
+    assert found["inl_3sigma"] == pytest.approx(3 * math.sqrt(2) * 0.5, abs=1e-9)
+    assert found["dnl_3sigma"] == pytest.approx(3 * math.sqrt(2) * 0.3, abs=1e-9)
+    assert found["inl_worst"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_spread_of_equal_samples_is_their_mean():
+    found = dac_linearity.spread({name: sample(0.5) for name in "abc"})["lo"]
+    assert found["inl_3sigma"] == pytest.approx(0.25, abs=1e-9)
+    assert found["dnl_3sigma"] == pytest.approx(0.15, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_spread_names_the_worst_sample_in_either_order(order):
+    tables = {"a": sample(1), "b": sample(-0.6)}
+    found = dac_linearity.spread({name: tables[name] for name in order})
+    for name in dac_linearity.RANGES:
+        assert found[name]["inl_worst_sample"] == "a"
+        assert found[name]["dnl_worst_sample"] == "a"
+    assert found["hi"]["inl_worst"] == pytest.approx(0.5, abs=1e-9)
+    assert found["lo"]["dnl_worst"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(TableError, match="at least two"):
+        dac_linearity.spread({"a": sample(1)})
