@@ -366,6 +366,66 @@ The DAC's linearity, from one operating point a code of the drawn core with nomi
      - 190.47 uA
      - 0.0026, 0.0012
 
+With device mismatch, the same bench at tt with 16 fixed-seed samples (``signoff sim
+signoff/core.toml dac_transfer --corner tt --samples 16``, 2026-12-21, E) gives the figures below.
+Each sample is fitted to its own end points, so the spread of full scale (1.438 to 1.539 mA in
+high range) does not enter them. The 3-sigma figure is the largest over the codes of the mean
+INL's magnitude plus three standard deviations of the samples, and likewise for DNL over the
+steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Range
+     - Worst INL (LSB)
+     - INL, 3 sigma (LSB)
+     - Worst DNL (LSB)
+     - DNL, 3 sigma (LSB)
+   * - High
+     - 0.018 (sample 10)
+     - 0.027
+     - 0.013 (sample 13)
+     - 0.021
+   * - Low
+     - 0.026 (sample 2)
+     - 0.042
+     - 0.018 (sample 13)
+     - 0.025
+
+Pulse figures against code
+--------------------------
+
+Overshoot, wake-up and charge mismatch are bound at full scale, but the high-side ramp of the
+turn-on does not scale with the code. ``make codes`` runs one pulse at codes 1, 2, 3, 5 and 10 in both
+ranges at tt, ss_cold and ff_hot (benches pulse_code_lo and pulse_code_hi, the pulse testbench
+with the code set by ``--at code=N``, E) and writes the record doc/codes.txt. The record of
+2026-12-21 holds code 1 in low range at tt alone (``make codes CODES=1 CODE_CORNERS=tt
+CODE_BENCHES=pulse_code_lo``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 18 20 18
+
+   * - Range, code
+     - Corner
+     - Final current
+     - Charge, cathodic and anodic
+     - Overshoot, cathodic and anodic
+     - Wake-up to within 2%
+   * - Low, 1
+     - tt
+     - 14.94 uA
+     - 1.498 and 1.498 nC (mismatch -0.032%)
+     - 23.5% and 22.0%
+     - 15.0 us
+
+In low range the high-side ramp draws about 3.5 uA through the tissue on top of the phase
+current while it runs, about 9 us at tt, whatever the code. The overshoot therefore grows as the
+code falls, from 2.2 to 2.5% at low-range full scale to 23.5% at code 1. The wake-up at code 1
+is the length of that ramp, as at low-range full scale. The specification bounds overshoot at
+high-range full scale only.
+
 Pulse sequence and timing
 -------------------------
 
@@ -463,8 +523,39 @@ is an internal node integrated by ``ddt``, and the commands come from the logic 
 The sign-off's bench ``model`` fits it at each corner from block runs of the drawn core
 (extracted) and the schematic blocks: the reference and core in four static states for the
 gains, and the reference, onset block, core and discharge switches through wake-up, a cathodic
-phase and a discharge for the rest. The low-range onset is not refitted at each corner, because
-the bench runs high range alone; its defaults come from pulse_lo at tt.
+phase and a discharge for the rest.
+
+The low-range onset is not fitted by the bench. Its three parameters keep the defaults of
+model/camtide.va at every corner: the first unit's start ``delay_first_lo`` = 2.68 us, its rise
+``tau_first_lo`` = 0.34 us and its fall ``tau_tail_lo`` = 0.48 us. They were read from pulse_lo
+at tt on the extracted core, with the definitions of the bench's fit of the high-range first
+unit (start and rise from the 50% and 90% points of the onset, fall from the charge of the
+turn-off). A low-range cathodic phase added to the bench's onset run would fit them at each
+corner, but it raised that run from 14,784 to 22,960 Newton iterations at tt, where the bench's
+budget leaves room for a few thousand. The same run gave the low-range onset below (E, block
+runs of 2026-12-21), so at the extremes the model's low-range phase starts about 1.1 us early
+(ss_cold) or 0.9 us late (ff_hot), which moves its charge by about 1% of a 100 us phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Low-range onset, block run
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Start of the first unit (us)
+     - 3.82
+     - 2.67
+     - 1.77
+   * - Rise, 50% to 90%, as a time constant (us)
+     - 0.43
+     - 0.36
+     - 0.29
+   * - Fall, from the turn-off's charge (us)
+     - 0.53
+     - 0.46
+     - 0.36
 
 Curves
 ------
@@ -501,9 +592,10 @@ by ``make curves`` from the same run.
 The DAC's transfer and its INL and DNL in both ranges (E), from one operating point a code of
 the drawn core with E1 held at its mid-phase voltage, at tt and at the two extremes of full
 scale. Written by ``make dac-curve`` from ``signoff sim signoff/core.toml dac_transfer --corner
-tt,ss_cold,ff_hot --samples 0``. The figures are those of nominal devices, so they show the
-systematic error of the mirror chain alone. The spread of matched units is covered by the
-charge-mismatch rows.
+tt,ss_cold,ff_hot --samples 0`` and ``signoff sim signoff/core.toml dac_transfer --corner tt
+--samples 16``. The middle panels show nominal devices, the systematic error of the mirror
+chain alone. The lower panels show the INL and DNL of each mismatch sample, with the band of
+the mean and three standard deviations at each code.
 
 .. image:: double_layer.png
    :width: 700

@@ -1111,3 +1111,28 @@ The flow took 381 s wall and 519 s CPU beside the simulations. The model bench c
 afford. The three faults of signoff/camtide.toml ran after every other run, two model corners
 at a time, and took 1,774 s at the end. The pulse runs stay the lever (see CPU time of a
 pulse).
+
+Low codes and the model's low range
+-----------------------------------
+
+The pulse at code 1 in low range (bench pulse_code_lo at tt, ``--at code=1``, extracted core)
+overshot by 23.5% in its cathodic phase and 22.0% in its anodic phase. The cause is that of the
+low-range overshoot from the high-side ramp (above), at a tenth of the current. Both electrodes
+ramp from VSS to 3.28 V at about 0.35 V/us, and the tissue carries 18.44 uA against a final
+14.94 uA from 3 us to 11.5 us after CATH rises. The extra 3.5 uA does not scale with the code,
+so the overshoot grows as the code falls. The current settles
+only when the ramp ends, so the wake-up reads 15.0 us. The charge of the two phases still
+matches (-0.032%), because both carry the same ramp. The blocks are not changed for it yet. A
+slower low-range ramp would lengthen the wake-up further, so a fix needs a ramp current that
+follows the code. The run cost 29,399 Newton iterations and 9,407 time points.
+
+The model's low-range onset (``delay_first_lo``, ``tau_first_lo``, ``tau_tail_lo``) keeps its
+tt defaults at every corner. We tried fitting it from the bench's onset run, with a 10 us
+low-range cathodic phase after the high-range one, RNGH falling 1.5 us after the first phase and
+the discharge moved to 43 us. At tt the run grew from 14,784 to 22,960 Newton iterations
+(4,604 to 7,170 time points), against the few thousand that the bench may add. Of the accepted
+points, 635 fell in the first 2 us of the low-range onset and 869 in its turn-off, each edge as
+costly as in high range. The change was withdrawn. Its runs at ss_cold, tt and ff_hot gave a
+low-range start of 3.82, 2.67 and 1.77 us (22,091 to 23,110 iterations), so the tt defaults
+(2.68 us) hold within about 1.1 us and the model's low-range charge within about 1% of a 100 us
+phase at the extremes.

@@ -209,11 +209,12 @@ make pulse    # one biphasic pulse at typical, plotted to doc/pulse_tt.png
 make test     # build, measurement-script tests and signoff run on both configurations, with stage times
 make crossings  # block testbenches at the crossings, recorded in doc/crossings.txt (outside CI)
 make fine-step  # pulse_hi at tt with a ten times finer maximum step
+make codes    # one pulse at codes 1, 2, 3, 5 and 10 in both ranges at three corners, recorded in doc/codes.txt (outside CI)
 make layout   # build/gds/core.gds from layout/core.py
 make model    # build/camtide.osdi from model/camtide.va (OpenVAF)
 make flow     # rtl/seq.sv through the stock OpenROAD flow into build/flow
 make curves model-curve  # the datasheet's curves from a sign-off run (RUN, default build/signoff/camtide)
-make dac-curve  # the DAC's transfer, INL and DNL from operating points of the drawn core
+make dac-curve  # the DAC's transfer, INL and DNL from operating points of the drawn core, nominal and 16 mismatch samples
 ```
 
 `signoff run signoff/camtide.toml` simulates every bench at the five locked corners and with
@@ -230,7 +231,7 @@ yet and every part of the specification that is not built yet, each with its rea
 | rtl/ | the sequencer |
 | model/ | the Verilog-A model |
 | flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and checks |
-| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown), the core's own testbenches, the co-simulation wrapper, the sequencer's testbenches, block testbenches and the crossings configuration in benches/blocks/, safety benches in benches/safety/, the model bench's decks in benches/model/ |
+| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown, and pulse_code_lo and pulse_code_hi at any code), the core's own testbenches, the co-simulation wrapper, the sequencer's testbenches, block testbenches and the crossings configuration in benches/blocks/, safety benches in benches/safety/, the model bench's decks in benches/model/ |
 | scripts/ | measurement and plotting scripts |
 | tests/ | tests of the scripts; planted faults in tests/cases/faults/ |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
@@ -249,7 +250,7 @@ a named run:
 | doc/pulse_tt.png | `make pulse` | `signoff sim signoff/camtide.toml pulse_hi --corner tt` | one pulse at tt (E) |
 | doc/onsets.png | `make curves` | pulse_hi and pulse_lo of a sign-off run of signoff/camtide.toml (`RUN`, default build/signoff/camtide) | one full-scale pulse at tt, and the onset of each phase at the five corners in both ranges (E) |
 | doc/fullscale_corners.png | `make curves` | the same run, with the pulse_hi runs at 3.0 V that row fullscale_hi adds | final current of each phase and the DAC current at every corner, and the spread against tt (E) |
-| doc/dac_transfer.png | `make dac-curve` | `signoff sim signoff/core.toml dac_transfer --corner tt,ss_cold,ff_hot --samples 0` | E1 current at codes 0 to 10 in both ranges, with INL and DNL (E) |
+| doc/dac_transfer.png | `make dac-curve` | `signoff sim signoff/core.toml dac_transfer --corner tt,ss_cold,ff_hot --samples 0`, and `--corner tt --samples 16` | E1 current at codes 0 to 10 in both ranges, with INL and DNL of nominal devices and of each mismatch sample (E) |
 | doc/double_layer.png | `make model-curve` | the model bench's runs of the same sign-off run | double-layer voltage over the 1000-pulse train at the five corners (M) |
 | doc/core_layout.png | `make layout-png` | build/gds/core.gds | the drawn core |
 
