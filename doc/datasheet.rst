@@ -534,7 +534,9 @@ turn-off). A low-range cathodic phase added to the bench's onset run would fit t
 corner, but it raised that run from 14,784 to 22,960 Newton iterations at tt, where the bench's
 budget leaves room for a few thousand. The same run gave the low-range onset below (E, block
 runs of 2026-12-21), so at the extremes the model's low-range phase starts about 1.1 us early
-(ss_cold) or 0.9 us late (ff_hot), which moves its charge by about 1% of a 100 us phase.
+(ss_cold) or 0.9 us late (ff_hot). From the charge that each onset loses, the model's 100 us
+low-range phase then carries 1.0% more charge than the transistors at ss_cold and 1.1% less at
+ff_hot.
 
 .. list-table::
    :header-rows: 1
