@@ -181,23 +181,21 @@ slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The scri
 the final database at each corner alone with the flow's extracted parasitics, checks its DRC,
 antennas and unrouted nets again, and prints `violations`, `setup_slack_ns` and
 `hold_slack_ns` as the worst of the two corners. Everything it builds stays in build/flow, or
-in the sign-off's own folder. The figures below come from `signoff sim signoff/camtide.toml
-flow --corner tt` on 2026-12-21, which gave the same layout as a `make flow` run. The sign-off
-run of the same day on a clean clone (commit f49902b) routed a different layout from the same
-settings and seed, with setup slacks of 792.55 ns and 796.93 ns and hold slacks of 0.275 ns and
-0.097 ns (slow and fast), in 381 s wall and 519 s CPU. Why the two folders routed differently
-was not traced, so the rows are held on each run's own figures.
+in the sign-off's own folder. The figures below come from two runs of flow/run.sh on
+2026-12-21 at commit ff779e5, started together into separate folders, which wrote identical
+databases at every stage and the same figures as the sign-off run of f49902b. Figures recorded
+before then, with 1,179 cells after synthesis and hold slacks of 0.400 ns and 0.145 ns, came
+from an earlier rtl/seq.sv (Design notes, Sequencer flow).
 
 | Figure | Result |
 |---|---|
-| Cells after synthesis | 1,179 (16,343 um2) |
-| Cells after routing | 1,326 (18,371 um2), of which 108 flip-flops, 29 in the clock tree and 204 buffers of the repair |
-| Die | 251.1 by 251.1 um, core 45,621 um2 |
+| Cells after synthesis | 1,071 (15,247 um2) |
+| Cells after routing | 1,221 (17,407 um2), of which 108 flip-flops, 29 in the clock tree and 197 buffers of the repair |
+| Die | 243.7 by 243.7 um, core 42,522 um2 |
 | DRC, antenna and routing violations | 0 |
-| Worst setup slack, slow and fast | 793.25 ns and 797.19 ns |
-| Worst hold slack, slow and fast | 0.400 ns and 0.145 ns |
-| Run time, machine lightly loaded | 6.3 min wall, 8.9 min CPU |
-| Run time, beside other simulations (`signoff sim` and `make flow`) | 9.5 and 10.0 min wall, 13.9 min CPU each |
+| Worst setup slack, slow and fast | 792.55 ns and 796.93 ns |
+| Worst hold slack, slow and fast | 0.275 ns and 0.097 ns |
+| Run time, two runs at once beside other simulations | 6.1 and 6.4 min wall |
 
 ## Use
 
@@ -211,11 +209,12 @@ make pulse    # one biphasic pulse at typical, plotted to doc/pulse_tt.png
 make test     # build, measurement-script tests and signoff run on both configurations, with stage times
 make crossings  # block testbenches at the crossings, recorded in doc/crossings.txt (outside CI)
 make fine-step  # pulse_hi at tt with a ten times finer maximum step
+make codes    # one pulse at codes 1, 2, 3, 5 and 10 in both ranges at three corners, recorded in doc/codes.txt (outside CI)
 make layout   # build/gds/core.gds from layout/core.py
 make model    # build/camtide.osdi from model/camtide.va (OpenVAF)
 make flow     # rtl/seq.sv through the stock OpenROAD flow into build/flow
 make curves model-curve  # the datasheet's curves from a sign-off run (RUN, default build/signoff/camtide)
-make dac-curve  # the DAC's transfer, INL and DNL from operating points of the drawn core
+make dac-curve  # the DAC's transfer, INL and DNL from operating points of the drawn core, nominal and 16 mismatch samples
 ```
 
 `signoff run signoff/camtide.toml` simulates every bench at the five locked corners and with
@@ -232,7 +231,7 @@ yet and every part of the specification that is not built yet, each with its rea
 | rtl/ | the sequencer |
 | model/ | the Verilog-A model |
 | flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and checks |
-| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown), the core's own testbenches, the co-simulation wrapper, the sequencer's testbenches, block testbenches and the crossings configuration in benches/blocks/, safety benches in benches/safety/, the model bench's decks in benches/model/ |
+| benches/ | whole-circuit testbenches (pulse_hi, pulse_lo, startup, powerdown, and pulse_code_lo and pulse_code_hi at any code), the core's own testbenches, the co-simulation wrapper, the sequencer's testbenches, block testbenches and the crossings configuration in benches/blocks/, safety benches in benches/safety/, the model bench's decks in benches/model/ |
 | scripts/ | measurement and plotting scripts |
 | tests/ | tests of the scripts; planted faults in tests/cases/faults/ |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
@@ -251,7 +250,7 @@ a named run:
 | doc/pulse_tt.png | `make pulse` | `signoff sim signoff/camtide.toml pulse_hi --corner tt` | one pulse at tt (E) |
 | doc/onsets.png | `make curves` | pulse_hi and pulse_lo of a sign-off run of signoff/camtide.toml (`RUN`, default build/signoff/camtide) | one full-scale pulse at tt, and the onset of each phase at the five corners in both ranges (E) |
 | doc/fullscale_corners.png | `make curves` | the same run, with the pulse_hi runs at 3.0 V that row fullscale_hi adds | final current of each phase and the DAC current at every corner, and the spread against tt (E) |
-| doc/dac_transfer.png | `make dac-curve` | `signoff sim signoff/core.toml dac_transfer --corner tt,ss_cold,ff_hot --samples 0` | E1 current at codes 0 to 10 in both ranges, with INL and DNL (E) |
+| doc/dac_transfer.png | `make dac-curve` | `signoff sim signoff/core.toml dac_transfer --corner tt,ss_cold,ff_hot --samples 0`, and `--corner tt --samples 16` | E1 current at codes 0 to 10 in both ranges, with INL and DNL of nominal devices and of each mismatch sample (E) |
 | doc/double_layer.png | `make model-curve` | the model bench's runs of the same sign-off run | double-layer voltage over the 1000-pulse train at the five corners (M) |
 | doc/core_layout.png | `make layout-png` | build/gds/core.gds | the drawn core |
 
