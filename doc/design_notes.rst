@@ -1094,3 +1094,292 @@ The flow took 381 s wall and 519 s CPU beside the simulations. The model bench c
 afford. The three faults of signoff/camtide.toml ran after every other run, two model corners
 at a time, and took 1,774 s at the end. The pulse runs stay the lever (see CPU time of a
 pulse).
+
+Logic rail and pin loads of the pulse stimulus
+----------------------------------------------
+
+The pulse benches drove the pins from fifteen kit buffers on a rail of 2 Ohm and 20 pF (40 ps),
+with no wire load on the pins. That rail is not what a logic block on the chip could supply, and
+the mismatch stops of the sign-off run named that rail or a buffer output (samples 4 and 13 of
+pulse_hi, 13 and 15 of pulse_lo, see Newton attempts that run off). The stimulus now gives the
+rail 1 nF of decoupling behind the same 2 Ohm, as the cells and decap cells of a logic block
+would, and every pin 50 fF of estimated routing from that block. The IP is unchanged.
+
+We counted where the work of pulse_hi at tt goes before changing anything. Copies of the deck
+were stopped at the times below and printed ``rusage all`` at each stop. The stops shift the
+steps a little, so these runs differ from the plain deck by about 0.2% (32,639 against 32,586
+iterations before the change). Each cell gives accepted points, rejected points and Newton
+iterations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 22 22
+
+   * - Window
+     - Time (us)
+     - Before
+     - After
+   * - Power-up and sleep
+     - 0 to 9.45
+     - 580, 263, 2,929
+     - 599, 262, 2,964
+   * - Reset release, DIS rises
+     - 9.45 to 10.5
+     - 321, 103, 1,439
+     - 331, 107, 1,506
+   * - Predischarge
+     - 10.5 to 12.45
+     - 16, 1, 44
+     - 16, 1, 44
+   * - PD falls (wake)
+     - 12.45 to 13.5
+     - 585, 228, 2,709
+     - 586, 232, 2,691
+   * - Wake
+     - 13.5 to 15.45
+     - 13, 0, 26
+     - 13, 0, 26
+   * - CATH rises, onset
+     - 15.45 to 16.5
+     - 757, 294, 3,530
+     - 765, 293, 3,545
+   * - Cathodic phase
+     - 16.5 to 115.45
+     - 965, 201, 3,199
+     - 966, 203, 3,202
+   * - CATH falls
+     - 115.45 to 116.5
+     - 1,049, 400, 4,615
+     - 1,050, 385, 4,550
+   * - Interphase
+     - 116.5 to 135.45
+     - 103, 0, 207
+     - 104, 0, 208
+   * - ANOD rises, onset
+     - 135.45 to 137
+     - 793, 316, 3,621
+     - 802, 312, 3,620
+   * - Anodic phase
+     - 137 to 235.45
+     - 935, 197, 3,101
+     - 934, 198, 3,100
+   * - ANOD falls
+     - 235.45 to 236.5
+     - 1,038, 395, 4,548
+     - 1,040, 394, 4,527
+   * - Settle
+     - 236.5 to 237.45
+     - 16, 0, 32
+     - 14, 0, 29
+   * - DIS rises
+     - 237.45 to 238.5
+     - 530, 169, 2,296
+     - 530, 163, 2,251
+   * - Discharge
+     - 238.5 to 270
+     - 163, 1, 343
+     - 162, 1, 341
+   * - Whole run, stopped copy
+     - 0 to 270
+     - 7,864, 2,568, 32,639
+     - 7,912, 2,551, 32,604
+   * - Whole run, bench deck
+     - 0 to 270
+     - 7,823, 2,594, 32,586
+     - 7,866, 2,541, 32,361
+
+The step in each burst is set inside the IP. We saved every node of copies of the deck (the old
+stimulus up to 17 us, the new one for the whole run) and ranked the nodes by their change in slope between accepted points, which stands in for the
+truncation error that ngspice holds to:
+
+- power-up: the VDDL detector (``xdet``), the onset's select latch, the PD shifter and the
+  reference;
+- reset release and DIS rising: the DIS shifter, DISEN, the discharge gate and both electrodes;
+- PD falling: the reference's kick and mirror, the discharge gate opening, the DAC output and the
+  first onset step;
+- CATH and ANOD rising: the shifter of the command, the onset's delay steps (STEP1B, STEP2B) and
+  the sink gates, then the segments and the electrodes over the next 3 us;
+- CATH and ANOD falling, the largest bursts: the capacitors of the turn-off delay chain, the hold
+  latches, the double layer and the electrodes.
+
+No buffer node and not the logic rail leads in any burst. Copies cut at 17 us took 7,147
+iterations up to 15.45 us as they were, 7,188 with the 1 nF rail alone and 7,264 with the rail
+and the wire loads, so neither lead changes the cost, and the whole run costs the same (32,361
+against 32,586). Halving the cost needs fewer points in the bursts above, which no change of
+the stimulus tried here gives. The earlier attempts with the tolerance are under CPU time of a
+pulse.
+
+The figures at tt moved by no more than ``make fine-step`` moves them, except the peak VDD
+current at the discharge edge, which is no row's figure. The rows use the first group:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - pulse_hi before
+     - pulse_hi after
+     - pulse_lo before
+     - pulse_lo after
+   * - Charge per phase (nC)
+     - 145.13, 145.24
+     - 145.13, 145.24
+     - 14.612, 14.624
+     - 14.612, 14.624
+   * - Charge mismatch (%)
+     - -0.075661
+     - -0.07566
+     - -0.081123
+     - -0.081125
+   * - Full-scale error (%)
+     - 0.23486, 0.30742
+     - 0.23486, 0.30742
+     - 0.45824, 0.45849
+     - 0.45824, 0.45849
+   * - Onset overshoot (%)
+     - 0.75116, 0.78569
+     - 0.75128, 0.78559
+     - 2.3008, 2.301
+     - 2.3008, 2.301
+   * - Wake-up (us)
+     - 6.3854
+     - 6.3855
+     - 14.741
+     - 14.741
+   * - Overhead (uA)
+     - 180.15
+     - 180.15
+     - 180.14
+     - 180.14
+   * - Peak VDD current at each turn-off (mA)
+     - 2.1898, 2.1905
+     - 2.1899, 2.1905
+     - 0.65606, 0.61431
+     - 0.65596, 0.6143
+   * - Peak VDD current at discharge (mA)
+     - 2.5375
+     - 2.5843
+     - 2.3334
+     - 2.3793
+   * - Highest electrode voltage (V)
+     - 3.5336, 3.5336
+     - 3.5336, 3.5336
+     - 3.5336, 3.5336
+     - 3.5332, 3.5336
+
+The final currents, the DAC current and the electrode voltages 30 us into discharge did not
+change in the digits printed. All figures come from ``signoff sim signoff/camtide.toml`` at tt
+with the extracted core.
+
+At ss_cold and ff_hot we ran the decks that ``signoff sim`` writes for those corners by hand,
+once as they are and once with the old rail and no pin loads, and read them with
+scripts/pulse_figures.py. The charges, full-scale errors and overheads did not change in the
+digits printed, and the mismatch moved by at most 5e-6 percentage points. To see how far the
+step alone moves the figures at ff_hot, the old decks also ran with the ten times finer maximum
+step of pulse_hi_fine. Overshoot and wake-up (before, after, and the finer step on the old
+stimulus):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Before
+     - After
+     - Finer step
+   * - pulse_hi ss_cold, overshoot (%)
+     - 0.746994, 0.754274
+     - 0.746994, 0.754274
+     -
+   * - pulse_hi ss_cold, wake-up (us)
+     - 7.19805
+     - 7.1983
+     -
+   * - pulse_hi ff_hot, overshoot (%)
+     - 0.644558, 0.80245
+     - 0.644548, 0.802018
+     - 0.644352, 0.801628
+   * - pulse_hi ff_hot, wake-up (us)
+     - 5.60635
+     - 5.60643
+     - 5.6066
+   * - pulse_lo ss_cold, overshoot (%)
+     - 2.16042, 2.16026
+     - 2.16042, 2.16015
+     -
+   * - pulse_lo ss_cold, wake-up (us)
+     - 17.6453
+     - 17.6456
+     -
+   * - pulse_lo ff_hot, overshoot (%)
+     - 2.45119, 2.45018
+     - 2.45034, 2.45018
+     - 2.44853, 2.44828
+   * - pulse_lo ff_hot, wake-up (us)
+     - 11.7771
+     - 11.7772
+     - 11.7711
+
+Every move stays inside what the finer step gives at the same corner. The finer step also moved
+the charges by up to 17 pC and the mismatch by 0.016 percentage points there. The one figure
+that moved beyond the step is the peak VDD current at the discharge edge, which no row reads. It
+rose by 1.8% at tt (2.5375 to 2.5843 mA, pulse_hi) and by 0.8% at ff_hot (3.7407 to
+3.7714 mA), while the finer step moved it by 0.001 mA, so it comes from the new stimulus. Which
+of the two elements moves it was not run.
+
+The cost at the corners did not change either. Newton iterations before and after:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Before
+     - After
+   * - pulse_hi tt
+     - 32,586
+     - 32,361
+   * - pulse_hi ss_cold
+     - 33,442
+     - 33,763
+   * - pulse_hi ff_hot
+     - 30,720
+     - 30,870
+   * - pulse_lo tt
+     - 29,785
+     - 29,646
+   * - pulse_lo ss_cold
+     - 30,332
+     - 30,547
+   * - pulse_lo ff_hot
+     - 28,199
+     - 28,394
+
+With the new stimulus and ``xtrtol=7`` set in a copy of the deck, pulse_hi at tt stopped at
+0.377 us in the supply ramp with "timestep too small" at a node inside the PD buffer, the
+signature of Newton attempts that run off. A looser tolerance therefore still waits for a cure
+of that run-off, and it was not pursued.
+
+We reproduced the mismatch stops on copies of the sample decks of ``signoff sim
+signoff/camtide.toml pulse_hi --corner tt --samples 16`` (default seed), cut at 25 us. Sample 4
+of pulse_hi stopped at 15.513 us, where CATH rises, naming vddlb, as in the sign-off run.
+Sample 13 ran through on its cut copy, whose stops for ``rusage`` had shifted its steps, and
+the pulse_lo samples were not repeated on the old stimulus. Sample 4 ran through with the new
+stimulus, and also to 17 us with the 1 nF rail alone and with the wire loads alone, which shows
+again that the stop follows the step history. We then ran every sample of both benches with
+the new stimulus:
+
+- pulse_lo: all 16 samples ran to 25 us, and samples 13 and 15, which stopped in the sign-off
+  run, also ran the whole 270 us (29,773 and 30,078 iterations, mismatch -0.0771% and
+  -0.0787%);
+- pulse_hi: samples 4 and 13, which stopped in the sign-off run, ran the whole 270 us (32,815
+  and 32,548 iterations, mismatch -0.0792% and -0.0755%), and 14 further samples ran to 25 us;
+- sample 14 of pulse_hi, which finished in the sign-off run, now stops at 15.503 us where CATH
+  rises, with "timestep too small" naming vddlb.
+
+The new stimulus therefore moves the stop to another sample and does not cure it, as the
+earlier entries found for other edits of the netlist. The cut runs took 12,800 to 13,300
+iterations (pulse_hi) and 11,700 to 12,100 (pulse_lo) each. The stimulus was kept because a
+logic block's rail and routed pins are what the IP will see, and no row moved beyond the step.
+The safety decks were left as they are, because the same change did not make the pulse
+cheaper.
