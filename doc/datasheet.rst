@@ -13,8 +13,10 @@ Features
 --------
 
 - 1.5 mA full scale into 1 kOhm, ten thermometer-coded DAC units, two ranges (ratio 10 and 1)
-- Peak-reduced turn-on: the low side closes with the first sink unit, the high electrode
-  ramps through a current-starved gate driver, and the other nine units follow in three steps
+- Peak-reduced turn-on: the high electrode ramps through a current-starved gate driver while
+  the first sink unit holds it, the first unit then moves to the other electrode, and the other
+  nine units follow in three steps
+- Both electrodes stay within the supply rails through every onset and turn-off
 - Passive discharge of both electrodes after each pulse, electrodes at high impedance in sleep
 - Wake-up from power-down within 10 us, reference start-up included
 - Safe with any state of the logic inputs and with the 1.2 V supply absent, low or lost
@@ -443,11 +445,14 @@ pulse at 200 pulses per second.
      - passive discharge, about five time constants of the electrode
 
 RANGE and T carry the latched range and code from WAKE to SETTLE and are low elsewhere. Each
-phase turns on in three steps, timed by current-starved delay cells biased from the reference:
-the low side closes with the first sink unit, the high electrode ramps through the high side's
-current-starved gate driver, and the other nine units follow in three steps one delay apart.
-The phase ends in the reverse order. In low range the first unit is the whole current and the
-high-side ramp runs four times slower.
+phase turns on in three steps, timed by current-starved delay cells biased from the reference.
+The low switch under the phase's high side closes with the first sink unit, which holds that
+electrode at VSS while the high side's current-starved gate driver starts its ramp. Once the
+ramp runs, the low side moves to the other electrode and the first unit's current flows
+through the tissue, and the other nine units follow in three steps one delay apart. At the end
+of a phase the nine units open first, then the high side opens slowly while the first unit
+still sinks, and the low side opens last, once both electrodes are down. In low range the first
+unit is the whole current and the high-side ramp runs four times slower.
 
 Behavioural model
 -----------------
