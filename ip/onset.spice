@@ -172,7 +172,9 @@ XMN55 LOWC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * The high-side outputs fall through one NBIAS unit into a capacitor, about
 * 2 V/us, so the driver's pull-up turns on slowly and the bridge PMOS lets go
 * while the sink still pulls. A fast edge pushed the high electrode 0.23 V above
-* VDD through the Miller capacitor. PDH and SELB still pull down at full strength.
+* VDD through the Miller capacitor. PDH and SELB still pull down at full strength,
+* and so does the HIGHB and HOFF stack once the low side has been told to open,
+* because a slow tail through the DIS edge stopped the co-simulation at ss_cold.
 XMP57 HIGHC_P1 HIGHB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP58 HIGHC_P2 SELB HIGHC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP59 HIGHC PDH HIGHC_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
@@ -180,6 +182,8 @@ XMN56 HIGHC HIGHB HIGHC_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN105 HIGHC_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, 5 uA
 XMN57 HIGHC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN58 HIGHC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN112 HIGHC HIGHB HIGHC_F VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast rest of the fall once HOFF is up
+XMN113 HIGHC_F HOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XC9 HIGHC VSS cap_cmim w=41u l=41u $ 2.5 pF
 XMP60 LOWA_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP61 LOWA_P2 LEG1 LOWA_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
@@ -194,6 +198,8 @@ XMN62 HIGHA HIGHB HIGHA_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN106 HIGHA_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMN63 HIGHA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN64 HIGHA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN114 HIGHA HIGHB HIGHA_F VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN115 HIGHA_F HOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XC10 HIGHA VSS cap_cmim w=41u l=41u
 
 * SEGMENT OUTPUTS
