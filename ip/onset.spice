@@ -182,7 +182,7 @@ XMN56 HIGHC HIGHB HIGHC_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN105 HIGHC_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, 5 uA
 XMN57 HIGHC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN58 HIGHC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN112 HIGHC HIGHB HIGHC_F VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast rest of the fall once HOFF is up
+XMN112 HIGHC HIGHB HIGHC_F VSS sg13_hv_nmos w=1u l=4u ng=1 $ rest of the fall in about 0.1 us once HOFF is up
 XMN113 HIGHC_F HOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XC9 HIGHC VSS cap_cmim w=41u l=41u $ 2.5 pF
 XMP60 LOWA_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
@@ -198,7 +198,7 @@ XMN62 HIGHA HIGHB HIGHA_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN106 HIGHA_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMN63 HIGHA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN64 HIGHA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN114 HIGHA HIGHB HIGHA_F VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN114 HIGHA HIGHB HIGHA_F VSS sg13_hv_nmos w=1u l=4u ng=1
 XMN115 HIGHA_F HOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XC10 HIGHA VSS cap_cmim w=41u l=41u
 
