@@ -259,6 +259,27 @@ model.
      - every corner
      - E
      - overshoot_lo
+   * - Excursion of either electrode above VDD in each phase, both ranges at full scale
+       (``signoff sim`` runs named in the design notes, Electrodes beyond the rails)
+     - at most 30 mV
+     - 0 mV
+     - tt, ss_cold, ff_hot
+     - E
+     - rail_high_hi, rail_high_lo
+   * - Excursion of either electrode below VSS in each phase, both ranges at full scale (the
+       same runs)
+     - at most 30 mV
+     - 0.6 to 10.1 mV
+     - tt, ss_cold, ff_hot
+     - E
+     - rail_low_hi, rail_low_lo
+   * - Charge through the tissue from a phase command to the first unit's current, either
+       direction, both ranges at full scale (the same runs)
+     - at most 30 pC
+     - 8.0 to 25.6 pC
+     - tt, ss_cold, ff_hot
+     - E
+     - lead_charge_hi, lead_charge_lo
    * - Drawn core alone, high-range full-scale error at 3.0 V (``signoff run signoff/core.toml``)
      - within 3%
      - +0.02 to +0.30%
@@ -490,9 +511,12 @@ stepped onset.
 One pulse at tt in both ranges, and the onset of each phase at the five corners in both ranges
 (E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of the sign-off run of
 f49902b. Each
-onset is normalised to the mean current of the last 5 us of its phase. Each anodic onset also
-carries a pulse of 58 to 90 uA, about 150 ns wide, 0.3 to 0.5 us after ANOD, which stays below
-the final current.
+onset is normalised to the mean current of the last 5 us of its phase. The plot predates the
+onset order of the table above: its anodic onsets carry a pulse of 58 to 90 uA, about 150 ns
+wide, 0.3 to 0.5 us after ANOD, which was E1's capacitance discharging through the tissue as
+the first unit pulled E2 to VSS. The present order removes it. Each phase now moves 8 to
+26 pC through the tissue before its first unit's current, which is the row above, and in the
+anodic phase that charge runs against the phase's direction.
 
 .. image:: fullscale_corners.png
    :width: 700

@@ -196,3 +196,36 @@ few hundred nanoseconds when the high side opens, and it dips below VSS between 
 close and the high-side ramp of the anodic onset. The first cut's CATH command reached the pin
 9.2 ns late at tt through the co-simulation's handling of a step that spans a clock edge, which
 moves the charge of a phase by about 14 pC between runs of different steps.
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The high electrode reaches VDD + 0.23 V when the high side opens, and the low electrode
+       -0.30 V at the anodic onset (tt), forward-biasing junctions of the electrode net.
+     - medium
+     - Each onset starts with the low switch under the phase's own high side and hands the
+       first unit over to the other electrode once the high-side ramp runs. The high-side
+       outputs of ``onset`` fall through one NBIAS unit, so the PMOS lets go while the first
+       unit still sinks, and the low side opens after them.
+     - Rows rail_high_hi, rail_low_hi, rail_high_lo and rail_low_lo of the project's own
+       (e_above_vdd_mv and e_below_vss_mv of each phase, at most 30 mV, every corner).
+   * - 16
+     - Every anodic onset carries a pulse of 58 to 90 uA for 150 ns (0.47 of full scale in low
+       range).
+     - medium
+     - The pulse was E1's capacitance discharging through the tissue while the first unit
+       pulled E2 to VSS. It is gone with the onset order of row 15. The first step of each
+       phase still moves the charge that the turn-off of the phase before left on the
+       electrodes, now against the phase's direction.
+     - Rows lead_charge_hi and lead_charge_lo of the project's own (q_lead_pc of each phase,
+       at most 30 pC, every corner), and the datasheet's figure.
