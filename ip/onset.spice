@@ -172,9 +172,9 @@ XMN55 LOWC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * The high-side outputs fall through one NBIAS unit into a capacitor, about
 * 2 V/us, so the driver's pull-up turns on slowly and the bridge PMOS lets go
 * while the sink still pulls. A fast edge pushed the high electrode 0.23 V above
-* VDD through the Miller capacitor. PDH and SELB still pull down at full strength,
-* and so does the HIGHB and HOFF stack once the low side has been told to open,
-* because a slow tail through the DIS edge stopped the co-simulation at ss_cold.
+* VDD through the Miller capacitor. PDH and SELB still pull down at full strength.
+* Once HOFF is up, a long device finishes the fall in about 0.1 us. The slow tail
+* alone ran into the DIS edge at ss_cold, where the co-simulation stopped.
 XMP57 HIGHC_P1 HIGHB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP58 HIGHC_P2 SELB HIGHC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP59 HIGHC PDH HIGHC_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
@@ -182,7 +182,7 @@ XMN56 HIGHC HIGHB HIGHC_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN105 HIGHC_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, 5 uA
 XMN57 HIGHC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN58 HIGHC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN112 HIGHC HIGHB HIGHC_F VSS sg13_hv_nmos w=1u l=4u ng=1 $ rest of the fall in about 0.1 us once HOFF is up
+XMN112 HIGHC HIGHB HIGHC_F VSS sg13_hv_nmos w=1u l=4u ng=1 $ rest of the fall
 XMN113 HIGHC_F HOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XC9 HIGHC VSS cap_cmim w=41u l=41u $ 2.5 pF
 XMP60 LOWA_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
