@@ -1256,6 +1256,10 @@ ss_cold at 3a88a11, both at ff_hot at 30f0d15 without the last pull-down, pulse_
      - 17.67 us
      - 11.79 us
 
+The safety benches vddl_loss and anod_to_discharge were run at tt at 1c25955, and every row of
+theirs held: the current stopped 0.091 us after VDDL was lost, the shoot-through peak after
+ANOD fell was 0.86 mA and the charge after DISEN 16.7 pC. The interlock bench was not run.
+
 The 9 mV below VSS is what the predischarge leaves on both electrodes when CATH rises. The
 low-range charge of each phase is 2.4% lower, alike in both phases, because the first unit's
 current now waits for the handover. A pulse costs about 10% more Newton iterations, from the
