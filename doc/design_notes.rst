@@ -1597,3 +1597,69 @@ current now waits for the handover. A pulse costs about 10% more Newton iteratio
 handover and the slow edges. At low codes the first unit pulls the electrodes down more slowly
 through the turn-off, so they are left higher and the anodic lead charge grows towards the
 electrode capacitance times VDD (about 35 pC). No run covers low codes yet.
+
+Mismatch samples that stop
+--------------------------
+
+With the onset order of the previous entry and the new stimulus, ``signoff sim
+signoff/camtide.toml pulse_hi --corner tt --samples 16`` and the same for pulse_lo (default
+seed, commit 3b698db, extracted core) stop in samples 5, 11 and 14 of pulse_hi and 5 and 6 of
+pulse_lo. Each of these reads "timestep too small" and names vddlb, the rail of the kit's
+buffers, at 9.513 us, 2.7 ns after the reset release, or at 15.502 us, where CATH rises. Sample
+14 of pulse_lo ends instead with a time reversal in the co-simulation's Icarus shim at 237.5 us,
+where DIS rises, which voids the run (entry Co-simulation time reversal). Samples of the two benches share their first 12 us,
+so a stop at the reset release comes back in both. The 13 samples of each bench that ran give a
+mismatch of -0.075% to -0.048% (pulse_hi) and +0.031% to +0.130% (pulse_lo) as mean and 3
+sigma. The two further seeds were not run, because the stops are not cured.
+
+We tried three cures on copies of the stopped decks, each cut after the stop:
+
+- The logic rail with the decoupling of a logic block and the pins with their routing
+  (entry Logic rail and pin loads of the pulse stimulus). It moved the stops from samples 4 and
+  13 of pulse_hi to sample 14, and is kept for its own sake.
+- Breakpoints every 0.25 ns through the first 20 ns after the command edge, from a source that
+  drives only a resistor, so that no step spans the buffer's switching. Sample 14 of pulse_hi on
+  the circuit before the new onset order (CATH edge, 13,779 iterations to 25 us) and sample 5 on
+  the present circuit (reset release, 16,130 iterations to 20 us) both ran through.
+- 1 kOhm and 100 fF between each bridge output and its buffer, so that the buffers see rounded
+  edges. The same two samples ran through (13,199 and 14,800 iterations).
+
+Neither of the last two is adopted yet. Each changes the steps of every pulse run, and the
+stops follow the step history (entry Newton attempts that run off), so a cure counts only once
+all 32 samples of both benches have run to their end with it, and with two further seeds. That
+was not run, so the rows stay in signoff/pending.
+
+Sign-off work
+-------------
+
+make test ends with ``make newton`` (scripts/newton_sum.py), which reads every ngspice log of
+both sign-off runs, planted faults included, and prints the sum of their Newton iterations
+(``Total iterations`` of ``rusage``) and the same sum with each run weighted by its MOS count
+over 513, the MOS of the camtide schematic. The count is taken from the run's deck and the files
+it includes, as ngspice simulates them. The drawn core is extracted finger by finger, so a
+whole-circuit pulse holds 1,103 MOS (658 of them in the core, 60 in the kit buffers) and weighs
+2.15; the core's own bench holds 684 and the interlock deck 874. Runs that hold the Verilog-A
+model or no MOS (the model's pulse and train, the sequencer's co-simulation) are summed apart.
+A log without its count or its deck fails the stage.
+
+The review's run of 2e504b9 made 2.23 million iterations. By this measure it weighs about 4.6
+million: 2.97 million in the 47 pulses, 1.03 million in the model bench and its planted fault,
+0.55 million in the safety benches and about 0.03 million in the rest. The review's shares of
+each group were weighted by the ratio of weighted to plain iterations of the same benches at tt
+(``signoff sim`` of the model and safety benches at 0106f9d: 1.93 for the model bench, 1.89 for
+the safety benches).
+
+The cost is not halved. The lock drops the two pulse_hi runs at the slow corners that repeated
+another run exactly. Everything else that was tried left the cost as it was or raised it:
+
+- a logic rail with the decoupling of a logic block and 50 fF on every pin: 32,361 iterations
+  for pulse_hi at tt against 32,586 (entry Logic rail and pin loads of the pulse stimulus);
+- ``xtrtol=7`` on that deck: the run stops at 0.377 us with a Newton run-off;
+- the onset order that keeps the electrodes within the rails costs 36,116 iterations for
+  pulse_hi at tt, 34,200 to 34,500 for a pulse_lo sample, 111,200 for the two interlock runs
+  against 92,000, and 58,761 transistor iterations for the model bench at tt against 52,983.
+
+The bursts at the command edges are set inside the IP (the shifters, delay steps, turn-off
+chain, latches and electrodes), so the remaining levers are the circuit's own edges and the
+Newton run-off of the kit's MOS model, which keeps the truncation tolerance at 1. The count of
+the clean-clone run is given in the README.

@@ -209,6 +209,30 @@ Review of the built specification
      - Severity
      - Fix
      - Covered by
+   * - 13
+     - The sign-off's simulator work puts CI at the edge of its 120 minutes: 2.23 million
+       transistor-level Newton iterations in 134 runs, 62% of them in the whole-circuit
+       pulses, which spend most of their points in bursts at the command edges.
+     - high
+     - Not repaired. The slow corners at 3.0 V are no longer simulated twice, and a bench
+       prints each run's count. The bursts were counted edge by edge: the step is set inside
+       the IP (shifters, delay steps, turn-off chain, latches, electrodes), never by the
+       logic rail or the pin drivers, so a more realistic logic rail and pin loads left the
+       cost as it was, and a looser truncation tolerance stops the runs (Design notes, Logic
+       rail and pin loads of the pulse stimulus, and Sign-off work).
+     - The Newton sum that make test prints last (scripts/newton_sum.py over both sign-off
+       runs); item signoff_work of signoff/pending.
+   * - 14
+     - Samples of the mismatch runs stop with "timestep too small" at the reset release or
+       at the CATH edge, always naming a node of the kit's 1.2 V buffers, so rows
+       mismatch_hi and mismatch_lo are not signed off.
+     - high
+     - Not repaired. The buffers' rail now has the decoupling of a logic block and the pins
+       their routing, which moved the stops to other samples. Breakpoints through the
+       command edge, or an RC before each buffer, carried single stopped samples through,
+       but a sample's stop follows its step history, and neither was run on every sample.
+     - Rows mismatch_hi and mismatch_lo, pending with the samples that stop and the
+       statistic of those that ran (Design notes, Mismatch samples that stop).
    * - 15
      - The high electrode reaches VDD + 0.23 V when the high side opens, and the low electrode
        -0.30 V at the anodic onset (tt), forward-biasing junctions of the electrode net.
@@ -229,3 +253,45 @@ Review of the built specification
        electrodes, now against the phase's direction.
      - Rows lead_charge_hi and lead_charge_lo of the project's own (q_lead_pc of each phase,
        at most 30 pC, every corner), and the datasheet's figure.
+   * - 17
+     - The DAC's INL and DNL were shown for nominal devices only, under 0.003 LSB, which says
+       nothing about a unit array whose accuracy is its matching.
+     - medium
+     - The drawn core's transfer is solved for 16 mismatch samples at tt. The worst sample
+       and the 3-sigma INL and DNL are given in the datasheet, at most 0.026 and 0.042 LSB.
+     - ``make dac-curve`` (dac_transfer of signoff/core.toml, ``--samples 16``) and
+       doc/dac_transfer.png; tests of scripts/dac_linearity.py.
+   * - 18
+     - Two runs of the sequencer's flow with the same settings and seed routed different
+       layouts (hold slack 0.145 ns against 0.097 ns).
+     - low
+     - The flow repeats exactly: two runs into separate folders wrote identical databases
+       at every stage. The 0.145 ns came from an earlier rtl/seq.sv, before the change that
+       starts a pulse from the last DISCHARGE cycle.
+     - Two runs of flow/run.sh (Design notes, Sequencer flow); row flow_hold.
+   * - 23
+     - The model's low-range onset is not fitted at each corner; its defaults come from
+       pulse_lo at tt.
+     - low
+     - Not repaired. A low-range phase in the onset block run costs 8,200 Newton iterations
+       a corner, more than the halved budget allows. The datasheet gives where the low-range
+       onset comes from and its error at the corner extremes (about 1% of a phase).
+     - Item model_low_range_onset of signoff/pending; the datasheet's model section.
+   * - 24
+     - The specification's onset and wake-up limits speak of every pulse, but only full
+       scale was run. At code 1 in low range the overshoot is 23.5%, and at low-range full
+       scale the wake-up is 14.7 us at tt and 17.7 us at ss_cold.
+     - high
+     - Not repaired. ``make codes`` runs one pulse at codes 1, 2, 3, 5 and 10 in both ranges
+       at tt, ss_cold and ff_hot and writes doc/codes.txt, so far for code 1 in low range at
+       tt. The pad and electrode capacitance must be charged through the tissue at every
+       onset; holding that current within 10% of a low code needs a slower ramp, which
+       lengthens the wake-up further, so a fix needs a ramp that follows the code.
+     - Items low_code_overshoot, low_range_wakeup and code_sweep of signoff/pending; the
+       datasheet's figures at code 1.
+   * - 25
+     - The README's fine-step figures predate the pulse stimulus that the benches use now.
+     - low
+     - Every figure of the README and the datasheet names its run; the fine-step figures
+       are those of a run on the present circuit.
+     - ``make fine-step``; the README.
