@@ -24,7 +24,7 @@ def collect(run):
     paths = {(name, corner): pulse_runs.path(run, bench, corner)
              for name, bench in pulse_runs.BENCHES.items() for corner in pulse_runs.CORNERS}
     for corner in pulse_runs.CORNERS:
-        folder = f"{corner}_{pulse_runs.LOW_SUPPLY}"
+        folder = pulse_runs.low_supply(corner)
         paths["hi", folder] = pulse_runs.path(run, "pulse_hi", folder)
     return {(name, folder): pulse_runs.finals(pulse_runs.read(path), RATIO[name]) for (name, folder), path in paths.items()}
 
@@ -42,7 +42,7 @@ def plot(run, output):
                 label = f"{RATIO[name]} x {label}"
             axis.plot(places + offset, values, marker, color=color, ls="none", label=label)
         if name == "hi":
-            values = [found[name, f"{corner}_{pulse_runs.LOW_SUPPLY}"]["cath"] * scale for corner in corners]
+            values = [found[name, pulse_runs.low_supply(corner)]["cath"] * scale for corner in corners]
             axis.plot(places - 0.24, values, "o", mfc="none", color="tab:blue", label="cathodic at 3.0 V")
 
         # The right axis reads the cathodic phase against its own value at tt.

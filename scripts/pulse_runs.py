@@ -9,6 +9,12 @@ from waveform import WaveformError
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 BENCHES = {"hi": "pulse_hi", "lo": "pulse_lo"}
 LOW_SUPPLY = "vdd_3.0"   # folder suffix of the runs at 3.0 V that row fullscale_hi adds
+SLOW_CORNERS = ["ss_cold", "ss_hot"]   # already at 3.0 V, so no run is added
+
+
+def low_supply(corner):
+    """The folder of a corner's pulse_hi run at 3.0 V."""
+    return corner if corner in SLOW_CORNERS else f"{corner}_{LOW_SUPPLY}"
 
 
 def path(run, bench, corner):

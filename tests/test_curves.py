@@ -83,7 +83,8 @@ def test_spread_without_tt_fails():
 def make_run(base):
     folders = [("pulse_hi", corner) for corner in pulse_runs.CORNERS]
     folders += [("pulse_lo", corner) for corner in pulse_runs.CORNERS]
-    folders += [("pulse_hi", f"{corner}_{pulse_runs.LOW_SUPPLY}") for corner in pulse_runs.CORNERS]
+    folders += [("pulse_hi", f"{corner}_{pulse_runs.LOW_SUPPLY}") for corner in pulse_runs.CORNERS
+                if corner not in pulse_runs.SLOW_CORNERS]
     scale = {"tt": 1.0, "ss_cold": 0.8, "ss_hot": 0.9, "ff_cold": 1.1, "ff_hot": 1.25}
     for bench, folder in folders:
         corner = folder.split(f"_{pulse_runs.LOW_SUPPLY}")[0]
