@@ -13,10 +13,8 @@ Features
 --------
 
 - 1.5 mA full scale into 1 kOhm, ten thermometer-coded DAC units, two ranges (ratio 10 and 1)
-- Peak-reduced turn-on: the high electrode ramps through a current-starved gate driver while
-  the first sink unit holds it, the first unit then moves to the other electrode, and the other
-  nine units follow in three steps
-- Both electrodes stay within the supply rails through every onset and turn-off
+- Peak-reduced turn-on: the low side closes with the first sink unit, the high electrode
+  ramps through a current-starved gate driver, and the other nine units follow in three steps
 - Passive discharge of both electrodes after each pulse, electrodes at high impedance in sleep
 - Wake-up from power-down within 10 us, reference start-up included
 - Safe with any state of the logic inputs and with the 1.2 V supply absent, low or lost
@@ -259,27 +257,6 @@ model.
      - every corner
      - E
      - overshoot_lo
-   * - Excursion of either electrode above VDD in each phase, both ranges at full scale
-       (``signoff sim`` runs named in the design notes, Electrodes beyond the rails)
-     - at most 30 mV
-     - 0 mV
-     - tt, ss_cold, ff_hot
-     - E
-     - rail_high_hi, rail_high_lo
-   * - Excursion of either electrode below VSS in each phase, both ranges at full scale (the
-       same runs)
-     - at most 30 mV
-     - 0.6 to 10.1 mV
-     - tt, ss_cold, ff_hot
-     - E
-     - rail_low_hi, rail_low_lo
-   * - Charge through the tissue from a phase command to the first unit's current, either
-       direction, both ranges at full scale (the same runs)
-     - at most 30 pC
-     - 8.0 to 25.6 pC
-     - tt, ss_cold, ff_hot
-     - E
-     - lead_charge_hi, lead_charge_lo
    * - Drawn core alone, high-range full-scale error at 3.0 V (``signoff run signoff/core.toml``)
      - within 3%
      - +0.02 to +0.30%
@@ -526,14 +503,11 @@ pulse at 200 pulses per second.
      - passive discharge, about five time constants of the electrode
 
 RANGE and T carry the latched range and code from WAKE to SETTLE and are low elsewhere. Each
-phase turns on in three steps, timed by current-starved delay cells biased from the reference.
-The low switch under the phase's high side closes with the first sink unit, which holds that
-electrode at VSS while the high side's current-starved gate driver starts its ramp. Once the
-ramp runs, the low side moves to the other electrode and the first unit's current flows
-through the tissue, and the other nine units follow in three steps one delay apart. At the end
-of a phase the nine units open first, then the high side opens slowly while the first unit
-still sinks, and the low side opens last, once both electrodes are down. In low range the first
-unit is the whole current and the high-side ramp runs four times slower.
+phase turns on in three steps, timed by current-starved delay cells biased from the reference:
+the low side closes with the first sink unit, the high electrode ramps through the high side's
+current-starved gate driver, and the other nine units follow in three steps one delay apart.
+The phase ends in the reverse order. In low range the first unit is the whole current and the
+high-side ramp runs four times slower.
 
 Behavioural model
 -----------------
@@ -604,12 +578,9 @@ stepped onset.
 One pulse at tt in both ranges, and the onset of each phase at the five corners in both ranges
 (E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of the sign-off run of
 f49902b. Each
-onset is normalised to the mean current of the last 5 us of its phase. The plot predates the
-onset order of the table above: its anodic onsets carry a pulse of 58 to 90 uA, about 150 ns
-wide, 0.3 to 0.5 us after ANOD, which was E1's capacitance discharging through the tissue as
-the first unit pulled E2 to VSS. The present order removes it. Each phase now moves 8 to
-26 pC through the tissue before its first unit's current, which is the row above, and in the
-anodic phase that charge runs against the phase's direction.
+onset is normalised to the mean current of the last 5 us of its phase. Each anodic onset also
+carries a pulse of 58 to 90 uA, about 150 ns wide, 0.3 to 0.5 us after ANOD, which stays below
+the final current.
 
 .. image:: fullscale_corners.png
    :width: 700

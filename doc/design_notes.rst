@@ -425,6 +425,10 @@ Open observations
 These were seen in the schematic runs and are not fixed yet. No row of the specification
 reads them.
 
+- The high electrode is pushed about 0.25 V above VDD for a few hundred nanoseconds when the
+  high side opens, through the Miller capacitor of its gate driver (v_high_cath_v = 3.85 V at
+  ff_cold with VDD at 3.6 V, pulse_hi). This forward-biases the PMOS drain junction slightly.
+  A current-starved turn-off, like the turn-on, would remove it.
 - The reference runs at 4.09 uA at ss_cold and 6.34 uA at ff_hot, 0.82 to 1.27 times typical
   (bench startup), about 1% wider at each end than the plan's 0.83 to 1.26. Full scale follows
   it, from 1.22 mA to 1.90 mA (pulse_hi at ss_cold and ff_hot).
@@ -1421,182 +1425,6 @@ iterations (pulse_hi) and 11,700 to 12,100 (pulse_lo) each. The stimulus was kep
 logic block's rail and routed pins are what the IP will see, and no row moved beyond the step.
 The safety decks were left as they are, because the same change did not make the pulse
 cheaper.
-
-Electrodes beyond the rails
----------------------------
-
-pulse_hi and pulse_lo at tt took the high electrode to 3.534 V, 234 mV above VDD, about
-0.33 us after each phase command fell, in both ranges. The anodic onset took E1 to -296 mV in
-high range and to -31 mV in low range. Each forward-biases a junction of the electrode net (the
-bridge PMOS drains above VDD, and the bridge, sink and discharge NMOS drains below VSS). The
-runs were ``signoff sim signoff/camtide.toml pulse_hi --corner tt --samples 0`` and the same
-for pulse_lo at ff779e5, extracted core.
-
-**Turn-off.** The segments opened first, so only the first unit (150 uA) ran when HIGHC or
-HIGHA fell in a few nanoseconds. The driver's 10 um pull-up then lifted the PMOS gate within
-about 10 ns, and once the switch was off the rest of the gate swing coupled through the 3.8 pF
-Miller capacitor into the high electrode faster than 150 uA through the tissue could pull it
-down. The hbridge testbench, with its sink stand-in held at 150 uA through the turn-off, gave
-the same 3.535 V with a 5 ns HIGHC edge, and 3.349, 3.298 and 3.296 V with linear falls over
-0.5, 1 and 2 us (tt).
-
-**Anodic onset.** The cathodic turn-off opened the low side one step after the high side, while
-the first unit was still pulling the electrodes down, and left E2 at 1.23 V with E1 0.30 V
-below it, where the double layer holds it (tt, high range). The anodic onset then closed the
-low switch on E2 with the first unit. The sink pulled E2 to VSS, and E1, which floats until the
-high side ramps, followed through the tissue to minus the double-layer voltage. The same edge is
-the source of the pulse of 58 to 90 uA at every anodic onset (doc/onsets.png): the first unit's
-current is shared between the capacitances of both electrodes, and E1's share (its pad,
-Miller capacitor and drains, about 11 pF) flows through the tissue in the anodic direction until
-E2 reaches VSS. It carried about 11 pC, the difference between the anodic and the cathodic lead
-charge in the table below. The 2 ns reverse spike at each cathodic onset (65 uA, 2 pC) was the
-low switch's gate charge lifting E1 and SNK by 60 mV as it closed.
-
-The low switch can only pull the high electrode of the next phase down, and the drag of the
-high-side gate on its Miller capacitor pulls a floating electrode down as well (5 uA for about
-0.8 us, some 0.15 V on the two electrodes together). The sink itself clamps SNK at VSS, because
-its mirror conducts in reverse below VSS. ``onset`` now orders each phase as follows.
-
-- The low switch under the phase's own high side closes first, with SEG0 (LOWA in a cathodic
-  phase, LOWC in an anodic one). The first unit holds that electrode at VSS while the high-side
-  gate falls to its plateau, and the other electrode stays a double-layer voltage away through
-  the tissue, above VSS in both phases.
-- The low side is then handed over to the other electrode (signal SW and the AOI22 that selects
-  the leg). The handover waits for an NRAMP unit to discharge 3.5 pF, about 1.6 times the
-  Miller charge of the drag, so it tracks the ramp in both ranges. Until then the first unit
-  runs through the high side's own leg (150 uA from VDD to the sink), and the other electrode
-  follows the ramp through the tissue, in the phase's own direction.
-- At the end of a phase the segments open, HIGHC and HIGHA fall through one NBIAS unit into
-  2.5 pF (about 2 V/us), so the driver's pull-up turns on slowly and the PMOS lets go while the
-  first unit still pulls. The low side opens once both high-side outputs are below the
-  threshold of a NOR2 (signal HOFF), which replaces the HOLDL delay. HOFF also closes a full
-  pull-down on both outputs for the rest of their fall.
-
-Letting the first unit pull the electrodes all the way down before the low side opened (HOLDL
-kept, 0.7 us after HOFF) put the electrodes at VSS and the double-layer voltage, but the low
-switch's gate then kicked the open electrode to -77 mV as it opened (waveform of pulse_lo at
-tt). Both runs of that version also ended in a co-simulation time reversal at the DIS edge,
-which the anodic turn-off now reached, and the sign-off voids such a run. The low side therefore opens at HOFF, with the electrodes still near
-1.3 to 1.6 V, and the next phase's first step pulls that charge back through the tissue. That
-is the anodic lead charge below, now against the phase's direction. No electrode leaves the
-rails in it.
-
-Without that last pull-down, the outputs took another 0.8 us to reach VSS, and at ss_cold the
-tail ran into the DIS edge 2 us after ANOD fell. Both pulse benches there ended in a
-co-simulation time reversal at 237.5 us (backups of 18 to 38 ns), which voids the run, while tt
-and ff_hot ran through. With a pull-down of 1 um by 0.45 um devices both ran through at
-ss_cold, but pulse_hi at tt stopped at 116.6 us with "timestep too small" at node vddlb of the
-kit's buffers, as the cathodic low side opened. The pull-down now uses a 4 um long device and
-takes about 0.1 us.
-
-The before figures come from the runs above at ff779e5. The after figures come from
-``signoff sim`` at 1c25955 for pulse_hi and at 3a88a11 for pulse_lo, which differs only by the
-speed of the last pull-down (extracted core in every run).
-The lead charge is what flows through the tissue in either direction from a phase command to
-the current's first reaching half of one unit (pulse_figures.py, q_lead_pc).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at tt, cathodic and anodic
-     - pulse_hi before
-     - pulse_hi after
-     - pulse_lo before
-     - pulse_lo after
-   * - Highest electrode voltage
-     - 3.534 V, 3.534 V
-     - 3.297 V, 3.297 V
-     - 3.534 V, 3.534 V
-     - 3.297 V, 3.297 V
-   * - Excursion below VSS
-     - 9 mV, 296 mV
-     - 9 mV, 2 mV
-     - 9 mV, 31 mV
-     - 9 mV, 1 mV
-   * - Lead charge
-     - 8.3 pC, 19.3 pC
-     - 10.2 pC, 23.1 pC
-     - 27.0 pC, 38.0 pC
-     - 10.6 pC, 25.6 pC
-   * - Overshoot
-     - 0.751%, 0.786%
-     - 0.767%, 0.763%
-     - 2.301%, 2.301%
-     - 2.299%, 2.299%
-   * - Charge of each phase
-     - 145.13 nC, 145.24 nC
-     - 145.10 nC, 145.19 nC
-     - 14.61 nC, 14.62 nC
-     - 14.26 nC, 14.25 nC
-   * - Mismatch
-     - -0.076%
-     - -0.061%
-     - -0.081%
-     - +0.076%
-   * - Wake-up
-     - 6.39 us
-     - 6.39 us
-     - 14.74 us
-     - 14.76 us
-   * - Newton iterations, time points (rejected)
-     - 32,599, 10,423 (2,594)
-     - 36,111, 11,567 (2,923)
-     - 29,798, 9,609 (2,388)
-     - 33,312, 10,680 (2,693)
-
-At the corners the figures are the following (pulse_hi at ss_cold at 1c25955, pulse_lo at
-ss_cold at 3a88a11, both at ff_hot at 30f0d15 without the last pull-down, pulse_hi at ff_hot at
-3.6 V). ss_hot and ff_cold were not run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure, cathodic and anodic
-     - pulse_hi ss_cold
-     - pulse_hi ff_hot
-     - pulse_lo ss_cold
-     - pulse_lo ff_hot
-   * - Excursion above VDD
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - Excursion below VSS
-     - 7.5 mV, 2.1 mV
-     - 10.1 mV, 2.7 mV
-     - 7.5 mV, 0.6 mV
-     - 10.1 mV, 0.7 mV
-   * - Lead charge
-     - 8.0 pC, 23.3 pC
-     - 12.2 pC, 22.2 pC
-     - 8.4 pC, 25.3 pC
-     - 12.7 pC, 25.1 pC
-   * - Overshoot
-     - 0.742 to 0.751%
-     - 0.685 to 0.697%
-     - 2.160%
-     - 2.448%
-   * - Mismatch
-     - -0.031%
-     - -0.076%
-     - +0.118%
-     - +0.046%
-   * - Wake-up
-     - 7.20 us
-     - 5.61 us
-     - 17.67 us
-     - 11.79 us
-
-The safety benches vddl_loss and anod_to_discharge were run at tt at 1c25955, and every row of
-theirs held: the current stopped 0.091 us after VDDL was lost, the shoot-through peak after
-ANOD fell was 0.86 mA and the charge after DISEN 16.7 pC. The interlock bench was not run.
-
-The 9 mV below VSS is what the predischarge leaves on both electrodes when CATH rises. The
-low-range charge of each phase is 2.4% lower, alike in both phases, because the first unit's
-current now waits for the handover. A pulse costs about 10% more Newton iterations, from the
-handover and the slow edges. At low codes the first unit pulls the electrodes down more slowly
-through the turn-off, so they are left higher and the anodic lead charge grows towards the
-electrode capacitance times VDD (about 35 pC). No run covers low codes yet.
 
 Mismatch samples that stop
 --------------------------

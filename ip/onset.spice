@@ -117,90 +117,47 @@ XMN44 HOLDH PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ power-down clamp, NBI
 XC6 HOLDH VSS cap_cmim w=21u l=23u $ one step, trips nearer VSS than VDD
 XMP48 HIGHB HOLDH VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
 XMN45 HIGHB HOLDH VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-* HOFF, NOR2 of the high-side outputs
-* The low side opens only once both high-side outputs have fallen this far, which
-* is after the slow fall below has pulled the bridge PMOS gates up to VDD. It must
-* not wait for the first unit to pull the electrodes all the way down, because the
-* low switch's gate then kicks the open electrode 77 mV below VSS as it opens.
-XMP49 HOFF_P1 HIGHC VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMP50 HOFF HIGHA HOFF_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMN46 HOFF HIGHC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN49 HOFF HIGHA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP49 HOLDL HIGHB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN46 HOLDL HIGHB HOLDL_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN47 HOLDL_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMN48 HOLDL PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XC7 HOLDL VSS cap_cmim w=21u l=23u
+XMP50 HOLDLB HOLDL VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
+XMN49 HOLDLB HOLDL VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
 * LOW, NAND2 and inverter
 XMP51 LOW STEP1B VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMP52 LOW HOFF VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP52 LOW HOLDLB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN50 LOW STEP1B LOW_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN51 LOW_N1 HOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN51 LOW_N1 HOLDLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP53 LOWB LOW VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN52 LOWB LOW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-
-* LOW-SIDE SWAP
-* Each onset first closes the low switch under the phase's own high side, so the
-* first unit holds that electrode at VSS while the Miller capacitor drags it down,
-* and then hands the sink over to the other electrode. The handover waits for the
-* high-side gate to reach its plateau, timed by an NRAMP unit against a capacitor
-* of about the Miller charge, so it tracks the ramp in both ranges. Without it the
-* anodic onset pulls E2 to VSS and E1 goes below VSS by the double-layer voltage.
-XMP92 SWN LOW VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ reset while the low side is off
-XMN96 SWN HOLDH SWN_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN97 SWN_S NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ramp unit, 5 uA or 1.25 uA
-XC8 SWN VSS cap_cmim w=48u l=48u $ 3.5 pF
-XMP93 SW SWN VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN98 SW SWN VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-XMP94 SWB SW VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN99 SWB SW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-* LEG1B, AOI22, high while the E1 leg is not the one to sink
-XMP95 LEG1B_P1 SEL VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMP96 LEG1B_P1 SW VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMP97 LEG1B SELB LEG1B_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMP98 LEG1B SWB LEG1B_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMN100 LEG1B SEL LEG1B_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN101 LEG1B_N1 SW VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN102 LEG1B SELB LEG1B_N2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN103 LEG1B_N2 SWB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMP99 LEG1 LEG1B VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN104 LEG1 LEG1B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * BRIDGE OUTPUTS
 * bridge gates, NOR3 each
 XMP54 LOWC_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP55 LOWC_P2 LEG1B LOWC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP55 LOWC_P2 SELB LOWC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP56 LOWC PDH LOWC_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMN53 LOWC LOWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN54 LOWC LEG1B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN54 LOWC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN55 LOWC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-* The high-side outputs fall through one NBIAS unit into a capacitor, about
-* 2 V/us, so the driver's pull-up turns on slowly and the bridge PMOS lets go
-* while the sink still pulls. A fast edge pushed the high electrode 0.23 V above
-* VDD through the Miller capacitor. PDH and SELB still pull down at full strength.
-* Once HOFF is up, a long device finishes the fall in about 0.1 us. The slow tail
-* alone ran into the DIS edge at ss_cold, where the co-simulation stopped.
 XMP57 HIGHC_P1 HIGHB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP58 HIGHC_P2 SELB HIGHC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP59 HIGHC PDH HIGHC_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMN56 HIGHC HIGHB HIGHC_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN105 HIGHC_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, 5 uA
+XMN56 HIGHC HIGHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN57 HIGHC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN58 HIGHC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN112 HIGHC HIGHB HIGHC_F VSS sg13_hv_nmos w=1u l=4u ng=1 $ rest of the fall
-XMN113 HIGHC_F HOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XC9 HIGHC VSS cap_cmim w=41u l=41u $ 2.5 pF
 XMP60 LOWA_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP61 LOWA_P2 LEG1 LOWA_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP61 LOWA_P2 SEL LOWA_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP62 LOWA PDH LOWA_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMN59 LOWA LOWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN60 LOWA LEG1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN60 LOWA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN61 LOWA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMP63 HIGHA_P1 HIGHB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP64 HIGHA_P2 SEL HIGHA_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP65 HIGHA PDH HIGHA_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMN62 HIGHA HIGHB HIGHA_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN106 HIGHA_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMN62 HIGHA HIGHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN63 HIGHA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN64 HIGHA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN114 HIGHA HIGHB HIGHA_F VSS sg13_hv_nmos w=1u l=4u ng=1
-XMN115 HIGHA_F HOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XC10 HIGHA VSS cap_cmim w=41u l=41u
 
 * SEGMENT OUTPUTS
 * RANGEB, NAND2
@@ -283,10 +240,6 @@ CwGO GO VSS 30f
 CwGOB GOB VSS 30f
 CwSEL SEL VSS 30f
 CwSELB SELB VSS 30f
-CwSW SW VSS 20f
-CwSWB SWB VSS 20f
-CwLEG1 LEG1 VSS 20f
-CwLEG1B LEG1B VSS 20f
 CwPDH PDH VSS 50f
 CwPBIAS PBIAS VSS 50f
 CwNBIAS NBIAS VSS 30f

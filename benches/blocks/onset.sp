@@ -53,13 +53,9 @@ tran 5n 320u
 let h = $&vsupply/2
 
 * CATHODIC PHASE
-* Each onset closes the low switch under its own high side first (LOWA here) and
-* hands the sink over to the other electrode (LOWC) once the high-side gate ramps.
-meas tran tc_clamp_on trig v(CATHH) val=h rise=1 targ v(LOWA) val=h rise=1
+meas tran tc_low_on trig v(CATHH) val=h rise=1 targ v(LOWC) val=h rise=1
 meas tran tc_seg0_on trig v(CATHH) val=h rise=1 targ v(SEG0) val=h rise=1
 meas tran tc_high_on trig v(CATHH) val=h rise=1 targ v(HIGHC) val=h rise=1
-meas tran tc_clamp_off trig v(CATHH) val=h rise=1 targ v(LOWA) val=h fall=1
-meas tran tc_low_on trig v(CATHH) val=h rise=1 targ v(LOWC) val=h rise=1
 meas tran tc_seg1_on trig v(CATHH) val=h rise=1 targ v(SEG1) val=h rise=1
 meas tran tc_seg2_on trig v(CATHH) val=h rise=1 targ v(SEG2) val=h rise=1
 meas tran tc_seg3_on trig v(CATHH) val=h rise=1 targ v(SEG3) val=h rise=1
@@ -68,20 +64,18 @@ meas tran tc_high_off trig v(CATHH) val=h fall=1 targ v(HIGHC) val=h fall=1
 meas tran tc_low_off trig v(CATHH) val=h fall=1 targ v(LOWC) val=h fall=1
 
 * ANODIC PHASE
-meas tran ta_clamp_on trig v(ANODH) val=h rise=1 targ v(LOWC) val=h rise=2
+meas tran ta_low_on trig v(ANODH) val=h rise=1 targ v(LOWA) val=h rise=1
 meas tran ta_seg0_on trig v(ANODH) val=h rise=1 targ v(SEG0) val=h rise=2
 meas tran ta_high_on trig v(ANODH) val=h rise=1 targ v(HIGHA) val=h rise=1
-meas tran ta_clamp_off trig v(ANODH) val=h rise=1 targ v(LOWC) val=h fall=2
-meas tran ta_low_on trig v(ANODH) val=h rise=1 targ v(LOWA) val=h rise=2
 meas tran ta_seg1_on trig v(ANODH) val=h rise=1 targ v(SEG1) val=h rise=2
 meas tran ta_seg2_on trig v(ANODH) val=h rise=1 targ v(SEG2) val=h rise=2
 meas tran ta_seg3_on trig v(ANODH) val=h rise=1 targ v(SEG3) val=h rise=2
 meas tran ta_seg_off trig v(ANODH) val=h fall=1 targ v(SEG1) val=h fall=2
 meas tran ta_high_off trig v(ANODH) val=h fall=1 targ v(HIGHA) val=h fall=1
-meas tran ta_low_off trig v(ANODH) val=h fall=1 targ v(LOWA) val=h fall=2
+meas tran ta_low_off trig v(ANODH) val=h fall=1 targ v(LOWA) val=h fall=1
 
 * DISCHARGE
-meas tran t_open when v(LOWA)=h fall=2
+meas tran t_open when v(LOWA)=h fall=1
 meas tran t_disen_on when v(DISEN)=h rise=1
 meas tran t_disen_off when v(DISEN)=h fall=1
 meas tran disen_before max v(DISEN) from=0 to=232u
@@ -98,22 +92,18 @@ meas tran both_higha_max max v(HIGHA) from=294u to=315u
 meas tran both_seg0_max max v(SEG0) from=294u to=315u
 
 let us = 1e6
-let t_clamp_on_c_us = tc_clamp_on*us
+let t_low_on_c_us = tc_low_on*us
 let t_seg0_on_c_us = tc_seg0_on*us
 let t_high_on_c_us = tc_high_on*us
-let t_clamp_off_c_us = tc_clamp_off*us
-let t_low_on_c_us = tc_low_on*us
 let t_seg1_on_c_us = tc_seg1_on*us
 let t_seg2_on_c_us = tc_seg2_on*us
 let t_seg3_on_c_us = tc_seg3_on*us
 let t_seg_off_c_us = tc_seg_off*us
 let t_high_off_c_us = tc_high_off*us
 let t_low_off_c_us = tc_low_off*us
-let t_clamp_on_a_us = ta_clamp_on*us
+let t_low_on_a_us = ta_low_on*us
 let t_seg0_on_a_us = ta_seg0_on*us
 let t_high_on_a_us = ta_high_on*us
-let t_clamp_off_a_us = ta_clamp_off*us
-let t_low_on_a_us = ta_low_on*us
 let t_seg1_on_a_us = ta_seg1_on*us
 let t_seg2_on_a_us = ta_seg2_on*us
 let t_seg3_on_a_us = ta_seg3_on*us
@@ -123,9 +113,9 @@ let t_low_off_a_us = ta_low_off*us
 let disen_after_open_us = (t_disen_on - t_open)*us
 let disen_on_after_dish_us = (t_disen_on - 233u)*us
 let disen_off_after_dish_us = (t_disen_off - 260u)*us
-print t_clamp_on_c_us t_seg0_on_c_us t_high_on_c_us t_clamp_off_c_us t_low_on_c_us t_seg1_on_c_us t_seg2_on_c_us t_seg3_on_c_us
+print t_low_on_c_us t_seg0_on_c_us t_high_on_c_us t_seg1_on_c_us t_seg2_on_c_us t_seg3_on_c_us
 print t_seg_off_c_us t_high_off_c_us t_low_off_c_us
-print t_clamp_on_a_us t_seg0_on_a_us t_high_on_a_us t_clamp_off_a_us t_low_on_a_us t_seg1_on_a_us t_seg2_on_a_us t_seg3_on_a_us
+print t_low_on_a_us t_seg0_on_a_us t_high_on_a_us t_seg1_on_a_us t_seg2_on_a_us t_seg3_on_a_us
 print t_seg_off_a_us t_high_off_a_us t_low_off_a_us
 print disen_after_open_us disen_on_after_dish_us disen_off_after_dish_us disen_before
 print lo_seg0_max lo_seg1_max lo_seg2_max lo_seg3_max

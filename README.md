@@ -8,16 +8,13 @@ current between the electrodes E1 and E2. Both phases use the same sink, DAC cod
 sequence, so the charge balance does not rest on two matched sources.
 
 The stimulator sleeps between pulses and wakes for each one. Each pulse starts by shorting both
-electrodes to VSS for a few microseconds, so every phase starts from the same electrode
-voltages, and the electrodes are left at high impedance in sleep. Every phase then starts with
-a peak-reduced turn-on: the first sink unit holds the phase's high electrode at VSS through its
-own low-side switch while the high side closes through a current-starved gate driver, whose
-Miller capacitor then ramps that electrode. Once the ramp runs, the low side moves to the other
-electrode, and the remaining nine units switch on in three steps, one delay apart. Each phase
-ends with the high side opening slowly while the first unit still sinks, so that neither
-electrode leaves the rails. The delays come from current-starved cells biased from the
-reference. The ramp takes about 2 us in high range and runs four times slower in low range,
-where the first unit is already the whole current.
+electrodes to VSS for a few microseconds, so every phase starts from the same electrode voltages,
+and the electrodes are left at high impedance in sleep. Every phase then starts with a
+peak-reduced turn-on: the low-side switch closes with the first sink unit, the high side then
+closes through a current-starved gate driver whose Miller capacitor ramps the high electrode,
+and the remaining nine units switch on in three steps, one delay apart. The delays come from
+current-starved cells biased from the reference. The ramp takes about 2 us in high range and
+runs four times slower in low range, where the first unit is already the whole current.
 
 ```
  1.2 V logic              VDD domain (sg13_hv)
