@@ -8,13 +8,9 @@
 vvdd vdd 0 pwl(0 0 2u {vdd})
 vvdac vdac 0 pwl(0 0 2u {vdd})
 vvddl vddl 0 pwl(0 0 2u {vddl})
-
-* LOGIC SUPPLY
-* The buffers stand for the logic block that drives the pins. Their rail is modelled as that
-* block's supply, 2 Ohm of grid behind 1 nF of cell and decap capacitance.
 vlogic vddlbs 0 pwl(0 0 2u {vddl})
 rlogic vddlbs vddlb 2
-clogic vddlb 0 1n
+clogic vddlb 0 20p
 
 * SEQUENCER
 .model seqmod d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_cosim.vvp"]
@@ -49,25 +45,6 @@ xbt6 t6 t6_a vddlb 0 sg13g2_buf_1
 xbt7 t7 t7_a vddlb 0 sg13g2_buf_1
 xbt8 t8 t8_a vddlb 0 sg13g2_buf_1
 xbt9 t9 t9_a vddlb 0 sg13g2_buf_1
-
-* PIN ROUTING
-* Estimated wire load of the route from the logic block to each pin, about 200 um of
-* lower metal.
-cwpd pd 0 50f
-cwcath cath 0 50f
-cwanod anod 0 50f
-cwdis dis 0 50f
-cwrng rng 0 50f
-cwt0 t0 0 50f
-cwt1 t1 0 50f
-cwt2 t2 0 50f
-cwt3 t3 0 50f
-cwt4 t4 0 50f
-cwt5 t5 0 50f
-cwt6 t6 0 50f
-cwt7 t7 0 50f
-cwt8 t8 0 50f
-cwt9 t9 0 50f
 
 * ELECTRODE
 * 1 kOhm tissue in series with the 0.5 uF double layer, which 25 kOhm shunts, and 5 pF of pad on each side.
