@@ -1421,41 +1421,61 @@ the new stimulus:
 
 The new stimulus therefore moves the stop to another sample and does not cure it, as the
 earlier entries found for other edits of the netlist. The cut runs took 12,800 to 13,300
-iterations (pulse_hi) and 11,700 to 12,100 (pulse_lo) each. The stimulus was kept because a
-logic block's rail and routed pins are what the IP will see, and no row moved beyond the step.
-The safety decks were left as they are, because the same change did not make the pulse
-cheaper.
+iterations (pulse_hi) and 11,700 to 12,100 (pulse_lo) each. The stimulus was first kept, because a
+logic block's rail and routed pins are what the IP will see and no row moved beyond the step,
+and then withdrawn with the onset order of the next entry (see there). The safety decks were
+left as they are, because the same change did not make the pulse cheaper.
+
+Electrodes beyond the rails
+---------------------------
+
+pulse_hi at tt took the high electrode to 3.534 V, 234 mV above VDD, about 0.33 us after each
+phase command fell, and the anodic onset took E1 to -296 mV (-31 mV in low range). The segments
+opened first, so only the first unit still sank when the high-side gate rose in a few ns, and
+the rest of the gate swing coupled through the Miller capacitor into the high electrode. At the
+anodic onset the low side pulled E2 from 1.23 V to VSS, and E1 followed through the double layer.
+The same onset carried a pulse of 58 to 90 uA for about 150 ns, which was E1's own capacitance
+(about 11 pF) discharging through the tissue while the first unit pulled.
+
+An onset order was built that closes each phase's low switch under its own high electrode first,
+hands the low side over once the high-side ramp runs, and opens the high side slowly while the
+first unit still sinks. In the clean-clone run of .ci/run at 136dfd0 no electrode went above VDD,
+none more than 10.2 mV below VSS, the charge through the tissue ahead of the first unit was 8.0
+to 27.6 pC, and every row of the specification that was met before was met again. The pulse cost
+about 11% more Newton iterations (36,116 for pulse_hi at tt). That run still failed. Under the
+planted fault shifter_outputs_swapped the model bench's transistor pulse at tt stopped at
+236.66 us, in the anodic turn-off, with "timestep too small" at vddlb, the signature of the
+Newton attempts that run off. A planted fault that crashes its bench is not caught, so the
+order was withdrawn, with the stimulus of the previous entry, and the IP is as it was before
+both. The items electrode_rails and anodic_onset_charge of signoff/pending hold the repair.
 
 Mismatch samples that stop
 --------------------------
 
-With the onset order of the previous entry and the new stimulus, ``signoff sim
-signoff/camtide.toml pulse_hi --corner tt --samples 16`` and the same for pulse_lo (default
-seed, commit 3b698db, extracted core) stop in samples 5, 11 and 14 of pulse_hi and 5 and 6 of
-pulse_lo. Each of these reads "timestep too small" and names vddlb, the rail of the kit's
-buffers, at 9.513 us, 2.7 ns after the reset release, or at 15.502 us, where CATH rises. Sample
-14 of pulse_lo ends instead with a time reversal in the co-simulation's Icarus shim at 237.5 us,
-where DIS rises, which voids the run (entry Co-simulation time reversal). Samples of the two benches share their first 12 us,
-so a stop at the reset release comes back in both. The 13 samples of each bench that ran give a
-mismatch of -0.075% to -0.048% (pulse_hi) and +0.031% to +0.130% (pulse_lo) as mean and 3
-sigma. The two further seeds were not run, because the stops are not cured.
+With the pulse decks of this version, samples 4 and 13 of pulse_hi and 13 and 15 of pulse_lo
+stop with "timestep too small" (clean-clone runs of f49902b and 2e504b9). With the onset order
+and stimulus of the two entries above, ``signoff sim signoff/camtide.toml pulse_hi --corner tt
+--samples 16`` and the same for pulse_lo (default seed, commit 3b698db) stopped samples 5, 11 and
+14 of pulse_hi and 5 and 6 of pulse_lo instead, at 9.513 us after the reset release or at
+15.502 us where CATH rises, every one naming vddlb, the rail of the kit's buffers. Sample 14 of
+pulse_lo ended in a time reversal of the co-simulation's Icarus shim at 237.5 us, where DIS
+rises. The clean-clone run of 136dfd0 stopped exactly the same samples.
 
 We tried three cures on copies of the stopped decks, each cut after the stop:
 
-- The logic rail with the decoupling of a logic block and the pins with their routing
-  (entry Logic rail and pin loads of the pulse stimulus). It moved the stops from samples 4 and
-  13 of pulse_hi to sample 14, and is kept for its own sake.
+- The logic rail with the decoupling of a logic block and the pins with their routing (entry
+  Logic rail and pin loads of the pulse stimulus). It moved the stops to other samples.
 - Breakpoints every 0.25 ns through the first 20 ns after the command edge, from a source that
-  drives only a resistor, so that no step spans the buffer's switching. Sample 14 of pulse_hi on
-  the circuit before the new onset order (CATH edge, 13,779 iterations to 25 us) and sample 5 on
-  the present circuit (reset release, 16,130 iterations to 20 us) both ran through.
+  drives only a resistor, so that no step spans the buffer's switching. Sample 14 of pulse_hi
+  with that stimulus (CATH edge, 13,779 iterations to 25 us) and sample 5 with the onset order
+  as well (reset release, 16,130 iterations to 20 us) both ran through.
 - 1 kOhm and 100 fF between each bridge output and its buffer, so that the buffers see rounded
   edges. The same two samples ran through (13,199 and 14,800 iterations).
 
-Neither of the last two is adopted yet. Each changes the steps of every pulse run, and the
-stops follow the step history (entry Newton attempts that run off), so a cure counts only once
-all 32 samples of both benches have run to their end with it, and with two further seeds. That
-was not run, so the rows stay in signoff/pending.
+Neither of the last two is adopted. Each changes the steps of every pulse run, and the stops
+follow the step history (entry Newton attempts that run off), so a cure counts only once all 32
+samples of both benches and the planted faults' runs have run to their end with it, with two
+further seeds. That was not run, so the rows stay in signoff/pending.
 
 Sign-off work
 -------------
@@ -1466,16 +1486,17 @@ both sign-off runs, planted faults included, and prints the sum of their Newton 
 over 513, the MOS of the camtide schematic. The count is taken from the run's deck and the files
 it includes, as ngspice simulates them. The drawn core is extracted finger by finger, so a
 whole-circuit pulse holds 1,103 MOS (658 of them in the core, 60 in the kit buffers) and weighs
-2.15; the core's own bench holds 684 and the interlock deck 874. Runs that hold the Verilog-A
-model or no MOS (the model's pulse and train, the sequencer's co-simulation) are summed apart.
-A log without its count or its deck fails the stage.
+2.15. The core's own bench holds 684 MOS and the interlock deck 874. Runs that hold the
+Verilog-A model or no MOS (the model's pulse and train, the sequencer's co-simulation) are
+summed apart. A log without its count or its deck fails the stage.
 
 The review's run of 2e504b9 made 2.23 million iterations. By this measure it weighs about 4.6
 million: 2.97 million in the 47 pulses, 1.03 million in the model bench and its planted fault,
 0.55 million in the safety benches and about 0.03 million in the rest. The review's shares of
 each group were weighted by the ratio of weighted to plain iterations of the same benches at tt
 (``signoff sim`` of the model and safety benches at 0106f9d: 1.93 for the model bench, 1.89 for
-the safety benches).
+the safety benches). The clean-clone run of 136dfd0, with the withdrawn onset order, counted
+95 transistor runs of signoff/camtide.toml with 2.50 million iterations, 4.96 million weighted.
 
 The cost is not halved. The lock drops the two pulse_hi runs at the slow corners that repeated
 another run exactly. Everything else that was tried left the cost as it was or raised it:
@@ -1483,11 +1504,10 @@ another run exactly. Everything else that was tried left the cost as it was or r
 - a logic rail with the decoupling of a logic block and 50 fF on every pin: 32,361 iterations
   for pulse_hi at tt against 32,586 (entry Logic rail and pin loads of the pulse stimulus);
 - ``xtrtol=7`` on that deck: the run stops at 0.377 us with a Newton run-off;
-- the onset order that keeps the electrodes within the rails costs 36,116 iterations for
-  pulse_hi at tt, 34,200 to 34,500 for a pulse_lo sample, 111,200 for the two interlock runs
-  against 92,000, and 58,761 transistor iterations for the model bench at tt against 52,983.
+- the withdrawn onset order: 36,116 iterations for pulse_hi at tt, 111,300 for the two
+  interlock runs against 92,000, and 58,761 transistor iterations for the model bench at tt
+  against 52,983.
 
 The bursts at the command edges are set inside the IP (the shifters, delay steps, turn-off
 chain, latches and electrodes), so the remaining levers are the circuit's own edges and the
-Newton run-off of the kit's MOS model, which keeps the truncation tolerance at 1. The count of
-the clean-clone run is given in the README.
+Newton run-off of the kit's MOS model, which keeps the truncation tolerance at 1.

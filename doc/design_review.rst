@@ -227,32 +227,31 @@ Review of the built specification
        at the CATH edge, always naming a node of the kit's 1.2 V buffers, so rows
        mismatch_hi and mismatch_lo are not signed off.
      - high
-     - Not repaired. The buffers' rail now has the decoupling of a logic block and the pins
-       their routing, which moved the stops to other samples. Breakpoints through the
-       command edge, or an RC before each buffer, carried single stopped samples through,
-       but a sample's stop follows its step history, and neither was run on every sample.
+     - Not repaired. A logic block's rail and routed pins moved the stops to other samples.
+       Breakpoints through the command edge, or an RC before each buffer, carried single
+       stopped samples through, but a sample's stop follows its step history, and neither was
+       run on every sample.
      - Rows mismatch_hi and mismatch_lo, pending with the samples that stop and the
        statistic of those that ran (Design notes, Mismatch samples that stop).
    * - 15
      - The high electrode reaches VDD + 0.23 V when the high side opens, and the low electrode
        -0.30 V at the anodic onset (tt), forward-biasing junctions of the electrode net.
      - medium
-     - Each onset starts with the low switch under the phase's own high side and hands the
-       first unit over to the other electrode once the high-side ramp runs. The high-side
-       outputs of ``onset`` fall through one NBIAS unit, so the PMOS lets go while the first
-       unit still sinks, and the low side opens after them.
-     - Rows rail_high_hi, rail_low_hi, rail_high_lo and rail_low_lo of the project's own
-       (e_above_vdd_mv and e_below_vss_mv of each phase, at most 30 mV, every corner).
+     - Not repaired in this version. An onset order that closes each phase's low switch
+       under its own high electrode first and opens the high side slowly kept both electrodes
+       within 10.2 mV of the rails at every corner, but under the planted fault
+       shifter_outputs_swapped the model bench's transistor pulse then stopped at tt with a
+       Newton run-off, so the fault could not be judged and the order was withdrawn (Design
+       notes, Electrodes beyond the rails).
+     - Item electrode_rails of signoff/pending.
    * - 16
      - Every anodic onset carries a pulse of 58 to 90 uA for 150 ns (0.47 of full scale in low
        range).
      - medium
-     - The pulse was E1's capacitance discharging through the tissue while the first unit
-       pulled E2 to VSS. It is gone with the onset order of row 15. The first step of each
-       phase still moves the charge that the turn-off of the phase before left on the
-       electrodes, now against the phase's direction.
-     - Rows lead_charge_hi and lead_charge_lo of the project's own (q_lead_pc of each phase,
-       at most 30 pC, every corner), and the datasheet's figure.
+     - Not repaired in this version. The pulse is E1's capacitance discharging through the
+       tissue while the first unit pulls E2 to VSS. The withdrawn onset order of row 15
+       removed it and held the charge ahead of the first unit to 8.0 to 27.6 pC.
+     - Item anodic_onset_charge of signoff/pending.
    * - 17
      - The DAC's INL and DNL were shown for nominal devices only, under 0.003 LSB, which says
        nothing about a unit array whose accuracy is its matching.
@@ -292,6 +291,8 @@ Review of the built specification
    * - 25
      - The README's fine-step figures predate the pulse stimulus that the benches use now.
      - low
-     - Every figure of the README and the datasheet names its run; the fine-step figures
-       are those of a run on the present circuit.
+     - ``make fine-step`` was run again on the pulse decks of this version, and the README
+       gives its figures beside those of the normal step. The other figures of the README and
+       the datasheet name the clean-clone run of f49902b, whose pulse decks are those of this
+       version, or their own run.
      - ``make fine-step``; the README.

@@ -90,13 +90,13 @@ Full scale follows the untrimmed reference: 1.22 mA at ss_cold and 1.90 mA at ff
 1.49 mA at tt. The pulse benches also print the peak supply current at each turn-off, the
 highest electrode voltage of each phase and the electrode voltages 30 us into discharge, which
 the design review asks for. `make fine-step` repeats pulse_hi at tt with a ten times finer
-maximum time step. On 2026-12-21, on the present circuit and stimulus (`signoff sim
-signoff/camtide.toml pulse_hi_fine --corner tt` at commit 3b698db, extracted core), it gave
-overshoots of 0.76775% and 0.76180% against 0.76777% and 0.76372% at the normal step, and
-phase charges of 145.100 and 145.198 nC against 145.100 and 145.188 nC.
+maximum time step. On 2026-12-21 (`signoff sim signoff/camtide.toml pulse_hi_fine --corner tt`
+at commit 22335bf, whose pulse decks are those of the sign-off run above, extracted core) it
+gave overshoots of 0.75057% and 0.78541% against 0.75116% and 0.78569% at the normal step
+(`signoff sim` of pulse_hi at tt at ff779e5), phase charges of 145.125 and 145.239 nC against
+145.129 and 145.239 nC, and a wake-up of 6.379 us against 6.385 us.
 
-A pulse_hi run at tt costs 36,116 Newton iterations in ngspice at the same commit, against an
-aim of 15,000, and 32,586 before the onset order that keeps the electrodes within the rails.
+A pulse_hi run at tt costs 32,586 Newton iterations in ngspice, against an aim of 15,000.
 `make test` ends by printing the Newton iterations of every ngspice run of both sign-off
 runs, also weighted by each run's MOS count over the 513 of the camtide schematic
 (scripts/newton_sum.py). The design notes give the attempts to cut the cost (CPU time of a
