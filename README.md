@@ -99,9 +99,12 @@ gave overshoots of 0.75057% and 0.78541% against 0.75116% and 0.78569% at the no
 A pulse_hi run at tt costs 32,586 Newton iterations in ngspice, against an aim of 15,000.
 `make test` ends by printing the Newton iterations of every ngspice run of both sign-off
 runs, also weighted by each run's MOS count over the 513 of the camtide schematic
-(scripts/newton_sum.py). The design notes give the attempts to cut the cost (CPU time of a
-pulse, Logic rail and pin loads of the pulse stimulus, Sign-off work), and the cost stands in
-signoff/pending.
+(scripts/newton_sum.py). On a clean clone of 136dfd0 on 2026-12-21, with an onset order that
+was later withdrawn and costs about 11% more a pulse, `make test` took 4,689 s on 8 cores, and
+signoff/camtide.toml counted 95 transistor runs with 2.50 million Newton iterations, 4.96 million
+weighted (that run failed on a planted fault, see the design notes, Electrodes beyond the
+rails). The design notes give the attempts to cut the cost (CPU time of a pulse, Logic rail and
+pin loads of the pulse stimulus, Sign-off work), and the cost stands in signoff/pending.
 
 ![One pulse at tt](doc/pulse_tt.png)
 
