@@ -28,7 +28,7 @@ model-curve:
 	$(PYTHON) scripts/plot_model.py $(RUN) doc/double_layer.png
 
 # Stages of the CI, in order, each with its wall time.
-STAGES := rtl model layout pytest signoff signoff-core newton
+STAGES := rtl model layout extracted pytest signoff signoff-core newton
 
 test:
 	@for stage in $(STAGES); do \
@@ -40,17 +40,17 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl model layout
+signoff: rtl model layout extracted
 	$(SIGNOFF) run $(CONFIG)
 
-pulse: rtl layout
+pulse: rtl layout extracted
 	$(SIGNOFF) sim $(CONFIG) pulse_hi --corner tt --samples 0
 	$(PYTHON) scripts/plot_pulse.py build/signoff/camtide.sim.pulse_hi/spec/pulse_hi/tt/pulse.txt doc/pulse_tt.png
 
 clean:
 	rm -rf build
 
-fine-step: rtl layout
+fine-step: rtl layout extracted
 	$(SIGNOFF) sim $(CONFIG) pulse_hi_fine --corner tt --samples 0
 
 # LAYOUT
@@ -61,6 +61,15 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py $@
+
+# The netlist that the whole circuit simulates: Magic's extraction of the drawn core (the same
+# netlist that the sign-off extracts), with each device's fingers as one instance of m fingers
+# and the shorted dummies dropped.
+extracted: build/extracted/core_reduced.spice
+
+build/extracted/core_reduced.spice: build/gds/core.gds scripts/reduce_extracted.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/core.spice $@
 
 signoff-core: layout
 	$(SIGNOFF) run signoff/core.toml
@@ -82,7 +91,7 @@ BLOCKS := cgm_ref lvl_shift vddl_det idac sink hbridge discharge onset
 CROSSINGS := ss_cold_3v0 ff_hot_3v0 ss_bcs_hot_3v0 ff_wcs_cold_3v6
 CROSSING_BENCHES := $(BLOCKS) pulse_hi
 
-crossings: rtl layout
+crossings: rtl layout extracted
 	{ $(SIGNOFF) sim benches/blocks/crossings.toml $(CROSSING_BENCHES) -j 4 --samples 0 --out build/signoff/crossings 2>&1; \
 	  echo "signoff sim exit status $$?"; } > build/crossings.log
 	$(MAKE) --no-print-directory crossings-record
@@ -107,7 +116,7 @@ CODE_CORNERS ?= tt,ss_cold,ff_hot
 CODE_BENCHES ?= pulse_code_lo pulse_code_hi
 CODE_RUN ?= build/signoff/codes
 
-codes: rtl layout
+codes: rtl layout extracted
 	@mkdir -p build
 	{ $(SIGNOFF) sim $(CONFIG) $(CODE_BENCHES) --corner $(CODE_CORNERS) --at code=$(CODES) --samples 0 -j 4 --out $(CODE_RUN) 2>&1; \
 	  echo "signoff sim exit status $$?"; } > build/codes.log
