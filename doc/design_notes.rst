@@ -1472,10 +1472,32 @@ We tried three cures on copies of the stopped decks, each cut after the stop:
 - 1 kOhm and 100 fF between each bridge output and its buffer, so that the buffers see rounded
   edges. The same two samples ran through (13,199 and 14,800 iterations).
 
-Neither of the last two is adopted. Each changes the steps of every pulse run, and the stops
-follow the step history (entry Newton attempts that run off), so a cure counts only once all 32
-samples of both benches and the planted faults' runs have run to their end with it, with two
-further seeds. That was not run, so the rows stay in signoff/pending.
+Neither of the last two was adopted then. Each changes the steps of every pulse run, and the
+stops follow the step history (entry Newton attempts that run off), so a cure counts only once
+all 32 samples of both benches and the planted faults' runs have run to their end with it.
+
+With the core's fingers merged (entry Fingers of the extracted core), the steps of every run
+changed again. ``signoff sim signoff/camtide.toml pulse_hi --corner tt`` and the same for
+pulse_lo at 023b0e3 (default seed) ran samples 4 and 13 of pulse_hi and 13 and 15 of pulse_lo
+to their end, and stopped sample 16 of both at 9.513 us, naming vddlb, where the sequencer
+leaves reset and DIS rises. The two benches share their first 12 us, so this is one stop.
+
+The RC of the third cure was then run on every sample of pulse_hi at tt (the same command,
+with the stimulus's fifteen bridges each driving its buffer through 1 kOhm into 100 fF). It
+moved the stop of sample 16 from 9.513 us to 15.503 us, where CATH rises, and stopped sample 9
+at 4.816 us, naming node dis. At that moment nothing is commanded: VDDLOK is rising
+about 3 us after VDDL reached 1.2 V, the detector's own filter delay, and the regenerative
+edge of its output draws up to 0.2 mA from VDD for about a nanosecond (read from the nominal
+run's waveforms and every node of a copy of it cut at 5.5 us). A stop can thus come at any
+regenerative edge inside the IP, which no breakpoint at the command times reaches. Two further
+changes of the stimulus, tried on copies of the nominal run at tt, stopped the nominal run
+itself: inverters of the kit (sg13g2_inv_1 from inverted bridges) in place of the buffers
+stopped at 15.501 us naming cath, and starting from the operating point with the supplies up
+(below, Sign-off work) could not find the operating point at 3.0 V. None is adopted, and the
+stimulus stays that of the last landing.
+
+Two further seeds, ``signoff sim signoff/camtide.toml pulse_hi pulse_lo --corner tt --seed N``
+at 023b0e3, once each:
 
 Sign-off work
 -------------
@@ -1511,3 +1533,98 @@ another run exactly. Everything else that was tried left the cost as it was or r
 The bursts at the command edges are set inside the IP (the shifters, delay steps, turn-off
 chain, latches and electrodes), so the remaining levers are the circuit's own edges and the
 Newton run-off of the kit's MOS model, which keeps the truncation tolerance at 1.
+
+What halves the measure is the core's netlist: each device's fingers as one instance and the
+shorted dummies dropped (entry Fingers of the extracted core) bring a pulse run from 1,124 MOS
+to 573, weight 1.117 instead of 2.19, and a pulse_hi run at tt from 338 s to 153 s of analysis
+time under the same load. Its Newton iterations stay those of the finger-by-finger netlist
+within 2%. The accepted time points of that run (8,040) fall as follows: 580 in the supply ramp
+and the quiet time up to the reset release at 9.5 us (2,982 iterations up to 9.4 us, from a
+copy cut there), 223 at the reset release (9.5 to 9.6 us), 598 at WAKE (12.4 to 13 us), 1,283
+in the cathodic onset (15.4 to 22 us), 1,115 at the cathodic turn-off (115.4 to 118 us), 1,285
+in the anodic onset (135.4 to 141 us), 1,635 at the anodic turn-off and DIS rising (235.4 to
+238.5 us), and 1,321 on the plateaus and in the discharge at the 0.2 us maximum step. Three more attempts on copies of that run
+changed the circuit's numbers in no way and were not kept:
+
+- starting from the operating point with the supplies up and the reset released at 2 us
+  instead of ramping the supplies: 32,682 iterations at tt against 33,212, because the
+  operating point of the powered-down circuit costs most of what the ramp did, and at 3.0 V the
+  operating point was not found at all (the first entry of these notes met the same);
+- ``reltol=3e-4`` and ``1e-3`` in place of ``1e-4``: the runs stopped with a Newton run-off at
+  137.9 us and 15.7 us, naming pd;
+- kit inverters in place of the buffers (30 MOS instead of 60): the run stopped at 15.501 us
+  (entry Mismatch samples that stop).
+
+Fingers of the extracted core
+-----------------------------
+
+Magic writes every finger of the drawn core as a MOS of its own: 658 of them for the 128
+devices of the schematic, 80 of them dummies whose four terminals are one net. The whole
+circuit therefore held 1,124 MOS in a pulse run, and ngspice evaluated the PSP model 1,124
+times in every Newton iteration, although the fingers of one device share all four nets and
+carry the same voltages. The sign-off now simulates the core from Magic's netlist as a
+parasitic extractor's reduction step writes it (``make extracted``, scripts/reduce_extracted.py,
+``extracted`` in signoff/camtide.toml and in the crossings' configuration):
+
+- fingers with the same four nets, width and length become one instance with m fingers. A
+  finger's drain area and perimeter belong to its drain net and its source area and perimeter
+  to its source net, and the group's totals on each net are kept, so the junctions, whose
+  currents and charges are linear in area and perimeter, are the same. PSP is symmetric in
+  drain and source, so fingers drawn in either orientation merge;
+- the 80 dummies with all four terminals on one net are dropped: no voltage lies across them,
+  so they carry no current and no charge;
+- every capacitor of Magic's netlist is kept as it stands, with every net name.
+
+The lvs check still matches Magic's own netlist against the schematic, and the reduced one
+holds all of Magic's capacitance. Mismatch: the kit scales each instance's threshold and
+mobility spread by 1/sqrt(m w l), so a merged instance draws the spread of its fingers' mean;
+its width and length spread (3 nm) is drawn once for the group instead of once a finger, 0.03%
+of a 10 um finger's width.
+
+The core now holds 128 MOS instances, and a pulse run 573 instead of 1,124. pulse_hi at tt
+(``signoff sim signoff/camtide.toml pulse_hi --corner tt`` at 023b0e3, its runs read one by one)
+took 33,212 Newton iterations (8,040 time points accepted, 2,643 rejected) and 152.6 s of
+analysis time, against 32,599 iterations (7,823 and 2,594) and 338.0 s for the same deck with
+Magic's netlist put back in place of the reduced one (a copy of that run's folder, run with
+other runs at the same time, so both times are under load). Its figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - pulse_hi at tt
+     - Magic's netlist
+     - Reduced netlist
+     - Reduced, ten times finer step
+   * - Charge per phase, nC
+     - 145.129, 145.239
+     - 145.128, 145.237
+     - 145.128, 145.231
+   * - Overshoot, %
+     - 0.751164, 0.785692
+     - 0.750621, 0.786286
+     - 0.750587, 0.785319
+   * - Full-scale error at 3.3 V, %
+     - 0.234864, 0.307421
+     - 0.235327, 0.307881
+     - 0.235327, 0.307884
+   * - Mismatch of the nominal run, %
+     - -0.0756612
+     - -0.0756615
+     - -0.0710285
+   * - Wake-up, us
+     - 6.38536
+     - 6.38536
+     - 6.38537
+   * - Overhead, uA
+     - 180.152
+     - 180.148
+     - 180.148
+
+The finer step is ``make fine-step`` (pulse_hi_fine, ``signoff sim`` at 023b0e3). The charges,
+the mismatch, the wake-up and the overhead moved by less than the finer step moves them. The
+full-scale error moved by 4.6 ppm of full scale and the cathodic overshoot by 0.00054%, more
+than the finer step moves them on the reduced netlist (0.000003% and 0.00003%) but no more than
+it moved the cathodic overshoot on Magic's netlist (0.00059%, README) and far inside ngspice's
+Newton tolerance (``reltol=1e-4``, 100 ppm), which is what differs between the two runs: the
+same equations summed in another order take another path of iterates.

@@ -138,7 +138,10 @@ The core is drawn by layout/core.py in KLayout Python from the kit's PCells, wit
 placed by the script, and `make layout` writes build/gds/core.gds. Its own configuration,
 signoff/core.toml of kind analog, checks the cell alone: DRC in the kit's KLayout deck, LVS
 against ip/core.spice with idac, sink and hbridge, and row core_fullscale on the extracted
-netlist. That row's bench, benches/core_fullscale.sp, biases the drawn core from a copy of the
+netlist. The whole circuit simulates the core from Magic's extraction with each device's fingers
+as one instance of m fingers and the 80 shorted dummies dropped (`make extracted`,
+scripts/reduce_extracted.py): 128 MOS instances instead of 658, with all of Magic's
+capacitance, while the lvs check still matches Magic's own netlist. That row's bench, benches/core_fullscale.sp, biases the drawn core from a copy of the
 schematic reference and drives the electrode through one cathodic and one anodic phase at
 high-range full scale. In the run `signoff run signoff/core.toml` of 2026-12-21, which ended
 SIGNOFF PASS:
@@ -220,6 +223,7 @@ make crossings  # block testbenches at the crossings, recorded in doc/crossings.
 make fine-step  # pulse_hi at tt with a ten times finer maximum step
 make codes    # one pulse at codes 1, 2, 3, 5 and 10 in both ranges at three corners, recorded in doc/codes.txt (outside CI)
 make layout   # build/gds/core.gds from layout/core.py
+make extracted  # the core's extracted netlist with each device's fingers as one instance (build/extracted)
 make model    # build/camtide.osdi from model/camtide.va (OpenVAF)
 make flow     # rtl/seq.sv through the stock OpenROAD flow into build/flow
 make curves model-curve  # the datasheet's curves from a sign-off run (RUN, default build/signoff/camtide)
