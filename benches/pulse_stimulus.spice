@@ -54,3 +54,19 @@ vie e1 tissue 0
 rtissue tissue dl 1k
 cdl dl e2 0.5u
 rshunt dl e2 25k
+
+* STEP GUARD AT THE RESET RELEASE
+* When the sequencer leaves reset, its commands ramp through the bridges over 5 ns and the kit
+* buffers switch within tens of picoseconds in the middle of the ramp. A time step of a few
+* nanoseconds that spans that switching makes a Newton attempt of the kit's MOS model, which has
+* no voltage limiting, end in NaN, and ngspice retries from it until it stops (design notes,
+* Mismatch samples that stop). The corners of this source, every 0.25 ns from 9.510 to
+* 9.520 us, are breakpoints that hold the steps short there; it drives only its own resistor.
+vguard guard 0 pwl(0 0
++ 9.51000u 0m 9.51025u 1m 9.51050u 0m 9.51075u 1m 9.51100u 0m 9.51125u 1m 9.51150u 0m
++ 9.51175u 1m 9.51200u 0m 9.51225u 1m 9.51250u 0m 9.51275u 1m 9.51300u 0m 9.51325u 1m
++ 9.51350u 0m 9.51375u 1m 9.51400u 0m 9.51425u 1m 9.51450u 0m 9.51475u 1m 9.51500u 0m
++ 9.51525u 1m 9.51550u 0m 9.51575u 1m 9.51600u 0m 9.51625u 1m 9.51650u 0m 9.51675u 1m
++ 9.51700u 0m 9.51725u 1m 9.51750u 0m 9.51775u 1m 9.51800u 0m 9.51825u 1m 9.51850u 0m
++ 9.51875u 1m 9.51900u 0m 9.51925u 1m 9.51950u 0m 9.51975u 1m 9.52000u 0m)
+rguard guard 0 1meg
