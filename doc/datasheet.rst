@@ -157,7 +157,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the sign-off run that .ci/run made on a clean clone of the
-repository at commit f49902b on 2026-12-21 (``signoff run signoff/camtide.toml``), unless its
+repository at commit CICOMMIT on 2026-12-21 (``signoff run signoff/camtide.toml``), unless its
 row names another run. The range runs over the five corners unless the corner column says
 otherwise. The source is E for the whole circuit with the drawn core simulated from its
 extraction and every other block from its schematic, S for a schematic alone and M for the
@@ -187,19 +187,19 @@ model.
      - phase_charge
    * - High-range full-scale current against ten times the DAC current, at 3.0 V
      - within 3%
-     - +0.015 to +0.302%
+     - +0.015 to +0.303%
      - every corner at 3.0 V
      - E
      - fullscale_hi
    * - Cathodic-to-anodic charge mismatch, high-range full scale, mean and 3 sigma of 16 samples
      - within 4%
-     - -0.094 to -0.063%, from the 14 samples that ngspice finished
+     - -0.091 to -0.061%
      - tt
      - E
      - mismatch_hi
    * - Cathodic-to-anodic charge mismatch, low-range full scale, mean and 3 sigma of 16 samples
      - within 4%
-     - -0.58 to +0.38%, from the 14 samples that ngspice finished
+     - -0.52 to +0.26%
      - tt
      - E
      - mismatch_lo
@@ -241,7 +241,7 @@ model.
      - fullscale_lo
    * - Power-down supply current (stretch)
      - below 0.5 uA
-     - 0.048 uA
+     - 0.047 uA
      - ff_hot
      - E
      - powerdown
@@ -295,11 +295,12 @@ model.
      - flow_hold
 
 The rows marked S in the specification (mismatch, wake-up and overhead) are held here on the
-extracted core as well, because the whole circuit runs with it. Two mismatch samples of each
-range stop in ngspice with "timestep too small" at the reference's release from reset or at a
-cathodic onset, where a Newton attempt of the kit's MOS model ends in NaN and every retry starts
-from it. Both rows stay open for that reason, and the samples that finished are far inside the
-limit.
+extracted core as well, because the whole circuit runs with it. Every mismatch sample runs to
+its end: the pulse stimulus holds ngspice's steps short through the reset release, where one or
+two samples in sixteen used to stop with a Newton attempt of the kit's MOS model ending in NaN. Two
+further seeds of both rows are in doc/design_notes.rst (Mismatch samples that stop). The
+power-down current includes about 5 nA that ngspice's 1 pS shunt on every node adds; the
+circuit's own is about 42 nA at ff_hot.
 
 The design has no feedback amplifier, so no loop's stability is shown. The constant-gm
 reference is its one self-biased block. Bench startup shows its start-up at every corner, after

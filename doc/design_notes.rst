@@ -1497,7 +1497,44 @@ stopped at 15.501 us naming cath, and starting from the operating point with the
 stimulus stays that of the last landing.
 
 Two further seeds, ``signoff sim signoff/camtide.toml pulse_hi pulse_lo --corner tt --seed N``
-at 023b0e3, once each:
+at 023b0e3, once each, without any cure:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Seed
+     - Samples finished
+     - High range, mean and 3 sigma
+     - Low range, mean and 3 sigma
+   * - default
+     - 15 of 16 in each range; sample 16 stops at 9.513 us
+     - -0.090 to -0.061% (15 samples)
+     - -0.52 to +0.27% (15 samples)
+   * - 2
+     - 16 of 16 in each range
+     - -0.082 to -0.065%
+     - -0.40 to +0.30%
+   * - 3
+     - 15 of 16 in each range; sample 14 stops at 9.513 us
+     - -0.087 to -0.062% (15 samples)
+     - -0.49 to +0.41% (15 samples)
+
+In these 48 draws every stop came at the same place, 9.513 us, and named vddlb. Read from the
+accepted points of sample 16 (a copy of its run): the last point is accepted at 9.51271 us,
+2.7 ns into the 5 ns ramp of the DIS bridge, while the step has been doubling from 13.5 ps
+after the bridge's corner at 9.511 us. The next attempt, about 1.7 ns long, spans the middle of
+the ramp, where the buffer's input crosses its threshold and its output and the rail switch
+within tens of picoseconds, and it runs off.
+
+The fourth cure keeps steps from spanning that switching: a source of the stimulus with a
+corner every 0.25 ns from 9.510 to 9.520 us, which drives only its own resistor, so that each
+is a breakpoint. Only the reset release is guarded, because no stop came anywhere else in the
+48 draws. On copies of the stopped runs, cut at 16 us, sample 16 of both ranges and sample 14
+of seed 3 in both ranges ran through the reset release and the CATH edge. On pulse_hi at tt
+(``signoff sim ... pulse_hi --corner tt --samples 0``) the guard adds 277 iterations (33,489
+against 33,212) and leaves every figure the same to the digits printed: the steps after the
+window come back to those of the run without it.
 
 Sign-off work
 -------------
@@ -1628,3 +1665,11 @@ than the finer step moves them on the reduced netlist (0.000003% and 0.00003%) b
 it moved the cathodic overshoot on Magic's netlist (0.00059%, README) and far inside ngspice's
 Newton tolerance (``reltol=1e-4``, 100 ppm), which is what differs between the two runs: the
 same equations summed in another order take another path of iterates.
+
+One figure moved for another reason. The power-down supply current at ff_hot (bench
+powerdown, row powerdown) fell from 47.94 nA to 46.69 nA, by 2.6%. ngspice's ``rshunt=1e12``
+of the sign-off's options puts 1 pS from every node to ground, the internal nodes of each MOS
+instance included, and 534 fewer instances carry 1.25 nA less through those shunts at 3.6 V.
+Copies of that run without ``rshunt`` give 41.8478 nA with the reduced netlist and 41.8481 nA
+with Magic's, the same to 8 ppm; the shunts, which stand in for no device, account for 4.8 nA
+of the figure with the reduced netlist and 6.1 nA with Magic's.

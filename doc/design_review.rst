@@ -214,25 +214,31 @@ Review of the built specification
        transistor-level Newton iterations in 134 runs, 62% of them in the whole-circuit
        pulses, which spend most of their points in bursts at the command edges.
      - high
-     - Not repaired. The slow corners at 3.0 V are no longer simulated twice, and a bench
-       prints each run's count. The bursts were counted edge by edge: the step is set inside
-       the IP (shifters, delay steps, turn-off chain, latches, electrodes), never by the
-       logic rail or the pin drivers, so a more realistic logic rail and pin loads left the
-       cost as it was, and a looser truncation tolerance stops the runs (Design notes, Logic
-       rail and pin loads of the pulse stimulus, and Sign-off work).
+     - Repaired in part. The whole circuit simulates the drawn core with each device's
+       fingers as one instance and its shorted dummies dropped: 573 MOS in a pulse run
+       instead of 1,124, and about 2.2 times less CPU time a pulse at the same iterations.
+       The weighted sum is 50.05% of the same runs on Magic's netlist and 52% of the estimate
+       for the review's run, and the iterations themselves are not cut: the step in every
+       burst is set inside the IP, a looser tolerance stops runs, and a start from the
+       operating point saved 2% (Design notes, Fingers of the extracted core, and Sign-off
+       work). The slow corners at 3.0 V are no longer simulated twice.
      - The Newton sum that make test prints last (scripts/newton_sum.py over both sign-off
-       runs); item signoff_work of signoff/pending.
+       runs); tests of scripts/reduce_extracted.py; items signoff_work and pulse_cost of
+       signoff/pending.
    * - 14
      - Samples of the mismatch runs stop with "timestep too small" at the reset release or
        at the CATH edge, always naming a node of the kit's 1.2 V buffers, so rows
        mismatch_hi and mismatch_lo are not signed off.
      - high
-     - Not repaired. A logic block's rail and routed pins moved the stops to other samples.
-       Breakpoints through the command edge, or an RC before each buffer, carried single
-       stopped samples through, but a sample's stop follows its step history, and neither was
-       run on every sample.
-     - Rows mismatch_hi and mismatch_lo, pending with the samples that stop and the
-       statistic of those that ran (Design notes, Mismatch samples that stop).
+     - Repaired. With the core's fingers merged every stop of three seeds came at 9.513 us,
+       where the buffers switch inside the bridges' 5 ns ramps as the sequencer leaves reset
+       and a step of about 1.7 ns spans that switching. The pulse stimulus now holds the steps
+       to 0.25 ns from 9.510 to 9.520 us with breakpoints from a source that drives only its
+       resistor. Three earlier cures (a logic block's rail and pin loads, breakpoints at the
+       command edge of single samples, an RC before each buffer) moved the stops and are
+       recorded (Design notes, Mismatch samples that stop).
+     - Rows mismatch_hi and mismatch_lo in the sign-off, all 16 samples of each; two further
+       seeds of both rows, recorded in the design notes.
    * - 15
      - The high electrode reaches VDD + 0.23 V when the high side opens, and the low electrode
        -0.30 V at the anodic onset (tt), forward-biasing junctions of the electrode net.
@@ -291,8 +297,8 @@ Review of the built specification
    * - 25
      - The README's fine-step figures predate the pulse stimulus that the benches use now.
      - low
-     - ``make fine-step`` was run again on the pulse decks of this version, and the README
-       gives its figures beside those of the normal step. The other figures of the README and
-       the datasheet name the clean-clone run of f49902b, whose pulse decks are those of this
-       version, or their own run.
+     - ``make fine-step`` was run again on the pulse decks and the merged netlist of this
+       version, and the README gives its figures beside those of the normal step. The other
+       figures of the README and the datasheet name the clean-clone run of CICOMMIT, or their
+       own run.
      - ``make fine-step``; the README.

@@ -55,11 +55,11 @@ latched with the code and the range when the pulse starts.
 ## Results
 
 The figures below come from the sign-off run of 2026-12-21, `signoff run signoff/camtide.toml`
-and `signoff run signoff/core.toml` as .ci/run made them on a clean clone of commit f49902b
-(SIGNOFF OPEN and SIGNOFF PASS). The rows that ngspice could not finish are explained in
-signoff/pending. The datasheet, doc/datasheet.rst, gives every row with its source and run,
-and the curves. The whole circuit simulates the drawn core from its extracted layout
-(capacitance only) and every other block from its schematic. The
+and `signoff run signoff/core.toml` as .ci/run made them on a clean clone of commit CICOMMIT
+(SIGNOFF PASS on both). The datasheet, doc/datasheet.rst, gives every row with its source and
+run, and the curves. The whole circuit simulates the drawn core from its extracted layout
+(capacitance only, each device's fingers as one instance) and every other block from its
+schematic. The
 range is over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says
 otherwise. E marks the rows that the specification holds on the extracted core, S those that it
 holds on the schematic, and M those of the model.
@@ -69,14 +69,14 @@ holds on the schematic, and M those of the model.
 | Charge per phase, high-range full scale, typical | 135 to 165 nC | 145.13 to 145.24 nC | tt |
 | Charge per phase, high-range full scale | 75 to 225 nC | 118.2 to 186.1 nC | ss_cold to ff_hot |
 | High-range full-scale error against ten times the DAC current (E) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
-| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.094 to -0.063% from 14 samples; ngspice stopped samples 4 and 13 (pending) | tt |
-| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.58 to +0.38% from 14 samples; ngspice stopped samples 13 and 15 (pending) | tt |
+| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.091 to -0.061% | tt |
+| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.52 to +0.26% | tt |
 | Wake-up to within 2% (S) | at most 10 us | 5.61 to 7.20 us | ff_hot to ss_cold |
 | Onset overshoot, high-range full scale (E) | 0 to 10% | 0.50 to 0.87% | every corner |
 | Quiescent overhead, high-range full scale (S) | at most 400 uA | 180 uA | tt |
 | Reference current after start-up (slow ramp, power-down release), schematic reference | 1 to 30 uA | 4.09 to 6.34 uA | ss_cold to ff_hot |
 | Low-range full-scale error (stretch) | within 2% | +0.32 to +0.64% | every corner |
-| Power-down supply current (stretch) | below 0.5 uA | 0.048 uA | ff_hot |
+| Power-down supply current (stretch) | below 0.5 uA | 0.047 uA | ff_hot |
 | Onset overshoot, low-range full scale (the project's own row) | 0 to 10% | 2.15 to 2.47% | every corner |
 | Drawn core alone, high-range full-scale error (E, signoff/core.toml) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
 | Double-layer voltage after 1000 pulses (M) | within 10 mV | +0.016 to +0.025 mV | every corner |
@@ -91,10 +91,11 @@ Full scale follows the untrimmed reference: 1.22 mA at ss_cold and 1.90 mA at ff
 highest electrode voltage of each phase and the electrode voltages 30 us into discharge, which
 the design review asks for. `make fine-step` repeats pulse_hi at tt with a ten times finer
 maximum time step. On 2026-12-21 (`signoff sim signoff/camtide.toml pulse_hi_fine --corner tt`
-at commit 22335bf, whose pulse decks are those of the sign-off run above, extracted core) it
-gave overshoots of 0.75057% and 0.78541% against 0.75116% and 0.78569% at the normal step
-(`signoff sim` of pulse_hi at tt at ff779e5), phase charges of 145.125 and 145.239 nC against
-145.129 and 145.239 nC, and a wake-up of 6.379 us against 6.385 us.
+at commit 023b0e3, the merged netlist of this version, before the step guard at the reset
+release, which leaves every figure of pulse_hi at tt the same to the digits printed) it gave
+overshoots of 0.750587% and 0.785319% against 0.750621% and 0.786286% at the normal step
+(`signoff sim` of pulse_hi at tt, same commit), phase charges of 145.128 and 145.231 nC against
+145.128 and 145.237 nC, and a wake-up of 6.38537 us against 6.38536 us.
 
 A pulse_hi run at tt costs 32,586 Newton iterations in ngspice, against an aim of 15,000.
 `make test` ends by printing the Newton iterations of every ngspice run of both sign-off
