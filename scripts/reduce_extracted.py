@@ -11,7 +11,8 @@ The merge keeps each net's junction area and perimeter: a finger's ad and pd bel
 drain net and its as and ps to its source net, and PSP is symmetric in drain and source, so the
 group's totals on each net are divided by its number of fingers. The kit scales each
 instance's mismatch of threshold and mobility by 1/sqrt(m w l), so a merged instance keeps the
-spread of the fingers' mean.
+spread of the fingers' mean. A finger without a drain or source area stops the script: the kit
+computes the junctions of an instance whose source area is zero, which a merge would change.
 
 Usage: reduce_extracted.py IN.spice OUT.spice
 """
@@ -134,6 +135,11 @@ def reduce(text):
         if d == g == s == b:
             dropped += 1
             continue
+        if any(spice_number(params.get(k, "0")) <= 1e-50 for k in ("ad", "as")):
+            # The kit computes all four junction values of an instance whose source area is
+            # zero, so such a finger, or a merged one that ends with no area on its source
+            # side, would not keep its junctions.
+            raise NetlistError(f"finger without a drain or source area: {line}")
         fixed = tuple((k, v) for k, v in params.items() if k not in JUNCTION + ("m",))
         key = (model, g, b, tuple(sorted((d, s))), fixed)
         groups.setdefault(key, []).append((name, (d, s), params))
