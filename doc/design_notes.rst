@@ -1536,6 +1536,36 @@ of seed 3 in both ranges ran through the reset release and the CATH edge. On pul
 against 33,212) and leaves every figure the same to the digits printed: the steps after the
 window come back to those of the run without it.
 
+With the guard, every sample of three draws ran to its end: the local sign-off run of
+2026-12-21 at 8cb2f5f (default seed) and ``signoff sim signoff/camtide.toml pulse_hi pulse_lo
+--corner tt --seed N --samples 16`` at 8cb2f5f and 915a01d, whose decks are the same, once for each further
+seed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Seed
+     - Samples finished
+     - High range, mean and 3 sigma
+     - Low range, mean and 3 sigma
+   * - default
+     - 16 of 16 in each range
+     - -0.091 to -0.061%
+     - -0.52 to +0.26%
+   * - 2
+     - 16 of 16 in each range
+     - -0.082 to -0.065%
+     - -0.41 to +0.30%
+   * - 3
+     - 16 of 16 in each range
+     - -0.086 to -0.062%
+     - -0.47 to +0.40%
+
+The whole sign-off run of the same commit stopped no other run either: every corner of both
+pulse benches, the model bench's transistor pulses and those of the planted fault
+shifter_outputs_swapped, which the guard reaches through the shared stimulus, ran to their end.
+
 Sign-off work
 -------------
 
