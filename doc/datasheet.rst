@@ -157,7 +157,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the sign-off run that .ci/run made on a clean clone of the
-repository at commit CICOMMIT on 2026-12-21 (``signoff run signoff/camtide.toml``), unless its
+repository at commit 15f53ce on 2026-12-21 (``signoff run signoff/camtide.toml``), unless its
 row names another run. The range runs over the five corners unless the corner column says
 otherwise. The source is E for the whole circuit with the drawn core simulated from its
 extraction and every other block from its schematic, S for a schematic alone and M for the
@@ -398,34 +398,83 @@ Pulse figures against code
 --------------------------
 
 Overshoot, wake-up and charge mismatch are bound at full scale, but the high-side ramp of the
-turn-on does not scale with the code. ``make codes`` runs one pulse at codes 1, 2, 3, 5 and 10 in both
-ranges at tt, ss_cold and ff_hot (benches pulse_code_lo and pulse_code_hi, the pulse testbench
-with the code set by ``--at code=N``, E) and writes the record doc/codes.txt. The record of
-2026-12-21 holds code 1 in low range at tt alone (``make codes CODES=1 CODE_CORNERS=tt
-CODE_BENCHES=pulse_code_lo``):
+turn-on does not scale with the code. ``make codes`` runs one pulse at codes 1, 2, 3, 5 and 10 in
+both ranges at tt, ss_cold and ff_hot (benches pulse_code_lo and pulse_code_hi, the pulse
+testbench with the code set by ``--at code=N``, E) and writes the record doc/codes.txt. The
+record of 2026-12-21 (``make codes`` at 2050e52, the circuit and stimulus of the sign-off run
+above; all 30 pulses ran to their end):
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 16 18 20 18
+   :widths: 12 12 22 27 27
 
    * - Range, code
-     - Corner
-     - Final current
-     - Charge, cathodic and anodic
-     - Overshoot, cathodic and anodic
-     - Wake-up to within 2%
+     - Final current at tt
+     - Charge mismatch (tt, ss_cold, ff_hot)
+     - Overshoot, larger phase (tt, ss_cold, ff_hot)
+     - Wake-up to within 2% (tt, ss_cold, ff_hot)
    * - Low, 1
-     - tt
-     - 14.94 uA
-     - 1.498 and 1.498 nC (mismatch -0.032%)
-     - 23.5% and 22.0%
-     - 15.0 us
+     - 14.9 uA
+     - -0.02%, -0.76%, +0.43%
+     - 23.5%, 22.0%, 25.9%
+     - 15.0 us, 18.3 us, 11.9 us
+   * - Low, 2
+     - 29.9 uA
+     - -1.23%, -2.14%, -0.57%
+     - 11.7%, 11.0%, 12.5%
+     - 15.0 us, 18.3 us, 11.9 us
+   * - Low, 3
+     - 44.8 uA
+     - -1.67%, -2.66%, -0.94%
+     - 8.2%, 7.8%, 8.7%
+     - 15.0 us, 18.2 us, 11.9 us
+   * - Low, 5
+     - 74.7 uA
+     - -2.09%, -3.14%, -1.28%
+     - 5.1%, 4.8%, 5.5%
+     - 15.0 us, 18.2 us, 11.9 us
+   * - Low, 10
+     - 149.5 uA
+     - -0.08%, -0.09%, -0.07%
+     - 2.3%, 2.2%, 2.5%
+     - 14.7 us, 17.7 us, 11.8 us
+   * - High, 1
+     - 149.3 uA
+     - +0.13%, +0.12%, +0.12%
+     - 11.0%, 10.3%, 11.5%
+     - 6.7 us, 7.6 us, 5.8 us
+   * - High, 2
+     - 298.7 uA
+     - +0.01%, -0.01%, +0.02%
+     - 5.1%, 4.7%, 5.3%
+     - 6.6 us, 7.6 us, 5.7 us
+   * - High, 3
+     - 448.0 uA
+     - -0.03%, -0.05%, -0.01%
+     - 3.1%, 2.8%, 3.3%
+     - 6.6 us, 7.5 us, 5.7 us
+   * - High, 5
+     - 746.8 uA
+     - -0.06%, -0.09%, -0.04%
+     - 1.7%, 1.4%, 1.8%
+     - 6.3 us, 7.1 us, 5.6 us
+   * - High, 10
+     - 1.492 mA
+     - -0.08%, -0.05%, -0.09%
+     - 0.8%, 0.8%, 0.8%
+     - 6.4 us, 7.2 us, 5.6 us
 
 In low range the high-side ramp draws about 3.5 uA through the tissue on top of the phase
 current while it runs, about 9 us at tt, whatever the code. The overshoot therefore grows as the
-code falls, from 2.2 to 2.5% at low-range full scale to 23.5% at code 1. The wake-up at code 1
-is the length of that ramp, as at low-range full scale. The specification bounds overshoot at
-high-range full scale only.
+code falls, from 2.2 to 2.5% at low-range full scale to 22 to 26% at code 1, and passes 10% at
+codes 1 and 2 in low range and at code 1 in high range (10.3 to 11.5%). The wake-up is the
+length of that ramp: 5.6 to 7.6 us in high range at every code, 11.8 to 18.3 us in low range at
+every code. Both stand in signoff/pending (low_code_overshoot, low_range_wakeup).
+
+In low range at codes 2 to 5 the anodic phase carries 0.6 to 3.1% more charge than the cathodic
+one (worst -3.14% at code 5, ss_cold), against -0.76 to +0.43% at code 1, -0.1% at code 10 and
+within 0.13% at every high-range code. The record holds one pulse a point and no mismatch samples; the cause has not
+been traced, and the specification's 4% limit is held at full scale only.
 
 Pulse sequence and timing
 -------------------------
@@ -570,15 +619,16 @@ names. E marks the extracted core in the whole circuit, and M the model.
    :width: 700
 
 One full-scale pulse at tt (E). Written by ``make pulse`` (scripts/plot_pulse.py on the pulse_hi
-run at tt). The middle panel shows the predischarge before the pulse, and the lower panel the
+run at tt); the plot here is the same script on the pulse_hi run at tt of the clean-clone
+sign-off run of 15f53ce. The middle panel shows the predischarge before the pulse, and the lower panel the
 stepped onset.
 
 .. image:: onsets.png
    :width: 700
 
 One pulse at tt in both ranges, and the onset of each phase at the five corners in both ranges
-(E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of the sign-off run of
-f49902b. Each
+(E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of the clean-clone sign-off
+run of 15f53ce. Each
 onset is normalised to the mean current of the last 5 us of its phase. Each anodic onset also
 carries a pulse of 58 to 90 uA, about 150 ns wide, 0.3 to 0.5 us after ANOD, which stays below
 the final current.
@@ -605,4 +655,4 @@ the mean and three standard deviations at each code.
 
 Double-layer voltage at the end of each discharge over the 1000-pulse train, and over the last
 pulse, at the five corners (M). Written by ``make model-curve`` from the model bench's runs of
-the sign-off run of f49902b.
+the clean-clone sign-off run of 15f53ce.

@@ -1601,7 +1601,7 @@ The bursts at the command edges are set inside the IP (the shifters, delay steps
 chain, latches and electrodes), so the remaining levers are the circuit's own edges and the
 Newton run-off of the kit's MOS model, which keeps the truncation tolerance at 1.
 
-What halves the measure is the core's netlist: each device's fingers as one instance and the
+What cuts the measure by half is the core's netlist: each device's fingers as one instance and the
 shorted dummies dropped (entry Fingers of the extracted core) bring a pulse run from 1,124 MOS
 to 573, weight 1.117 instead of 2.19, and a pulse_hi run at tt from 338 s to 153 s of analysis
 time under the same load. Its Newton iterations stay those of the finger-by-finger netlist
@@ -1621,6 +1621,17 @@ changed the circuit's numbers in no way and were not kept:
   137.9 us and 15.7 us, naming pd;
 - kit inverters in place of the buffers (30 MOS instead of 60): the run stopped at 15.501 us
   (entry Mismatch samples that stop).
+
+The clean-clone run of .ci/run at 15f53ce on 2026-12-21 (8 cores, with other simulations
+sharing them for most of the run) ended SIGNOFF PASS on both configurations, with every mismatch
+sample finished. ``make test`` took 1,437 s and 7,243 s of user CPU, against 4,689 s and 28,676 s
+for the clean-clone run of 136dfd0, so the aim of 30 minutes (entry Sign-off time) is met on this
+machine. ``make newton`` counted 100 transistor runs of both configurations with 2,486,022
+iterations, 2,445,680 weighted. The same runs weigh 4,829,587 with Magic's netlist of the core
+(each run's MOS count with the 534 merged or dropped instances put back), so the sum is 50.6% of
+that, and about 53% of the review's run as estimated above. By the architecture's budget of
+about 1.1 million, which took a pulse run to hold one channel's 513 MOS, the iterations
+themselves must be halved, and they are not.
 
 Fingers of the extracted core
 -----------------------------

@@ -299,6 +299,6 @@ Review of the built specification
      - low
      - ``make fine-step`` was run again on the pulse decks and the merged netlist of this
        version, and the README gives its figures beside those of the normal step. The other
-       figures of the README and the datasheet name the clean-clone run of CICOMMIT, or their
+       figures of the README and the datasheet name the clean-clone run of 15f53ce, or their
        own run.
      - ``make fine-step``; the README.

@@ -55,7 +55,7 @@ latched with the code and the range when the pulse starts.
 ## Results
 
 The figures below come from the sign-off run of 2026-12-21, `signoff run signoff/camtide.toml`
-and `signoff run signoff/core.toml` as .ci/run made them on a clean clone of commit CICOMMIT
+and `signoff run signoff/core.toml` as .ci/run made them on a clean clone of commit 15f53ce
 (SIGNOFF PASS on both). The datasheet, doc/datasheet.rst, gives every row with its source and
 run, and the curves. The whole circuit simulates the drawn core from its extracted layout
 (capacitance only, each device's fingers as one instance) and every other block from its
@@ -97,20 +97,25 @@ overshoots of 0.750587% and 0.785319% against 0.750621% and 0.786286% at the nor
 (`signoff sim` of pulse_hi at tt, same commit), phase charges of 145.128 and 145.231 nC against
 145.128 and 145.237 nC, and a wake-up of 6.38537 us against 6.38536 us.
 
-A pulse_hi run at tt costs 32,586 Newton iterations in ngspice, against an aim of 15,000.
+A pulse_hi run at tt costs 33,489 Newton iterations in ngspice, against an aim of 15,000.
 `make test` ends by printing the Newton iterations of every ngspice run of both sign-off
 runs, also weighted by each run's MOS count over the 513 of the camtide schematic
-(scripts/newton_sum.py). On a clean clone of 136dfd0 on 2026-12-21, with an onset order that
-was later withdrawn and costs about 11% more a pulse, `make test` took 4,689 s on 8 cores, and
-signoff/camtide.toml counted 95 transistor runs with 2.50 million Newton iterations, 4.96 million
-weighted (that run failed on a planted fault, see the design notes, Electrodes beyond the
-rails). The design notes give the attempts to cut the cost (CPU time of a pulse, Logic rail and
-pin loads of the pulse stimulus, Sign-off work), and the cost stands in signoff/pending.
+(scripts/newton_sum.py). In the clean-clone run of 15f53ce on 2026-12-21 (`HOME=<empty> .ci/run`
+with the lock beside it, 8 cores, other simulations sharing the cores for most of the run),
+`make test` took 1,437 s wall and 7,243 s of user CPU: 1,371 s for signoff/camtide.toml (rows
+1,083 s, planted faults 287 s), 41 s for signoff/core.toml and 20 s for the tests. It counted
+100 transistor runs with 2.49 million Newton iterations, 2.45 million weighted: 50.6% of the 4.83
+million that the same runs weigh with the core's fingers simulated one by one, and about 53% of
+the 4.58 million estimated for the review's run of 2e504b9. The clean-clone run of 136dfd0 had
+taken 4,689 s and 28,676 s of CPU. The iterations themselves are not cut; the design notes give
+the attempts (CPU time of a pulse, Logic rail and pin loads of the pulse stimulus, Sign-off work,
+Fingers of the extracted core), and the cost stands in signoff/pending.
 
 ![One pulse at tt](doc/pulse_tt.png)
 
 The plot is written by `make pulse` (scripts/plot_pulse.py on the pulse_hi run at tt, extracted
-core). The middle panel shows the predischarge before the pulse, and the lower panel the stepped
+core); the one committed is the same script on the pulse_hi run at tt of the clean-clone run of
+15f53ce. The middle panel shows the predischarge before the pulse, and the lower panel the stepped
 onset: the first unit with the low side, the high electrode's ramp, then three steps of three
 units.
 
