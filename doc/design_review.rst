@@ -287,13 +287,16 @@ Review of the built specification
        scale was run. At code 1 in low range the overshoot is 23.5%, and at low-range full
        scale the wake-up is 14.7 us at tt and 17.7 us at ss_cold.
      - high
-     - Not repaired. ``make codes`` runs one pulse at codes 1, 2, 3, 5 and 10 in both ranges
-       at tt, ss_cold and ff_hot and writes doc/codes.txt, so far for code 1 in low range at
-       tt. The pad and electrode capacitance must be charged through the tissue at every
-       onset; holding that current within 10% of a low code needs a slower ramp, which
-       lengthens the wake-up further, so a fix needs a ramp that follows the code.
-     - Items low_code_overshoot, low_range_wakeup and code_sweep of signoff/pending; the
-       datasheet's figures at code 1.
+     - Not repaired. ``make codes`` ran one pulse at codes 1, 2, 3, 5 and 10 in both ranges
+       at tt, ss_cold and ff_hot (doc/codes.txt, all 30 pulses finished): the overshoot
+       passes 10% at codes 1 and 2 in low range and at code 1 in high range (10.3 to 11.5%),
+       and the low-range wake-up is 11.8 to 18.3 us at every code. The pad and electrode
+       capacitance must be charged through the tissue at every onset; holding that current
+       within 10% of a low code needs a slower ramp, which lengthens the wake-up further, so
+       a fix needs a ramp that follows the code. The sweep also shows the anodic phase 0.6 to
+       3.1% larger than the cathodic one at low-range codes 2 to 5, not yet traced.
+     - Items low_code_overshoot and low_range_wakeup of signoff/pending; the datasheet's
+       figures against code.
    * - 25
      - The README's fine-step figures predate the pulse stimulus that the benches use now.
      - low
