@@ -473,8 +473,12 @@ every code. Both stand in signoff/pending (low_code_overshoot, low_range_wakeup)
 
 In low range at codes 2 to 5 the anodic phase carries 0.6 to 3.1% more charge than the cathodic
 one (worst -3.14% at code 5, ss_cold), against -0.76 to +0.43% at code 1, -0.1% at code 10 and
-within 0.13% at every high-range code. The record holds one pulse a point and no mismatch samples; the cause has not
-been traced, and the specification's 4% limit is held at full scale only.
+within 0.13% at every high-range code. The cathodic turn-off leaves both electrodes at a voltage that falls with the
+code, from 3.27 V at code 1 to 1.2 V at code 10 (tt), so at low codes the anodic phase draws its
+current from the charged electrodes within 0.3 to 0.6 us of its command, while the cathodic
+phase starts from the predischarged electrodes and reaches half its current after 2.3 to 2.7 us.
+The record holds one pulse a point and no mismatch samples, and the specification's 4% limit is
+held at full scale only (design notes, Charge balance against code).
 
 Pulse sequence and timing
 -------------------------

@@ -1714,3 +1714,53 @@ instance included, and 534 fewer instances carry 1.25 nA less through those shun
 Copies of that run without ``rshunt`` give 41.8478 nA with the reduced netlist and 41.8481 nA
 with Magic's, the same to 8 ppm; the shunts, which stand in for no device, account for 4.8 nA
 of the figure with the reduced netlist and 6.1 nA with Magic's.
+
+Charge balance against code
+---------------------------
+
+The code sweep (``make codes`` at 2050e52, doc/codes.txt) found the anodic phase 0.6 to 3.1%
+larger than the cathodic one in low range at codes 2 to 5 (-3.14% at code 5, ss_cold), while
+full scale in both ranges and every high-range code stay within 0.13%. Read from the waveforms of
+pulse_code_lo at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 27 27
+
+   * - Code
+     - E1 and E2 at the ANOD command
+     - Half current after CATH
+     - Half current after ANOD
+   * - 1
+     - 3.27 and 3.28 V
+     - 2.33 us
+     - 0.33 us
+   * - 2
+     - 3.04 and 3.04 V
+     - 2.43 us
+     - 0.33 us
+   * - 3
+     - 2.80 and 2.81 V
+     - 2.52 us
+     - 0.34 us
+   * - 5
+     - 2.33 and 2.35 V
+     - 2.65 us
+     - 0.60 us
+   * - 10
+     - 1.19 and 1.22 V
+     - 2.91 us
+     - 2.92 us
+
+The cathodic turn-off brings the electrodes down through the first unit, which sinks until the
+low switch opens (entry on the turn-off peak above); the charge it takes in that time grows with
+the code, so the electrodes wait out the interphase at 1.2 V at full scale but near VDD at low
+codes. The anodic onset then closes the low side on an electrode that is already charged, and
+the sink's current flows within half a microsecond, about two microseconds before the cathodic
+onset's current, which starts from the predischarged electrodes. At code 5 the cumulative
+difference reaches -167 pC 5 us into the phases and ends at -155 pC; at codes 1 to 3 the larger
+cathodic overshoot, which the high-side ramp's charging current adds, offsets part of it. Not
+repaired in this version: holding the electrodes at the same voltage at both onsets, for
+instance by a turn-off pull-down that does not scale with the code, changes the onset of every
+pulse and needs the whole sign-off again.
+
