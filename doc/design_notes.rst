@@ -1753,7 +1753,7 @@ pulse_code_lo at tt:
      - 2.92 us
 
 The cathodic turn-off brings the electrodes down through the first unit, which sinks until the
-low switch opens (entry on the turn-off peak above); the charge it takes in that time grows with
+low switch opens (entry Shoot-through when the discharge switches close); the charge it takes grows with
 the code, so the electrodes wait out the interphase at 1.2 V at full scale but near VDD at low
 codes. The anodic onset then closes the low side on an electrode that is already charged, and
 the sink's current flows within half a microsecond, about two microseconds before the cathodic
