@@ -147,9 +147,9 @@ against ip/core.spice with idac, sink and hbridge, and row core_fullscale on the
 netlist. The whole circuit simulates the core from Magic's extraction with each device's fingers
 as one instance of m fingers and the 80 shorted dummies dropped (`make extracted`,
 scripts/reduce_extracted.py): 128 MOS instances instead of 658, with all of Magic's
-capacitance, while the lvs check still matches Magic's own netlist. That row's bench, benches/core_fullscale.sp, biases the drawn core from a copy of the
-schematic reference and drives the electrode through one cathodic and one anodic phase at
-high-range full scale. In the run `signoff run signoff/core.toml` of 2026-12-21, which ended
+capacitance, while the lvs check still matches Magic's own netlist. That row's bench,
+benches/core_fullscale.sp, biases the drawn core from a copy of the schematic reference and
+drives the electrode through one cathodic and one anodic phase at high-range full scale. In the run `signoff run signoff/core.toml` of 2026-12-21, which ended
 SIGNOFF PASS:
 
 | Check | Result |
