@@ -1493,8 +1493,7 @@ regenerative edge inside the IP, which no breakpoint at the command times reache
 changes of the stimulus, tried on copies of the nominal run at tt, stopped the nominal run
 itself: inverters of the kit (sg13g2_inv_1 from inverted bridges) in place of the buffers
 stopped at 15.501 us naming cath, and starting from the operating point with the supplies up
-(below, Sign-off work) could not find the operating point at 3.0 V. None is adopted, and the
-stimulus stays that of the last landing.
+(below, Sign-off work) could not find the operating point at 3.0 V. None of these is adopted.
 
 Two further seeds, ``signoff sim signoff/camtide.toml pulse_hi pulse_lo --corner tt --seed N``
 at 023b0e3, once each, without any cure:
@@ -1538,8 +1537,8 @@ window come back to those of the run without it.
 
 With the guard, every sample of three draws ran to its end: the local sign-off run of
 2026-12-21 at 8cb2f5f (default seed) and ``signoff sim signoff/camtide.toml pulse_hi pulse_lo
---corner tt --seed N --samples 16`` at 8cb2f5f and 915a01d, whose decks are the same, once for each further
-seed:
+--corner tt --seed N --samples 16`` at 8cb2f5f and 915a01d, whose decks are the same, once for
+each further seed:
 
 .. list-table::
    :header-rows: 1
@@ -1601,17 +1600,17 @@ The bursts at the command edges are set inside the IP (the shifters, delay steps
 chain, latches and electrodes), so the remaining levers are the circuit's own edges and the
 Newton run-off of the kit's MOS model, which keeps the truncation tolerance at 1.
 
-What cuts the measure by half is the core's netlist: each device's fingers as one instance and the
-shorted dummies dropped (entry Fingers of the extracted core) bring a pulse run from 1,124 MOS
-to 573, weight 1.117 instead of 2.19, and a pulse_hi run at tt from 338 s to 153 s of analysis
+What halves the weight of each whole-circuit run is the core's netlist: each device's fingers
+as one instance and the shorted dummies dropped (entry Fingers of the extracted core) bring a
+pulse run from 1,124 MOS to 573, weight 1.117 instead of 2.19, and a pulse_hi run at tt from 338 s to 153 s of analysis
 time under the same load. Its Newton iterations stay those of the finger-by-finger netlist
 within 2%. The accepted time points of that run (8,040) fall as follows: 580 in the supply ramp
 and the quiet time up to the reset release at 9.5 us (2,982 iterations up to 9.4 us, from a
 copy cut there), 223 at the reset release (9.5 to 9.6 us), 598 at WAKE (12.4 to 13 us), 1,283
 in the cathodic onset (15.4 to 22 us), 1,115 at the cathodic turn-off (115.4 to 118 us), 1,285
 in the anodic onset (135.4 to 141 us), 1,635 at the anodic turn-off and DIS rising (235.4 to
-238.5 us), and 1,321 on the plateaus and in the discharge at the 0.2 us maximum step. Three more attempts on copies of that run
-changed the circuit's numbers in no way and were not kept:
+238.5 us), and 1,321 on the plateaus and in the discharge at the 0.2 us maximum step. Three
+more attempts, each on a copy of that run, were not kept:
 
 - starting from the operating point with the supplies up and the reset released at 2 us
   instead of ramping the supplies: 32,682 iterations at tt against 33,212, because the
