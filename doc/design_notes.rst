@@ -1609,8 +1609,55 @@ and the quiet time up to the reset release at 9.5 us (2,982 iterations up to 9.4
 copy cut there), 223 at the reset release (9.5 to 9.6 us), 598 at WAKE (12.4 to 13 us), 1,283
 in the cathodic onset (15.4 to 22 us), 1,115 at the cathodic turn-off (115.4 to 118 us), 1,285
 in the anodic onset (135.4 to 141 us), 1,635 at the anodic turn-off and DIS rising (235.4 to
-238.5 us), and 1,321 on the plateaus and in the discharge at the 0.2 us maximum step. Three
-more attempts, each on a copy of that run, were not kept:
+238.5 us), and 1,321 on the plateaus and in the discharge at the 0.2 us maximum step. Burst by
+burst, in accepted time points of pulse_hi at tt, before and after:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Window (us)
+     - Magic's netlist (copy of the run at 023b0e3)
+     - Merged fingers (023b0e3)
+     - Merged, step guard (clean-clone run of 15f53ce)
+   * - 0 to 9.5, supply ramp and reset
+     - 571
+     - 580
+     - 580
+   * - 9.5 to 9.6, reset release
+     - 223
+     - 223
+     - 355
+   * - 12.4 to 13, WAKE
+     - 581
+     - 598
+     - 598
+   * - 15.4 to 22, cathodic onset
+     - 1,255
+     - 1,283
+     - 1,283
+   * - 115.4 to 118, cathodic turn-off
+     - 1,060
+     - 1,115
+     - 1,115
+   * - 135.4 to 141, anodic onset
+     - 1,238
+     - 1,285
+     - 1,285
+   * - 235.4 to 238.5, anodic turn-off and DIS
+     - 1,575
+     - 1,635
+     - 1,635
+   * - plateaus and discharge
+     - 1,320
+     - 1,321
+     - 1,321
+   * - all (Newton iterations)
+     - 7,823 (32,599)
+     - 8,040 (33,212)
+     - 8,172 (33,489)
+
+Three more attempts, each on a copy of that run, were not kept:
 
 - starting from the operating point with the supplies up and the reset released at 2 us
   instead of ramping the supplies: 32,682 iterations at tt against 33,212, because the
