@@ -1675,7 +1675,9 @@ for the clean-clone run of 136dfd0, so the aim of 30 minutes (entry Sign-off tim
 machine. ``make newton`` counted 100 transistor runs of both configurations with 2,486,022
 iterations, 2,445,680 weighted. The same runs weigh 4,829,587 with Magic's netlist of the core
 (each run's MOS count with the 534 merged or dropped instances put back), so the sum is 50.6% of
-that, and about 53% of the review's run as estimated above. By the architecture's budget of
+that, and about 53% of the review's run as estimated above. A second clean-clone run, of
+4fc160f (the same circuits and benches, later documents), with the cores to itself, took
+1,213 s and 7,290 s of CPU and counted the same iterations. By the architecture's budget of
 about 1.1 million, which took a pulse run to hold one channel's 513 MOS, the iterations
 themselves must be halved, and they are not.
 

@@ -106,8 +106,10 @@ with the lock beside it, 8 cores, other simulations sharing the cores for most o
 1,083 s, planted faults 287 s), 41 s for signoff/core.toml and 20 s for the tests. It counted
 100 transistor runs with 2.49 million Newton iterations, 2.45 million weighted: 50.6% of the 4.83
 million that the same runs weigh with the core's fingers simulated one by one, and about 53% of
-the 4.58 million estimated for the review's run of 2e504b9. The clean-clone run of 136dfd0 had
-taken 4,689 s and 28,676 s of CPU. The iterations themselves are not cut; the design notes give
+the 4.58 million estimated for the review's run of 2e504b9. A second clean-clone run, of
+4fc160f (the same circuits and benches, later documents), had the cores to itself: `make test`
+took 1,213 s wall and 7,290 s of user CPU (signoff/camtide.toml 1,154 s), with SIGNOFF PASS on
+both and the same counts. The clean-clone run of 136dfd0 had taken 4,689 s and 28,676 s of CPU. The iterations themselves are not cut; the design notes give
 the attempts (CPU time of a pulse, Logic rail and pin loads of the pulse stimulus, Sign-off work,
 Fingers of the extracted core), and the cost stands in signoff/pending.
 
