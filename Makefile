@@ -4,7 +4,7 @@ CONFIG := signoff/camtide.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl model model-curve test pytest signoff signoff-core newton pulse fine-step crossings crossings-record codes codes-record clean layout layout-png
+.PHONY: all rtl model model-curve test pytest signoff signoff-core newton pulse fine-step crossings crossings-record codes codes-record clean layout layout-png extracted
 
 all: rtl model
 
@@ -64,7 +64,8 @@ build/gds/core.gds: layout/core.py
 
 # The netlist that the whole circuit simulates: Magic's extraction of the drawn core (the same
 # netlist that the sign-off extracts), with each device's fingers as one instance of m fingers
-# and the shorted dummies dropped.
+# and the shorted dummies dropped. The extraction runs from signoff/core.toml, because
+# signoff/camtide.toml names this target's output as the core's netlist.
 extracted: build/extracted/core_reduced.spice
 
 build/extracted/core_reduced.spice: build/gds/core.gds scripts/reduce_extracted.py
