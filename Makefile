@@ -62,17 +62,20 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py $@
 
-# The netlist that the whole circuit simulates: Magic's extraction of the drawn core (the same
-# netlist that the sign-off extracts), with each device's fingers as one instance of m fingers
-# and the shorted dummies dropped. The extraction runs from signoff/core.toml, because
-# signoff/camtide.toml names this target's output as the core's netlist.
+# The netlist that both configurations simulate for the drawn core: Magic's extraction (the
+# netlist that the lvs check matches), with each device's fingers as one instance of m fingers
+# and the shorted dummies dropped. Both configurations name this target's output as the core's
+# netlist, and `signoff extract` then writes the named netlist back, so Magic's own extraction
+# runs from a copy of signoff/core.toml without that key, written into build/extracted.
 extracted: build/extracted/core_reduced.spice
 
-build/extracted/core_reduced.spice: build/gds/core.gds scripts/reduce_extracted.py
-	$(SIGNOFF) extract signoff/core.toml core
+build/extracted/core_reduced.spice: build/gds/core.gds scripts/reduce_extracted.py signoff/core.toml
+	mkdir -p build/extracted
+	sed '/^extracted = /d' signoff/core.toml > build/extracted/magic_core.toml
+	$(SIGNOFF) extract build/extracted/magic_core.toml core
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/core.spice $@
 
-signoff-core: layout
+signoff-core: layout extracted
 	$(SIGNOFF) run signoff/core.toml
 
 # Newton iterations of every ngspice run of both sign-off runs, each also weighted by its MOS
