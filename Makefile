@@ -145,7 +145,7 @@ DAC_SAMPLES_RUN := build/signoff/core.sim.dac_samples
 
 .PHONY: dac-curve curves
 
-dac-curve: layout
+dac-curve: layout extracted
 	$(SIGNOFF) sim signoff/core.toml dac_transfer --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(DAC_RUN)
 	$(SIGNOFF) sim signoff/core.toml dac_transfer --corner tt --samples 16 -j 2 --out $(DAC_SAMPLES_RUN)
 	$(PYTHON) scripts/plot_dac.py $(DAC_RUN) doc/dac_transfer.png --samples $(DAC_SAMPLES_RUN) --count 16

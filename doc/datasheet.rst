@@ -340,7 +340,7 @@ Full scale follows the untrimmed reference, which is reported rather than bound:
      - 190.5 uA
 
 The DAC's linearity, from one operating point a code of the drawn core with nominal devices
-(``make dac-curve``, 2026-12-21, E):
+(``make dac-curve`` at fe91364, 2026-12-21, extracted core with its fingers merged, E):
 
 .. list-table::
    :header-rows: 1
@@ -355,22 +355,23 @@ The DAC's linearity, from one operating point a code of the drawn core with nomi
      - 1.2245 mA
      - 0.0018, 0.0008
      - 122.61 uA
-     - 0.0032, 0.0014
+     - 0.0032, 0.0015
    * - tt
      - 1.4924 mA
-     - 0.0017, 0.0007
+     - 0.0017, 0.0008
      - 149.53 uA
      - 0.0032, 0.0014
    * - ff_hot
      - 1.9000 mA
      - 0.0012, 0.0006
      - 190.47 uA
-     - 0.0026, 0.0012
+     - 0.0026, 0.0013
 
 With device mismatch, the same bench at tt with 16 fixed-seed samples (``signoff sim
-signoff/core.toml dac_transfer --corner tt --samples 16``, 2026-12-21, E) gives the figures below.
-Each sample is fitted to its own end points, so the spread of full scale (1.438 to 1.539 mA in
-high range) does not enter them. The 3-sigma figure is the largest over the codes of the mean
+signoff/core.toml dac_transfer --corner tt --samples 16``, run by ``make dac-curve`` at fe91364,
+2026-12-21, extracted core with its fingers merged, E) gives the figures below. Each sample is
+fitted to its own end points, so the spread of full scale (1.445 to 1.548 mA in high range)
+does not enter them. The 3-sigma figure is the largest over the codes of the mean
 INL's magnitude plus three standard deviations of the samples, and likewise for DNL over the
 steps.
 
@@ -384,15 +385,24 @@ steps.
      - Worst DNL (LSB)
      - DNL, 3 sigma (LSB)
    * - High
-     - 0.018 (sample 10)
-     - 0.027
-     - 0.013 (sample 13)
-     - 0.021
+     - 0.030 (sample 6)
+     - 0.040
+     - 0.014 (sample 9)
+     - 0.022
    * - Low
-     - 0.026 (sample 2)
-     - 0.042
-     - 0.018 (sample 13)
-     - 0.025
+     - 0.042 (sample 14)
+     - 0.050
+     - 0.015 (sample 5)
+     - 0.027
+
+The same bench on Magic's finger-by-finger netlist (2026-12-21, before the core's configuration
+simulated the merged one) gave 0.018 and 0.027 LSB of INL and 0.013 and 0.021 LSB of DNL in high
+range (worst sample, 3 sigma), and 0.026, 0.042, 0.018 and 0.025 LSB in low range. The kit draws
+the threshold and mobility offsets of an instance with a deviation divided by the square root
+of m times its area, so a merged device keeps the statistics of its fingers' sum; its width and
+length offsets (3 nm each) are drawn once for all its fingers instead of once a finger, which
+can only widen the spread. The draws also fall on other devices, since the netlist holds fewer
+instances, and 16 samples give the 3-sigma figure to about a quarter of itself.
 
 Pulse figures against code
 --------------------------

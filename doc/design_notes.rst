@@ -1681,6 +1681,92 @@ that, and about 53% of the review's run as estimated above. A second clean-clone
 about 1.1 million, which took a pulse run to hold one channel's 513 MOS, the iterations
 themselves must be halved, and they are not.
 
+Two runs still repeated work that the sign-off had done elsewhere, and commit fe91364 drops
+them:
+
+- The planted fault shifter_outputs_swapped failed row model_charge, so its run simulated the
+  model bench at all five corners, 245,187 weighted in the run of 15f53ce. The fault drives nine
+  DAC units where the code asks for ten, and moved the figure alike at every corner (+11.04 to
+  +11.14%). It now fails row model_charge_tt, the same figure and bounds at tt alone, which the
+  sign-off reads from its own model run at tt; the fault's run simulates the model bench once.
+  On a copy with the fault's patch applied, ``signoff sim signoff/camtide.toml model --corner
+  tt`` gave +11.06 to +11.13% and missed both model_charge and model_charge_tt.
+- signoff/core.toml simulated Magic's finger-by-finger netlist (684 MOS in a run of
+  core_fullscale, 57,000 weighted over five corners). It now names the merged netlist too, and
+  its runs weigh 13,893 in all. Its figures moved by at most 0.0007% (0.22988% against
+  0.22940% at tt, 0.30308% against 0.30242% at ss_cold). Its lvs check still extracts the
+  layout with Magic: with the key set, the patch of the planted fault sink_segment_swap still
+  failed lvs on a copy (``signoff run signoff/core.toml --only lvs,pex``). With the key set,
+  ``signoff extract`` writes the named netlist back to build/extracted/core.spice, so ``make
+  extracted`` takes Magic's extraction from a copy of signoff/core.toml without the key,
+  written into build/extracted. ``make dac-curve`` now solves the merged netlist as well
+  (datasheet, DAC linearity).
+
+The clean-clone run of .ci/run at fe91364 on 2026-12-21 (8 cores, a two-core run of ``make
+dac-curve`` beside it for its first two minutes) ended SIGNOFF PASS on both configurations. Its circuits, benches and scripts
+are those of 15f53ce, and the row figures that the README and datasheet give read the same.
+``make test`` took 995 s wall and 6,179 s of user CPU: 963 s for signoff/camtide.toml (rows
+855 s, planted faults 107 s), 14 s for signoff/core.toml and 14 s for the tests. ``make newton``
+counted 88 transistor runs with 2,270,776 iterations, 2,207,079 weighted: 48.2% of the 4.58
+million estimated above for the review's run. By bench (from build/newton_runs.txt of that run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 24
+
+   * - Bench
+     - Runs
+     - Newton iterations
+     - Weighted
+   * - pulse_hi (8 corners, 16 samples)
+     - 24
+     - 801,439
+     - 895,174
+   * - pulse_lo (5 corners, 16 samples)
+     - 21
+     - 649,083
+     - 725,000
+   * - model, transistor runs (5 corners)
+     - 15
+     - 272,984
+     - 243,799
+   * - supply_order
+     - 3
+     - 88,286
+     - 92,417
+   * - vddl_loss
+     - 3
+     - 66,592
+     - 69,707
+   * - interlock
+     - 2
+     - 93,575
+     - 62,748
+   * - planted fault shifter_outputs_swapped (model at tt)
+     - 3
+     - 55,425
+     - 49,659
+   * - anod_to_discharge
+     - 1
+     - 41,155
+     - 43,080
+   * - core_fullscale (signoff/core.toml)
+     - 5
+     - 46,281
+     - 13,893
+   * - startup, its planted fault, powerdown
+     - 11
+     - 155,956
+     - 11,604
+
+The iterations themselves are not cut: 2.27 million against the review's 2.23 million. There
+are fewer runs (88 against 134) and each whole-circuit run weighs half as much, but a pulse run
+takes 30,900 to 33,400 iterations on average (pulse_lo, pulse_hi) against about 29,400 in the
+review's run (62% of 2.23 million over 47 runs), which counted the stopped samples only up to
+their stops. One repeat is left: the model bench's transistor pulse is pulse_hi's run at the
+same five corners, cut at 240 us instead of 270 us (about 185,000 weighted). The model's row
+reads its transistors from its own run, as each bench runs in its own folder, so it stays.
+
 Fingers of the extracted core
 -----------------------------
 
@@ -1689,8 +1775,9 @@ devices of the schematic, 80 of them dummies whose four terminals are one net. T
 circuit therefore held 1,124 MOS in a pulse run, and ngspice evaluated the PSP model 1,124
 times in every Newton iteration, although the fingers of one device share all four nets and
 carry the same voltages. The sign-off now simulates the core from Magic's netlist as a
-parasitic extractor's reduction step writes it (``make extracted``, scripts/reduce_extracted.py,
-``extracted`` in signoff/camtide.toml and in the crossings' configuration):
+parasitic extractor's reduction step writes it (``make extracted``,
+scripts/reduce_extracted.py, ``extracted`` in signoff/camtide.toml, in the crossings'
+configuration and, since fe91364, in signoff/core.toml):
 
 - fingers with the same four nets, width and length become one instance with m fingers. A
   finger's drain area and perimeter belong to its drain net and its source area and perimeter

@@ -214,17 +214,21 @@ Review of the built specification
        transistor-level Newton iterations in 134 runs, 62% of them in the whole-circuit
        pulses, which spend most of their points in bursts at the command edges.
      - high
-     - Repaired in part. The whole circuit simulates the drawn core with each device's
-       fingers as one instance and its shorted dummies dropped: 573 MOS in a pulse run
-       instead of 1,124, and about 2.2 times less CPU time a pulse at the same iterations.
-       The weighted sum is 50.05% of the same runs on Magic's netlist and 52% of the estimate
-       for the review's run, and the iterations themselves are not cut: the step in every
-       burst is set inside the IP, a looser tolerance stops runs, and a start from the
-       operating point saved 2% (Design notes, Fingers of the extracted core, and Sign-off
-       work). The slow corners at 3.0 V are no longer simulated twice.
+     - Repaired. The whole circuit simulates the drawn core with each device's fingers as
+       one instance and its shorted dummies dropped: 573 MOS in a pulse run instead of 1,124,
+       and about 2.2 times less CPU time a pulse at the same iterations; signoff/core.toml
+       simulates the same netlist. The slow corners at 3.0 V are no longer simulated twice,
+       and the planted model fault fails a row at tt alone, so its run simulates the model
+       bench once instead of five times. In the clean-clone run of fe91364 the weighted sum
+       is 2,207,079 (88 runs), 48.2% of the 4.58 million that the review's run weighs by the
+       same measure (estimated from its shares). The iterations themselves are not cut
+       (2.27 million against 2.23 million): the step in every burst is set inside the IP, a
+       looser tolerance stops runs, and a start from the operating point saved 2% (Design
+       notes, Fingers of the extracted core, and Sign-off work).
      - The Newton sum that make test prints last (scripts/newton_sum.py over both sign-off
-       runs); tests of scripts/reduce_extracted.py; items signoff_work and pulse_cost of
-       signoff/pending.
+       runs); tests of scripts/reduce_extracted.py; row model_charge_tt; items signoff_work
+       and pulse_cost of signoff/pending, which hold the architecture's budget and the
+       aim of a pulse.
    * - 14
      - Samples of the mismatch runs stop with "timestep too small" at the reset release or
        at the CATH edge, always naming a node of the kit's 1.2 V buffers, so rows
@@ -263,7 +267,8 @@ Review of the built specification
        nothing about a unit array whose accuracy is its matching.
      - medium
      - The drawn core's transfer is solved for 16 mismatch samples at tt. The worst sample
-       and the 3-sigma INL and DNL are given in the datasheet, at most 0.026 and 0.042 LSB.
+       and the 3-sigma INL and DNL are given in the datasheet, at most 0.042 and 0.050 LSB
+       (``make dac-curve`` at fe91364).
      - ``make dac-curve`` (dac_transfer of signoff/core.toml, ``--samples 16``) and
        doc/dac_transfer.png; tests of scripts/dac_linearity.py.
    * - 18

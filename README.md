@@ -55,8 +55,10 @@ latched with the code and the range when the pulse starts.
 ## Results
 
 The figures below come from the sign-off run of 2026-12-21, `signoff run signoff/camtide.toml`
-and `signoff run signoff/core.toml` as .ci/run made them on a clean clone of commit 15f53ce
-(SIGNOFF PASS on both). The datasheet, doc/datasheet.rst, gives every row with its source and
+and `signoff run signoff/core.toml` as .ci/run made them on a clean clone of commit fe91364
+(SIGNOFF PASS on both); the clean-clone run of 15f53ce, with the same circuits and benches,
+gave the same figures, and the drawn core alone the same to the digits given on Magic's
+finger-by-finger netlist. The datasheet, doc/datasheet.rst, gives every row with its source and
 run, and the curves. The whole circuit simulates the drawn core from its extracted layout
 (capacitance only, each device's fingers as one instance) and every other block from its
 schematic. The
@@ -100,18 +102,17 @@ overshoots of 0.750587% and 0.785319% against 0.750621% and 0.786286% at the nor
 A pulse_hi run at tt costs 33,489 Newton iterations in ngspice, against an aim of 15,000.
 `make test` ends by printing the Newton iterations of every ngspice run of both sign-off
 runs, also weighted by each run's MOS count over the 513 of the camtide schematic
-(scripts/newton_sum.py). In the clean-clone run of 15f53ce on 2026-12-21 (`HOME=<empty> .ci/run`
-with the lock beside it, 8 cores, other simulations sharing the cores for most of the run),
-`make test` took 1,437 s wall and 7,243 s of user CPU: 1,371 s for signoff/camtide.toml (rows
-1,083 s, planted faults 287 s), 41 s for signoff/core.toml and 20 s for the tests. It counted
-100 transistor runs with 2.49 million Newton iterations, 2.45 million weighted: 50.6% of the 4.83
-million that the same runs weigh with the core's fingers simulated one by one, and about 53% of
-the 4.58 million estimated for the review's run of 2e504b9. A second clean-clone run, of
-4fc160f (the same circuits and benches, later documents), had the cores to itself: `make test`
-took 1,213 s wall and 7,290 s of user CPU (signoff/camtide.toml 1,154 s), with SIGNOFF PASS on
-both and the same counts. The clean-clone run of 136dfd0 had taken 4,689 s and 28,676 s of CPU. The iterations themselves are not cut; the design notes give
-the attempts (CPU time of a pulse, Logic rail and pin loads of the pulse stimulus, Sign-off work,
-Fingers of the extracted core), and the cost stands in signoff/pending.
+(scripts/newton_sum.py). In the clean-clone run of fe91364 on 2026-12-21 (`HOME=<empty> .ci/run`
+with the lock beside it, 8 cores), `make test` took 995 s wall and 6,179 s of user CPU: 963 s
+for signoff/camtide.toml (rows 855 s, planted faults 107 s), 14 s for signoff/core.toml and 14 s
+for the tests; the whole .ci/run took 16 min 40 s. It counted 88 transistor runs with 2.27
+million Newton iterations, 2,207,079 weighted: 48.2% of the 4.58 million estimated for the
+review's run of 2e504b9 by the same measure, whose whole-circuit pulses held 1,103 MOS. The
+clean-clone run of 136dfd0 had taken 4,689 s and 28,676 s of CPU. The iterations themselves are
+not cut, and the architecture's budget of about 1.1 million weighted, which took a pulse run to
+hold one channel's 513 MOS, is not met; the design notes give the attempts (CPU time of a pulse,
+Logic rail and pin loads of the pulse stimulus, Sign-off work, Fingers of the extracted core),
+and the cost stands in signoff/pending.
 
 ![One pulse at tt](doc/pulse_tt.png)
 
@@ -146,13 +147,14 @@ The core is drawn by layout/core.py in KLayout Python from the kit's PCells, wit
 placed by the script, and `make layout` writes build/gds/core.gds. Its own configuration,
 signoff/core.toml of kind analog, checks the cell alone: DRC in the kit's KLayout deck, LVS
 against ip/core.spice with idac, sink and hbridge, and row core_fullscale on the extracted
-netlist. The whole circuit simulates the core from Magic's extraction with each device's fingers
-as one instance of m fingers and the 80 shorted dummies dropped (`make extracted`,
+netlist. Both configurations simulate the core from Magic's extraction with each device's
+fingers as one instance of m fingers and the 80 shorted dummies dropped (`make extracted`,
 scripts/reduce_extracted.py): 128 MOS instances instead of 658, with all of Magic's
 capacitance, while the lvs check still matches Magic's own netlist. That row's bench,
 benches/core_fullscale.sp, biases the drawn core from a copy of the schematic reference and
-drives the electrode through one cathodic and one anodic phase at high-range full scale. In the run `signoff run signoff/core.toml` of 2026-12-21, which ended
-SIGNOFF PASS:
+drives the electrode through one cathodic and one anodic phase at high-range full scale. In
+the run `signoff run signoff/core.toml` that .ci/run made on a clean clone of fe91364 on
+2026-12-21, which ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
@@ -187,7 +189,7 @@ planted faults and the rows that catch them:
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_sense_latch | the reference's start-up sense pull-down gated by the kick | row startup |
-| shifter_outputs_swapped | the outputs of the T9 level shifter swapped in the top level | row model_charge (+11.1% at every corner) |
+| shifter_outputs_swapped | the outputs of the T9 level shifter swapped in the top level | row model_charge_tt, the model against the transistors at tt (+11.13%; +11.04 to +11.14% at every corner in the run of 15f53ce) |
 | sink_segment_swap | two sink segments swapped in the drawn core | LVS of signoff/core.toml |
 | anodic_length_unlatched | the anodic length taken from the live input instead of the latched one | row sequencer_bench (243 failed checks) |
 
