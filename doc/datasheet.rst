@@ -401,7 +401,7 @@ range (worst sample, 3 sigma), and 0.026, 0.042, 0.018 and 0.025 LSB in low rang
 the threshold and mobility offsets of an instance with a deviation divided by the square root
 of m times its area, so a merged device keeps the statistics of its fingers' sum; its width and
 length offsets (3 nm each) are drawn once for all its fingers instead of once a finger, which
-can only widen the spread. The draws also fall on other devices, since the netlist holds fewer
+widens their expected spread. The draws also fall on other devices, since the netlist holds fewer
 instances, and 16 samples give the 3-sigma figure to about a quarter of itself.
 
 Pulse figures against code

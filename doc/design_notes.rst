@@ -1694,7 +1694,8 @@ them:
 - signoff/core.toml simulated Magic's finger-by-finger netlist (684 MOS in a run of
   core_fullscale, 57,000 weighted over five corners). It now names the merged netlist too, and
   its runs weigh 13,893 in all. Its figures moved by at most 0.0007% (0.22988% against
-  0.22940% at tt, 0.30308% against 0.30242% at ss_cold). Its lvs check still extracts the
+  0.22940% at tt, 0.30308% against 0.30242% at ss_cold), less than ``make fine-step`` moves
+  the anodic phase charge of pulse_hi (0.004%, README). Its lvs check still extracts the
   layout with Magic: with the key set, the patch of the planted fault sink_segment_swap still
   failed lvs on a copy (``signoff run signoff/core.toml --only lvs,pex``). With the key set,
   ``signoff extract`` writes the named netlist back to build/extracted/core.spice, so ``make
@@ -1702,9 +1703,10 @@ them:
   written into build/extracted. ``make dac-curve`` now solves the merged netlist as well
   (datasheet, DAC linearity).
 
-The clean-clone run of .ci/run at fe91364 on 2026-12-21 (8 cores, a two-core run of ``make
-dac-curve`` beside it for its first two minutes) ended SIGNOFF PASS on both configurations. Its circuits, benches and scripts
-are those of 15f53ce, and the row figures that the README and datasheet give read the same.
+The clean-clone run of .ci/run at fe91364 on 2026-12-21 (8 cores, with the two-core runs of
+``make dac-curve`` beside it for about four minutes of its sign-off) ended SIGNOFF PASS on both
+configurations. Its circuits, benches and scripts are those of 15f53ce, and the row figures that
+the README and datasheet give read the same.
 ``make test`` took 995 s wall and 6,179 s of user CPU: 963 s for signoff/camtide.toml (rows
 855 s, planted faults 107 s), 14 s for signoff/core.toml and 14 s for the tests. ``make newton``
 counted 88 transistor runs with 2,270,776 iterations, 2,207,079 weighted: 48.2% of the 4.58
