@@ -257,6 +257,13 @@ model.
      - every corner
      - E
      - overshoot_lo
+   * - Model against transistors, charge of each phase, typical corner alone (the row that the
+       planted model fault must fail; clean-clone run of fe91364)
+     - within 3%
+     - -0.023 to +0.055%
+     - tt
+     - M against E
+     - model_charge_tt
    * - Drawn core alone, high-range full-scale error at 3.0 V (``signoff run signoff/core.toml``)
      - within 3%
      - +0.02 to +0.30%

@@ -1706,7 +1706,7 @@ them:
 The clean-clone run of .ci/run at fe91364 on 2026-12-21 (8 cores, with the two-core runs of
 ``make dac-curve`` beside it for about four minutes of its sign-off) ended SIGNOFF PASS on both
 configurations. Its circuits, benches and scripts are those of 15f53ce, and the row figures that
-the README and datasheet give read the same.
+the README and the datasheet's table of rows give, read against its report, are the same.
 ``make test`` took 995 s wall and 6,179 s of user CPU: 963 s for signoff/camtide.toml (rows
 855 s, planted faults 107 s), 14 s for signoff/core.toml and 14 s for the tests. ``make newton``
 counted 88 transistor runs with 2,270,776 iterations, 2,207,079 weighted: 48.2% of the 4.58

@@ -83,6 +83,7 @@ holds on the schematic, and M those of the model.
 | Drawn core alone, high-range full-scale error (E, signoff/core.toml) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
 | Double-layer voltage after 1000 pulses (M) | within 10 mV | +0.016 to +0.025 mV | every corner |
 | Model against transistors, charge per phase (M) | within 3% | -0.032 to +0.066% | every corner |
+| Model against transistors at tt alone, the row of the planted model fault (the project's own row) | within 3% | -0.023 to +0.055% | tt |
 | Sequencer testbench around the model, failed checks | 0 | 0 | RTL |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | RTL |
 | Sequencer through the stock OpenROAD flow, violations | 0 | 0 | slow and fast Liberty |
