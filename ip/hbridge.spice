@@ -1,4 +1,4 @@
-.subckt hbridge VDD VSS NBIAS LOWC HIGHC LOWA HIGHA E1 E2 SNK
+.subckt hbridge VDD VSS PBIAS NBIAS PDH LOWC HIGHC LOWA HIGHA E1 E2 SNK
 
 * HIGH-SIDE SWITCHES
 XMPA E1 GPA VDD VDD sg13_hv_pmos w=200u l=0.45u ng=20  $ 40 Ohm at ss_hot and 3.0 V, 45 Ohm budget
@@ -20,17 +20,26 @@ XDNB3 GNB LOWAB VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2
 XDNB4 GNB LOWAB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * HIGH-SIDE DRIVERS
-* The gate is pulled down by one NBIAS unit, and on the Miller plateau the
-* electrode rises at 5 uA over Cm. The pull-up is gated by HIGHx alone, so it
-* also holds the gate at VDD in power-down when NBIAS is at VSS.
-XDPA1 GPA HIGHA VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2  $ fast turn-off, holds the gate while E1 slews
+* Both directions are current-starved, so the electrode moves at about 5 uA over Cm. The
+* pull-up stays below the smallest first unit (12 uA at ss_cold), so a high side that opens
+* while the sink holds its electrode cannot kick that electrode above VDD. The wide pull-up
+* acts in power-down alone, when the bias is off.
+XDPA1 GPA PDHBA VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2  $ power-down pull-up
+XDPA4 PUPA PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1  $ reference unit, 5 uA opening current
+XDPA5 GPA HIGHA PUPA VDD sg13_hv_pmos w=1u l=0.45u ng=1  $ switch only
 XDPA2 GPA HIGHA RAMPA VSS sg13_hv_nmos w=1u l=0.45u ng=1  $ switch only, the unit below sets the current
-XDPA3 RAMPA NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ reference unit, 5 uA ramp current
-XCA GPA E1 cap_cmim w=50u l=50u  $ 3.8 pF, about 1.3 V/us on E1 with 5 uA
+XDPA3 RAMPA NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ reference unit, 5 uA closing current
+XCA GPA E1 cap_cmim w=18u l=18u  $ 0.5 pF, about 10 V/us on E1 with 5 uA
+XDPA6 PDHBA PDH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XDPA7 PDHBA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-XDPB1 GPB HIGHC VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2
+XDPB1 GPB PDHBB VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2
+XDPB4 PUPB PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+XDPB5 GPB HIGHC PUPB VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XDPB2 GPB HIGHC RAMPB VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XDPB3 RAMPB NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XCB GPB E2 cap_cmim w=50u l=50u
+XCB GPB E2 cap_cmim w=18u l=18u
+XDPB6 PDHBB PDH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XDPB7 PDHBB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 .ends hbridge
