@@ -398,16 +398,21 @@ def sink(y0):
 
 
 # BRIDGE
+BRIDGE_N, BRIDGE_P, BRIDGE_ROW = 2000, 13600, 22200  # bottoms of the NMOS drivers, PMOS drivers and switches
+BRIDGE_TRACKS = {"nbias": 4400, "high": 5000, "gp": 5600, "lowb": 6200, "gn": 6800, "low": 7400, "ramp": 8000,
+                 "pdhb": 8600, "pdh": 9200, "pbias": 9800}  # above the NMOS drivers
+BRIDGE_RISERS = {"pbias": -1500, "pdh": 1500}
+
+
 def bridge_half(sign, y0, net):
     """One leg of the bridge, drawn for the left side and mirrored when sign is -1. y0 is the bottom of the band."""
     def at(x):
         return sign * x
 
     flip = sign < 0
-    y_row, y_p, y_n = y0 + 38000, y0 + 24800, y0 + 15000
+    y_row, y_p, y_n = y0 + BRIDGE_ROW, y0 + BRIDGE_P, y0 + BRIDGE_N
     y_gn, y_gp = y_row - 1200, y_row - 1800
-    track = {"high": 20000, "gp": 20600, "lowb": 21200, "gn": 21800, "low": 22400, "ramp": 23000, "nbias": 19400}
-    track = {key: y0 + value for key, value in track.items()}
+    track = {key: y_n + value for key, value in BRIDGE_TRACKS.items()}
 
     # SWITCHES
     low = Mos("n", 80, 0.45, 8, -8940, y_row, flip)
@@ -432,17 +437,17 @@ def bridge_half(sign, y0, net):
     drop(at(-20000), y, y_gp, 200)
 
     # ELECTRODE
-    rect("m3", at(-2000), y_row + 1750, at(-65300), y_row + 3250)
-    rect("m5", at(-66000), y_row + 1750, at(-64300), y_row + 3250)
-    stack(at(-64900), y_row + 2500, "m3", "m5", 1500)
+    rect("m3", at(-2000), y_row + 1750, at(-48900), y_row + 3250)
+    rect("m5", at(-49600), y_row + 1750, at(-47900), y_row + 3250)
+    stack(at(-48500), y_row + 2500, "m3", "m5", 1500)
 
     # MILLER CAPACITOR
-    cmim(50, at(-66400) - (50000 if not flip else 0), y0 + 600)
-    rect("tm1", at(-68000), y_gp - 820, at(-62500), y_gp + 820)
-    rect("tv1", at(-63200) - 210, y_gp - 210, at(-63200) + 210, y_gp + 210)
-    rect("m5", at(-63200) - 500, y_gp - 500, at(-63200) + 500, y_gp + 500)
-    via(at(-63200), y_gp, "m2", "m5")
-    wire("m2", at(-63200), y_gp, at(-20000), y_gp, 300)
+    cmim(18, at(-50000) - (18000 if not flip else 0), y_row - 8000)
+    rect("tm1", at(-51600), y_gp - 820, at(-46100), y_gp + 820)
+    rect("tv1", at(-46800) - 210, y_gp - 210, at(-46800) + 210, y_gp + 210)
+    rect("m5", at(-46800) - 500, y_gp - 500, at(-46800) + 500, y_gp + 500)
+    via(at(-46800), y_gp, "m2", "m5")
+    wire("m2", at(-46800), y_gp, at(-20000), y_gp, 300)
     wire("m2", at(-23000), y_gn, at(-5000), y_gn, 300)
 
     # DRIVERS
@@ -453,13 +458,28 @@ def bridge_half(sign, y0, net):
     inverter_p = Mos("p", 2, 0.45, 1, -38500, y_p, flip)
     driver_p = Mos("p", 8, 0.45, 2, -36000, y_p, flip)
     pullup = Mos("p", 10, 0.45, 2, -33000, y_p, flip)
+    ramp_p = Mos("p", 2, 2, 1, -44310, y_p, flip)
+    switch_p = Mos("p", 1, 0.45, 1, -40630, y_p, flip)
+    pdh_p = Mos("p", 1, 0.45, 1, -46440, y_p, flip)
+    pdh_n = Mos("n", 0.5, 0.45, 1, -46440, y_n, flip)
+
+    # PUP jumper over the row
+    rect("m1", ramp_p.stripe(1) - 80, ramp_p.top - 10, ramp_p.stripe(1) + 80, y_p + 2630)
+    rect("m1", switch_p.stripe(0) - 80, switch_p.top - 10, switch_p.stripe(0) + 80, y_p + 2630)
+    rect("m1", ramp_p.stripe(1) - 80, y_p + 2370, switch_p.stripe(0) + 80, y_p + 2630)
 
     channel = Channel(track)
+    for device in (pdh_p, pdh_n):
+        channel.gate(device, 0, "pdh")
+        channel.stripe(device, 1, "pdhb")
+    channel.gate(ramp_p, 0, "pbias")
+    channel.gate(switch_p, 0, "high")
+    channel.stripe(switch_p, 1, "gp")
     channel.gate(inverter_p, 0, "low")
     channel.stripe(inverter_p, 1, "lowb")
     for index in (0, 1):
         channel.gate(driver_p, index, "lowb")
-        channel.gate(pullup, index, "high")
+        channel.gate(pullup, index, "pdhb")
     channel.stripe(driver_p, 1, "gn")
     channel.stripe(pullup, 1, "gp")
     channel.gate(inverter_n, 0, "low")
@@ -471,14 +491,16 @@ def bridge_half(sign, y0, net):
     channel.stripe(switch, 0, "ramp")
     channel.gate(switch, 0, "high")
     channel.stripe(switch, 1, "gp")
-    for device in (inverter_n, driver_n, ramp):
+    for device in (inverter_n, driver_n, ramp, pdh_n):
         rect("m1", device.stripe(0) - 80, y_n - 600, device.stripe(0) + 80, y_n + 10)
-    for device in (inverter_p, driver_p, pullup):
+    for device in (inverter_p, driver_p, pullup, ramp_p, pdh_p):
         for index in device.stripes("s"):
             rect("m1", device.stripe(index) - 80, device.top - 10, device.stripe(index) + 80, y_p + 5500)
-    ntap(at(-38900), at(-30640), y_p + 5700)
-    rect("nwell", at(-39600), y_p - 620, at(-30000), y_p + 6570)
+    ntap(at(-46440), at(-30640), y_p + 5700)
+    rect("nwell", at(-47140), y_p - 620, at(-30000), y_p + 6570)
     ptap(at(-25000), at(-14000), y_n - 800)
+    # The PDH inverter's NMOS is over 20 um from the driver tie (LU.b), so it has its own.
+    ptap(at(-47200), at(-45000), y_n - 800)
     rect("m1", at(-14000), y_n - 1050, at(-10200), y_n - 550)
 
     # SUPPLY LINKS
@@ -491,6 +513,8 @@ def bridge_half(sign, y0, net):
 
     # DRIVER TRACKS AND RISERS
     channel.reach("nbias", 0)
+    for key, x in BRIDGE_RISERS.items():
+        channel.reach(key, x)
     channel.draw()
     for x, key, y in ((-21000, "gp", y_gp), (-23000, "gn", y_gn)):
         via(at(x), track[key], "m2", "m3")
@@ -658,7 +682,9 @@ def segment_cluster(y0):
 
 # CORE
 def main(path):
-    y_bridge, y_sink = 0, 58200
+    y_bridge = 0
+    y_n, y_p, y_row = y_bridge + BRIDGE_N, y_bridge + BRIDGE_P, y_bridge + BRIDGE_ROW
+    y_sink = y_row + 20200
     y_dac = y_sink + 36400
     y_snk = y_sink - 5000
     levels = {0: y_sink - 1200, 1: y_sink - 1800, 2: y_sink - 2400, 3: y_sink - 3000, "in": y_sink - 3600}
@@ -698,7 +724,7 @@ def main(path):
     wire("m2", min(xs), y_snk, max(xs), y_snk, 2000)
 
     # SINK OUTPUT TO THE LOW-SIDE SWITCHES
-    y_strap = y_bridge + 45500
+    y_strap = y_row + 7500
     rect("m3", -2000, y_strap - 750, 2000, y_strap + 750)
     for x in (-8000, -5500, -3000, 3000, 5500, 8000):
         rect("m3", x - 500, y_strap, x + 500, y_snk + 1000)
@@ -708,8 +734,8 @@ def main(path):
 
     # VDD ACROSS THE AXIS
     for x in (-31000, 31000):
-        via(x, y_bridge + 48700, "m4", "m5")
-    wire("m5", -31000, y_bridge + 48700, 31000, y_bridge + 48700, 1000)
+        via(x, y_row + 10700, "m4", "m5")
+    wire("m5", -31000, y_row + 10700, 31000, y_row + 10700, 1000)
 
     # DAC OUTPUT TO THE SINK INPUT
     x_iin, y_iin = sink_reach["iin"]
@@ -721,27 +747,31 @@ def main(path):
     via(x_iin, pulldown.bottom + 250, "m1", "m4")
     x, y = pulldown.poly_pad(0, "top")
     rect("m1", 1350, y - 130, x + 100, y + 130)
-    via(1500, y, "m1", "m3")
-    wire("m3", 1500, y, 1500, y_dac + 24200, 300)
-    via(1500, y_dac + 24200, "m3", "m4")
+    via(1500, y, "m1", "m4")
 
     # BIAS BUSES
     wire("m4", -67200, y_dac + 24200, 1500, y_dac + 24200, 500)
-    wire("m4", -67800, y_dac + 23400, -43000, y_dac + 23400, 500)
+    wire("m4", -67800, y_dac + 23400, -1500, y_dac + 23400, 500)
     via(-43000, dac_reach["y_pbias"], "m1", "m4")
     wire("m4", -43000, dac_reach["y_pbias"], -43000, y_dac + 23400, 500)
+
+    # PBIAS AND PDH DOWN THE AXIS TO THE BRIDGE
+    for key, y in (("pbias", y_dac + 23400), ("pdh", y_dac + 24200)):
+        x, y_track = BRIDGE_RISERS[key], y_n + BRIDGE_TRACKS[key]
+        wire("m4", x, y, x, y_track, 300)
+        via(x, y_track, "m2", "m4")
 
     # SUPPLY RAILS
     y_top = y_dac + 36200
     for side in (-1, 1):
         wire("m4", side * 120000, y_bridge, side * 120000, y_top, 2000)
         wire("m4", side * 123500, y_bridge, side * 123500, y_top, 2000)
-        for y in (y_bridge + 14200, y_sink + 10650, y_sink + 33150, y_dac + 250):
+        for y in (y_n - 800, y_sink + 10650, y_sink + 33150, y_dac + 250):
             rect("m1", side * 119000, y - 250, side * 121000, y + 250)
             via(side * 120000, y, "m1", "m4")
-        rect("m1", side * 25000, y_bridge + 13950, side * 119000, y_bridge + 14450)
-        rect("m1", side * 38900, y_bridge + 30250, side * 124000, y_bridge + 30750)
-        via(side * 123500, y_bridge + 30500, "m1", "m4")
+        rect("m1", side * 25000, y_n - 1050, side * 119000, y_n - 550)
+        rect("m1", side * 46440, y_p + 5450, side * 124000, y_p + 5950)
+        via(side * 123500, y_p + 5700, "m1", "m4")
         rect("m1", side * 116800, y_sink + 10430, side * 119000, y_sink + 10870)
         rect("m1", side * 116800, y_sink + 32930, side * 119000, y_sink + 33370)
     ptap(-119000, 119000, y_dac + 250)
@@ -753,8 +783,8 @@ def main(path):
         label(f"SEG{segment}", "m3", x, y, 300)
     for name, (x, y) in ports.items():
         label(name, "m3", x, y, 300)
-    via(0, y_bridge + 19400, "m2", "m3")
-    wire("m3", 0, y_bridge + 19400, 0, y_bridge + 300, 300)
+    via(0, y_n + BRIDGE_TRACKS["nbias"], "m2", "m3")
+    wire("m3", 0, y_n + BRIDGE_TRACKS["nbias"], 0, y_bridge + 300, 300)
     label("NBIAS", "m3", 0, y_bridge + 300, 300)
     label("PBIAS", "m4", -67800, y_dac + 23400, 400)
     label("PDH", "m4", -67200, y_dac + 24200, 400)
