@@ -12,6 +12,7 @@ RATIO = {"hi": 10, "lo": 1}
 FINAL_WINDOW = 5e-6       # mean over the last 5 us of a phase
 SETTLED = 0.02            # wake-up: within 2% of final
 DISCHARGE_PROBE = 30e-6   # electrode voltages this far into discharge
+LEAD_LEVEL = 0.5          # lead charge: up to half of one unit
 COLUMNS = ["v(pd)", "v(cath)", "v(anod)", "v(dis)", "ie", "idd", "idac", "iddl", "v(e1)", "v(e2)", "vdl"]
 
 
@@ -48,14 +49,30 @@ def settling(time, current, final, start, stop):
     return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
 
 
-def figures(wave, ratio):
+def lead_charge(time, current, rise, stop, level):
+    """Charge moved in either direction from rise until current first reaches level."""
+    moments, samples = waveform.window(time, current, rise, stop)
+    above = np.nonzero(samples >= level)[0]
+    if len(above) == 0:
+        raise WaveformError(f"the current never reaches {level * 1e6:.3g} uA")
+    first = above[0]
+    if first == 0:
+        return 0.0
+    t0, t1 = moments[first - 1], moments[first]
+    v0, v1 = samples[first - 1], samples[first]
+    reach = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return waveform.integral(time, np.abs(current), rise, reach)
+
+
+def figures(wave, ratio, vdd=None):
+    """Figures of one pulse; the electrode figures against the rails only when the supply vdd is given."""
     time, found = wave["time"], edges(wave)
     # Cathodic current leaves the tissue through E1, so it is the negative of ie.
     phases = {
         "cath": (-wave["ie"], found["cath_rise"], found["cath_fall"], found["anod_rise"]),
         "anod": (wave["ie"], found["anod_rise"], found["anod_fall"], found["dis_rise"]),
     }
-    charge, final, dac, overshoot, peak_off, highest = {}, {}, {}, {}, {}, {}
+    charge, final, dac, overshoot, peak_off, highest, lowest, lead = {}, {}, {}, {}, {}, {}, {}, {}
     for phase, (current, rise, fall, next_edge) in phases.items():
         charge[phase] = waveform.integral(time, current, rise, next_edge)
         final[phase] = waveform.mean(time, current, fall - FINAL_WINDOW, fall)
@@ -65,6 +82,8 @@ def figures(wave, ratio):
         overshoot[phase] = waveform.peak(time, current, rise, fall) / final[phase] - 1
         peak_off[phase] = waveform.peak(time, wave["idd"], fall, min(fall + FINAL_WINDOW, next_edge))
         highest[phase] = max(waveform.peak(time, wave["v(e1)"], rise, next_edge), waveform.peak(time, wave["v(e2)"], rise, next_edge))
+        lowest[phase] = -max(waveform.peak(time, -wave["v(e1)"], rise, next_edge), waveform.peak(time, -wave["v(e2)"], rise, next_edge))
+        lead[phase] = lead_charge(time, current, rise, fall, LEAD_LEVEL * final[phase] / ratio)
     start, stop = found["cath_fall"] - FINAL_WINDOW, found["cath_fall"]
     supply = wave["idd"] + wave["idac"] + wave["iddl"] - np.abs(wave["ie"])
     probe = found["dis_rise"] + DISCHARGE_PROBE
@@ -88,6 +107,14 @@ def figures(wave, ratio):
     result.append(("idd_peak_discharge_ma", waveform.peak(time, wave["idd"], found["dis_rise"], probe) * 1e3))
     result.append(("v_high_cath_v", highest["cath"]))
     result.append(("v_high_anod_v", highest["anod"]))
+    for phase in phases:
+        result.append(("q_lead_pc", lead[phase] * 1e12))
+    for phase in phases:
+        result.append(("e_lowest_mv", lowest[phase] * 1e3))
+    # The excursion above VDD is zero for an electrode that stays at or below the supply.
+    if vdd is not None:
+        for phase in phases:
+            result.append(("e_above_vdd_mv", max(highest[phase] - vdd, 0.0) * 1e3))
     result.append(("v_e1_discharge_mv", float(np.interp(probe, time, wave["v(e1)"])) * 1e3))
     result.append(("v_e2_discharge_mv", float(np.interp(probe, time, wave["v(e2)"])) * 1e3))
     result.append(("vdl_discharge_mv", float(np.interp(probe, time, wave["vdl"])) * 1e3))
@@ -97,10 +124,19 @@ def figures(wave, ratio):
 def measure(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--range", choices=sorted(RATIO), required=True)
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("file", nargs="?", help="wrdata file (default: pulse.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pulse.txt")
-    return figures(waveform.read(path, COLUMNS), RATIO[args.range])
+    vdd = args.vdd
+    if vdd is None:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise WaveformError("no supply: give --vdd or set SIGNOFF_VDD") from None
+    if not 1.0 < vdd < 5.0:
+        raise WaveformError(f"a supply of {vdd:g} V is not this IP's")
+    return figures(waveform.read(path, COLUMNS), RATIO[args.range], vdd)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -94,7 +95,7 @@ def test_discharge_probe_reads_the_double_layer():
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), "--vdd", "3.3", *map(str, args)], capture_output=True, text=True)
 
 
 def test_file_round_trip(tmp_path):
@@ -159,3 +160,121 @@ def test_highest_electrode_voltage_includes_the_turn_off():
     found = figures(wave)
     assert found["v_high_cath_v"] == [pytest.approx(3.9, abs=1e-9)]
     assert found["v_high_anod_v"] == [pytest.approx(0.5, abs=1e-9)]
+
+
+def rail_figures(wave, vdd=3.3):
+    found = {}
+    for name, value in pulse_figures.figures(wave, 10, vdd):
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def set_between(wave, name, start, stop, value):
+    inside = (wave["time"] >= start) & (wave["time"] < stop)
+    wave[name][inside] = value
+
+
+@pytest.mark.parametrize("electrode", ["v(e1)", "v(e2)"])
+def test_excursion_above_vdd_of_each_phase(electrode):
+    wave = pulses.make()
+    set_between(wave, electrode, pulses.CATH_FALL + 0.6e-6, pulses.CATH_FALL + 0.8e-6, 3.52)
+    set_between(wave, electrode, pulses.ANOD_FALL + 0.6e-6, pulses.ANOD_FALL + 0.8e-6, 3.41)
+    found = rail_figures(wave)
+    assert found["e_above_vdd_mv"] == [pytest.approx(220, abs=1e-6), pytest.approx(110, abs=1e-6)]
+
+
+@pytest.mark.parametrize("electrode", ["v(e1)", "v(e2)"])
+@pytest.mark.parametrize("cath_dip, anod_dip", [(-0.02, -0.3), (-0.3, -0.02)])
+def test_lowest_electrode_voltage_in_phase_order(electrode, cath_dip, anod_dip):
+    wave = pulses.make()
+    set_between(wave, electrode, pulses.CATH_RISE + 0.5e-6, pulses.CATH_RISE + 0.6e-6, cath_dip)
+    set_between(wave, electrode, pulses.ANOD_RISE + 0.5e-6, pulses.ANOD_RISE + 0.6e-6, anod_dip)
+    found = rail_figures(wave)
+    assert found["e_lowest_mv"] == [pytest.approx(cath_dip * 1e3, abs=1e-6), pytest.approx(anod_dip * 1e3, abs=1e-6)]
+
+
+def test_lowest_electrode_voltage_inside_the_rails():
+    # E1 sits at 0.5 V and E2 at 0.1 V outside the cathodic phase in the synthetic pulse
+    found = rail_figures(pulses.make())
+    assert found["e_lowest_mv"] == [pytest.approx(100, abs=1e-6)] * 2
+
+
+def test_electrodes_below_vdd_read_zero_above_it():
+    found = rail_figures(pulses.make(), vdd=3.0)
+    assert found["e_above_vdd_mv"] == [0.0, 0.0]
+    # the same pulse on a supply below its highest electrode voltage
+    assert rail_figures(pulses.make(), vdd=2.4)["e_above_vdd_mv"][0] == pytest.approx(200, abs=1e-6)
+
+
+def test_rail_figures_need_the_supply():
+    assert "e_above_vdd_mv" not in figures(pulses.make())
+
+
+# A linear rise over 1 us to 1.5 mA reaches half of one unit (75 uA) after 50 ns, with 1.875 pC.
+RAMP_LEAD_PC = 1.875
+
+
+def delayed_phase(wave, rise, stop, sign, delay=1e-6):
+    """The phase's rise moved later by delay, leaving its first microsecond empty."""
+    time = wave["time"]
+    inside = (time >= rise) & (time < stop + pulses.TURN_OFF)
+    wave["ie"][inside] = sign * pulses.phase(time, rise + delay, stop, 1.5e-3)[inside]
+
+
+@pytest.mark.parametrize("cath_pulse, anod_pulse", [(0.0, 60e-6), (60e-6, 0.0)])
+def test_lead_charge_of_each_phase_in_order(cath_pulse, anod_pulse):
+    wave = pulses.make()
+    delayed_phase(wave, pulses.CATH_RISE, pulses.CATH_FALL, -1)
+    delayed_phase(wave, pulses.ANOD_RISE, pulses.ANOD_FALL, 1)
+    set_between(wave, "ie", pulses.CATH_RISE + 0.3e-6, pulses.CATH_RISE + 0.5e-6, -cath_pulse)
+    set_between(wave, "ie", pulses.ANOD_RISE + 0.3e-6, pulses.ANOD_RISE + 0.5e-6, anod_pulse)
+    found = figures(wave)
+    # 60 uA for 0.2 us is 12 pC
+    assert found["q_lead_pc"] == [pytest.approx(RAMP_LEAD_PC + cath_pulse * 0.2e-6 * 1e12, rel=0.02),
+                                  pytest.approx(RAMP_LEAD_PC + anod_pulse * 0.2e-6 * 1e12, rel=0.02)]
+
+
+def test_lead_charge_counts_a_reverse_spike():
+    wave = pulses.make()
+    delayed_phase(wave, pulses.CATH_RISE, pulses.CATH_FALL, -1)
+    set_between(wave, "ie", pulses.CATH_RISE + 0.3e-6, pulses.CATH_RISE + 0.4e-6, 50e-6)
+    assert figures(wave)["q_lead_pc"][0] == pytest.approx(RAMP_LEAD_PC + 5.0, rel=0.02)
+
+
+def test_lead_charge_follows_the_range():
+    # half of one unit is 750 uA at ratio 1, reached after 0.5 us of the 1 us rise
+    assert figures(pulses.make(), ratio=1)["q_lead_pc"] == [pytest.approx(187.5, rel=0.01)] * 2
+
+
+def test_lead_charge_without_a_current_fails():
+    wave = pulses.make()
+    set_between(wave, "ie", pulses.CATH_RISE, pulses.ANOD_RISE, 0.0)
+    with pytest.raises(waveform.WaveformError):
+        pulse_figures.figures(wave, 10)
+
+
+def test_file_round_trip_with_supply(tmp_path):
+    path = pulses.write(tmp_path / "pulse.txt", pulses.make())
+    done = run("--range", "hi", path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.count("e_above_vdd_mv = 0") == 2
+    assert done.stdout.count("e_lowest_mv = ") == 2
+
+
+def test_supply_from_the_environment(tmp_path):
+    path = pulses.write(tmp_path / "pulse.txt", pulses.make())
+    done = subprocess.run([sys.executable, str(SCRIPT), "--range", "hi", str(path)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_VDD": "2.4"})
+    assert done.returncode == 0, done.stderr
+    assert "e_above_vdd_mv = 200" in done.stdout
+
+
+@pytest.mark.parametrize("supply", [None, "", "3,3", "33"])
+def test_missing_or_garbled_supply_fails(tmp_path, supply):
+    path = pulses.write(tmp_path / "pulse.txt", pulses.make())
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_VDD"}
+    if supply is not None:
+        env["SIGNOFF_VDD"] = supply
+    done = subprocess.run([sys.executable, str(SCRIPT), "--range", "hi", str(path)], capture_output=True, text=True, env=env)
+    assert done.returncode == 1
+    assert "supply" in done.stderr
