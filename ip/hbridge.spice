@@ -29,7 +29,7 @@ XDPA4 PUPA PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1  $ reference unit, 5 uA ope
 XDPA5 GPA HIGHA PUPA VDD sg13_hv_pmos w=1u l=0.45u ng=1  $ switch only
 XDPA2 GPA HIGHA RAMPA VSS sg13_hv_nmos w=1u l=0.45u ng=1  $ switch only, the unit below sets the current
 XDPA3 RAMPA NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1  $ reference unit, 5 uA closing current
-XCA GPA E1 cap_cmim w=18u l=18u  $ 0.5 pF, about 10 V/us on E1 with 5 uA
+XCA GPA E1 cap_cmim w=12u l=12u  $ 0.22 pF, about 20 V/us on E1 with 5 uA
 XDPA6 PDHBA PDH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XDPA7 PDHBA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
@@ -38,7 +38,7 @@ XDPB4 PUPB PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XDPB5 GPB HIGHC PUPB VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XDPB2 GPB HIGHC RAMPB VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XDPB3 RAMPB NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XCB GPB E2 cap_cmim w=18u l=18u
+XCB GPB E2 cap_cmim w=12u l=12u
 XDPB6 PDHBB PDH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XDPB7 PDHBB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 

@@ -36,13 +36,15 @@ XMP14 ENA ENAB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN14 ENA ENAB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * PHASE LATCH
-* The latch may change only while the chain is idle, so a phase that is
+* The latch may change only while the chain and both holds are idle, so a phase that is
 * commanded during the turn-off of the other one waits for it to finish.
-* IDLE, NOR2
-XMP15 IDLE_P1 GO VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMP16 IDLE LOW IDLE_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
+* IDLE, NOR3
+XMP15 IDLE_P1 GO VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP16 IDLE_P2 LOW IDLE_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP100 IDLE HOLDA IDLE_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMN15 IDLE GO VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN16 IDLE LOW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN100 IDLE HOLDA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * set and reset, NAND2
 XMP17 SETB ENC VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMP18 SETB IDLE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
@@ -78,73 +80,130 @@ XMP31 GOB GO VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN31 GOB GO VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * TURN-ON CHAIN
-XMP32 STEP1_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ ref unit, 5 uA charge current
-XMP33 STEP1 GOB STEP1_S VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ cell switch
-XMN32 STEP1 GOB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast reset
-XC1 STEP1 VSS cap_cmim w=26u l=28u $ one step
-XMP34 STEP1B STEP1 VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1 $ long to limit crowbar on the ramp
-XMN33 STEP1B STEP1 VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-XMP35 STEP2_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
-XMP36 STEP2 STEP1B STEP2_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN34 STEP2 STEP1B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XC2 STEP2 VSS cap_cmim w=26u l=28u
-XMP37 STEP2B STEP2 VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN35 STEP2B STEP2 VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-XMP38 WAIT_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
-XMP39 WAIT STEP2B WAIT_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN36 WAIT STEP2B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XC3 WAIT VSS cap_cmim w=70u l=73u $ covers the high-side ramp, about 2 us
-XMP40 WAITB WAIT VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN37 WAITB WAIT VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-XMP41 STEP4_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
-XMP42 STEP4 WAITB STEP4_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN38 STEP4 WAITB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XC4 STEP4 VSS cap_cmim w=26u l=28u
-XMP43 STEP4B STEP4 VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN39 STEP4B STEP4 VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-XMP44 STEP5_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
-XMP45 STEP5 STEP4B STEP5_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN40 STEP5 STEP4B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XC5 STEP5 VSS cap_cmim w=26u l=28u
-XMP46 STEP5B STEP5 VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN41 STEP5B STEP5 VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+* PRE times the precharge of a cathodic phase and the same wait before an anodic one, so
+* both phases reach their first unit the same time after their command.
+XMP32 PRE_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ ref unit, 5 uA charge current
+XMP33 PRE GOB PRE_S VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ cell switch
+XMN32 PRE GOB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast reset
+XC1 PRE VSS cap_cmim w=46u l=46u $ about 0.9 us, both high-side gates on their way down
+XMP34 PREB PRE VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1 $ long to limit crowbar on the ramp
+XMN33 PREB PRE VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+* The anodic high side closes just before the cathodic one lets go of its electrode, so the
+* pair hands the current over without both switches closed across the double layer. Later,
+* E1 floats down with E2 and its catch pushes pad charge through the tissue. CAT ramps from
+* VSS at one reference unit like the released gate, and a PMOS of the switch's kind senses it,
+* so the catch follows the release over threshold, supply and bias.
+XMP35 CAT_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+XMP36 CAT PREB CAT_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN34 CAT PREB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XC2 CAT VSS cap_cmim w=20u l=20u $ about 0.8 of the released gate's load
+XMP120 CATX CAT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ threshold sense
+XMN120 CATX NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, 5 uA
+XMP37 CATP CATX VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
+XMN35 CATP CATX VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+XMP121 CATB CATP VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN122 CATB CATP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP38 STEP1_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+XMP39 STEP1 CATB STEP1_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN36 STEP1 CATB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XC3 STEP1 VSS cap_cmim w=26u l=28u $ one step
+XMP40 STEP1B STEP1 VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
+XMN37 STEP1B STEP1 VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+XMP41 STEP2_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+XMP42 STEP2 STEP1B STEP2_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN38 STEP2 STEP1B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XC4 STEP2 VSS cap_cmim w=26u l=28u
+XMP43 STEP2B STEP2 VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
+XMN39 STEP2B STEP2 VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
 
-* TURN-OFF CHAIN
-XMP47 HOLDH STEP2B VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ fast set
-XMN42 HOLDH STEP2B HOLDH_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN43 HOLDH_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, 5 uA discharge current
-XMN44 HOLDH PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ power-down clamp, NBIAS is off then
-XC6 HOLDH VSS cap_cmim w=21u l=23u $ one step, trips nearer VSS than VDD
-XMP48 HIGHB HOLDH VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN45 HIGHB HOLDH VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-XMP49 HOLDL HIGHB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN46 HOLDL HIGHB HOLDL_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN47 HOLDL_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XMN48 HOLDL PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XC7 HOLDL VSS cap_cmim w=21u l=23u
-XMP50 HOLDLB HOLDL VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN49 HOLDLB HOLDL VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+* TURN-OFF HOLDS
+* HOLDL keeps the low side and the first unit one step after the command falls, once the
+* segments have opened. HOLDA keeps the anodic high side one step more, so it opens while
+* nothing pulls its electrode down through the tissue.
+XMP47 HOLDL PREB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ fast set
+XMN42 HOLDL PREB HOLDL_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN43 HOLDL_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, 5 uA discharge current
+XMN44 HOLDL PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ power-down clamp, NBIAS is off then
+XC6 HOLDL VSS cap_cmim w=21u l=23u $ one step, trips nearer VSS than VDD
+XMP48 HOLDLB HOLDL VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
+XMN45 HOLDLB HOLDL VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+XMP49 HOLDA CATB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN46 HOLDA HOLDLB HOLDA_S VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN47 HOLDA_S NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMN48 HOLDA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XC7 HOLDA VSS cap_cmim w=21u l=23u
+XMP50 HOLDAB HOLDA VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
+XMN49 HOLDAB HOLDA VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
 * LOW, NAND2 and inverter
-XMP51 LOW STEP1B VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP51 LOW PREB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMP52 LOW HOLDLB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN50 LOW STEP1B LOW_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN50 LOW PREB LOW_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN51 LOW_N1 HOLDLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP53 LOWB LOW VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN52 LOWB LOW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
+* HELD HIGH SIDE
+* The cathodic high side closes with the precharge and stays closed through the interphase,
+* so E2 holds VDD and E1 floats a double-layer voltage below it. It opens at the anodic
+* handover, or on DIS or power-down.
+* SETHB, NAND2 of GO and SEL
+XMP101 SETHB GO VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP102 SETHB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN101 SETHB GO SETHB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN102 SETHB_N1 SEL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* HANDA, NOR2 of PREB and SEL: the anodic handover
+XMP103 HANDA_P1 PREB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMP104 HANDA SEL HANDA_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMN103 HANDA PREB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN104 HANDA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* RESHB, NOR3 of HANDA, DISH and PDH
+XMP105 RESHB_P1 HANDA VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP106 RESHB_P2 DISH RESHB_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP107 RESHB PDH RESHB_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMN105 RESHB HANDA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN106 RESHB DISH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN107 RESHB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* SR latch, reset wins
+XMP108 HELD SETHB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP109 HELD HELDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN108 HELD SETHB HELD_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN109 HELD_N1 HELDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP110 HELDB RESHB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP111 HELDB HELD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN110 HELDB RESHB HELDB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN111 HELDB_N1 HELD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* ANODIC HIGH SIDE
+* PRECB, NAND3 of GO, SEL and PREB: the cathodic precharge
+XMP112 PRECB GO VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP113 PRECB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP114 PRECB PREB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN112 PRECB GO PRECB_N1 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMN113 PRECB_N1 SEL PRECB_N2 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+XMN114 PRECB_N2 PREB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+* ANHB, NAND2 of SELB and HOLDA: the anodic phase and its hold
+XMP115 ANHB SELB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP116 ANHB HOLDA VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN115 ANHB SELB ANHB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN116 ANHB_N1 HOLDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* HIGHAB, AND2 of PRECB and ANHB
+XMP117 HIGHAB_N PRECB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP118 HIGHAB_N ANHB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN117 HIGHAB_N PRECB HIGHAB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN118 HIGHAB_N1 ANHB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP119 HIGHAB HIGHAB_N VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN119 HIGHAB HIGHAB_N VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
 * BRIDGE OUTPUTS
-* bridge gates, NOR3 each
 XMP54 LOWC_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP55 LOWC_P2 SELB LOWC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP56 LOWC PDH LOWC_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMN53 LOWC LOWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN54 LOWC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN55 LOWC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMP57 HIGHC_P1 HIGHB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP58 HIGHC_P2 SELB HIGHC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP59 HIGHC PDH HIGHC_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMN56 HIGHC HIGHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN57 HIGHC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP57 HIGHC_P1 HELDB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMP59 HIGHC PDH HIGHC_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMN56 HIGHC HELDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN58 HIGHC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMP60 LOWA_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP61 LOWA_P2 SEL LOWA_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
@@ -152,11 +211,9 @@ XMP62 LOWA PDH LOWA_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMN59 LOWA LOWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN60 LOWA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN61 LOWA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMP63 HIGHA_P1 HIGHB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP64 HIGHA_P2 SEL HIGHA_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP65 HIGHA PDH HIGHA_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMN62 HIGHA HIGHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN63 HIGHA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP63 HIGHA_P1 HIGHAB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMP65 HIGHA PDH HIGHA_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMN62 HIGHA HIGHAB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN64 HIGHA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * SEGMENT OUTPUTS
@@ -166,29 +223,26 @@ XMP67 RANGEB RNGH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN65 RANGEB GO RANGEB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN66 RANGEB_N1 RNGH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * SEG0 follows the low side, so the first unit stays on until the low switch opens.
-* The sink then pulls the high electrode down through the tissue once the high side is
-* open, and both electrodes end each phase near VSS instead of floating up to VDD, from
-* where the discharge switches would yank them down through the Miller capacitors.
 XMP68 SEG0_P1 LOWB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMP70 SEG0 PDH SEG0_P1 VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMN67 SEG0 LOWB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN69 SEG0 PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMP71 SEG1_P1 WAITB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XMP71 SEG1_P1 CATB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMP72 SEG1_P2 RANGEB SEG1_P1 VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMP73 SEG1 PDH SEG1_P2 VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XMN70 SEG1 WAITB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN70 SEG1 CATB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN71 SEG1 RANGEB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN72 SEG1 PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMP74 SEG2_P1 STEP4B VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XMP74 SEG2_P1 STEP1B VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMP75 SEG2_P2 RANGEB SEG2_P1 VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMP76 SEG2 PDH SEG2_P2 VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XMN73 SEG2 STEP4B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN73 SEG2 STEP1B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN74 SEG2 RANGEB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN75 SEG2 PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMP77 SEG3_P1 STEP5B VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XMP77 SEG3_P1 STEP2B VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMP78 SEG3_P2 RANGEB SEG3_P1 VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMP79 SEG3 PDH SEG3_P2 VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XMN76 SEG3 STEP5B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN76 SEG3 STEP2B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN77 SEG3 RANGEB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN78 SEG3 PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
@@ -219,20 +273,10 @@ XMN87 DISEN CATHH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN88 DISEN ANODH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * RAMP BIAS
-* The core's high-side ramp units run from this copy of NBIAS. In low range four diodes share
-* the unit current, so the high electrode ramps at a quarter of the speed, and the low
-* electrode's capacitance draws a quarter of the current through the tissue as it follows.
+* The core's high-side drivers close their switches with this copy of NBIAS.
 XMP90 NRAMP PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ ref unit, 5 uA
 XMN89 NRAMP NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, diode
 XMN90 NRAMP PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ power-down clamp
-* RNGH inverter
-XMP91 RNGB RNGH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN91 RNGB RNGH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-* low-range diodes
-XMN92 NRAMP RNGB NRAMP_LO VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ switch
-XMN93 NRAMP_LO NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit
-XMN94 NRAMP_LO NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit
-XMN95 NRAMP_LO NRAMP VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit
 
 * WIRE LOAD
 * Estimates for the nets that run along the chain
@@ -240,10 +284,12 @@ CwGO GO VSS 30f
 CwGOB GOB VSS 30f
 CwSEL SEL VSS 30f
 CwSELB SELB VSS 30f
+CwPREB PREB VSS 30f
+CwHELDB HELDB VSS 20f
+CwHIGHAB HIGHAB VSS 20f
 CwPDH PDH VSS 50f
 CwPBIAS PBIAS VSS 50f
 CwNBIAS NBIAS VSS 30f
 CwRANGEB RANGEB VSS 40f
-CwNRAMP_LO NRAMP_LO VSS 10f
 
 .ends onset

@@ -442,7 +442,7 @@ def bridge_half(sign, y0, net):
     stack(at(-48500), y_row + 2500, "m3", "m5", 1500)
 
     # MILLER CAPACITOR
-    cmim(14, at(-50000) - (14000 if not flip else 0), y_row - 8000)
+    cmim(12, at(-50000) - (12000 if not flip else 0), y_row - 8000)
     rect("tm1", at(-51600), y_gp - 820, at(-46100), y_gp + 820)
     rect("tv1", at(-46800) - 210, y_gp - 210, at(-46800) + 210, y_gp + 210)
     rect("m5", at(-46800) - 500, y_gp - 500, at(-46800) + 500, y_gp + 500)
