@@ -1,6 +1,7 @@
 * PULSE TESTBENCH BODY
-* Power-up, then one pulse from reset: SLEEP, WAKE, CATHODIC, INTERPHASE, ANODIC, SETTLE and DISCHARGE up to
-* tstop, commanded by the sequencer RTL itself through d_cosim, kit buffers on VDDL and the IP's shifters.
+* Power-up, then the DISCHARGE after reset and one pulse: PREDISCHARGE, WAKE, CATHODIC, INTERPHASE, ANODIC,
+* SETTLE and DISCHARGE up to tstop, commanded by the sequencer RTL itself through d_cosim, kit buffers on
+* VDDL and the IP's shifters.
 
 .include pulse_stimulus.spice
 

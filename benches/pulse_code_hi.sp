@@ -16,7 +16,7 @@ Camtide pulse, high range, code swept
 
 .control
 set tstep = 0.2u
-set tstop = 270u
+set tstop = 310u
 .endc
 .include pulse.spice
 .end

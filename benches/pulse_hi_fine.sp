@@ -10,7 +10,7 @@ Camtide pulse, high range, full scale, maximum time step ten times finer
 .param range_bit=1 amp3=1 amp2=0 amp1=1 amp0=0
 .control
 set tstep = 20n
-set tstop = 270u
+set tstop = 310u
 .endc
 .include pulse.spice
 .end

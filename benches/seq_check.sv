@@ -35,9 +35,12 @@ module seq_check (
 
   localparam int STEPS = 24;
   localparam int SEED = 20261;
+  localparam int RESETS = 2;    // the deck's and the checker's own
 
   // DEVICE UNDER TEST
   logic     clk = 1'b0;
+  logic     cut = 1'b0;       // reset from the checker, as a loss of VDDL asserts it
+  wire      reset_n = rst_n && !cut;
   setting_t setting = '0;
   wire      cfg_err;
   int       errors = 0;
@@ -47,7 +50,7 @@ module seq_check (
 
   seq sequencer (
       .clk,
-      .rst_n,
+      .rst_n(reset_n),
       .en(setting.en),
       .amp(setting.amp),
       .range_sel(setting.range_sel),
@@ -72,6 +75,8 @@ module seq_check (
   // A step with hold N is kept for N due edges, on none of which a pulse may start.
   setting_t plan[STEPS];
   int       hold[STEPS];
+  setting_t waiting[4];       // held after the deck's reset, one a clock edge
+  setting_t restart;          // held after the checker's reset
 
   function automatic setting_t pulse(int amp, int range_sel, int predischarge, int wake, int phase,
                                      int gap, int settle, int discharge, int period);
@@ -128,6 +133,20 @@ module seq_check (
         errors++;
         $display("failed: step %0d of the schedule is a pulse with an illegal configuration", i);
       end
+
+    // Until the DISCHARGE after reset starts
+    // The deck's reset is released into three illegal kinds, one edge each, and then a legal
+    // configuration with EN low. The checker's own reset is released into a pulse.
+    waiting[0] = pulse(4, 1, 3, 3, 20, 4, 2, 0, 100);
+    waiting[1] = pulse(11, 1, 3, 3, 20, 4, 2, 60, 200);
+    waiting[2] = pulse(4, 1, 3, 3, 20, 4, 2, 60, 100);       // 12 cycles more than the period
+    waiting[3] = disabled(pulse(4, 1, 3, 3, 20, 4, 2, 60, 200));
+    restart = pulse(6, 0, 2, 3, 20, 2, 2, 70, 150);
+    if (legal(waiting[0]) || legal(waiting[1]) || legal(waiting[2]) || !legal(waiting[3])
+        || !legal(restart)) begin
+      errors++;
+      $display("failed: a setting held after reset is legal where it must not be, or the reverse");
+    end
   end
 
   // REFERENCE
@@ -167,28 +186,45 @@ module seq_check (
   state_t   state;            // state of the reference
   int       left;             // cycles left in it, this one included
   int       cycle;            // cycle of the state, from 1
+  int       size;             // cycles of the state, 0 in SLEEP
   int       since_start;      // clock edges since the last start
-  int       pulses;           // pulses started
+  int       pulses = 0;       // pulses started in the whole run
   setting_t latched;
   setting_t at_edge;          // setting at the last clock edge
   logic     running;          // the reference has seen a clock edge out of reset
   logic     started;
+  logic     pending;          // the DISCHARGE after reset has not started
+  logic     draining;         // the state is the DISCHARGE after reset
+  int       drain_length;     // its length, taken from the live setting
 
-  always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // A DISCHARGE follows every reset before any pulse, once the configuration is legal, with
+  // EN high or low. No pulse starts before its last cycle.
+  always @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state = SLEEP;
       left = 0;
       cycle = 0;
+      size = 0;
       since_start = 1 << 20;
-      pulses = 0;
       latched = '0;
       running = 1'b0;
+      pending = 1'b1;
+      draining = 1'b0;
     end else begin
       at_edge = setting;
       if (since_start < 1 << 20)
         since_start++;
-      started = setting.en && legal(setting) && since_start >= latched.period;
-      if (started) begin
+      started = !pending && !(draining && left > 1) && setting.en && legal(setting)
+             && since_start >= latched.period;
+      if (pending && legal(setting)) begin
+        pending = 1'b0;
+        draining = 1'b1;
+        drain_length = setting.discharge;
+        state = DISCHARGE;
+        left = drain_length;
+        size = left;
+        cycle = 1;
+      end else if (started) begin
         if (state != SLEEP && !(state == DISCHARGE && left == 1)) begin
           errors++;
           $display("failed: the schedule starts pulse %0d while %s of pulse %0d has %0d cycles left",
@@ -197,12 +233,16 @@ module seq_check (
         latched = setting;
         since_start = 0;
         pulses++;
+        draining = 1'b0;
         state = PREDISCHARGE;
         left = length(PREDISCHARGE, latched);
+        size = left;
         cycle = 1;
       end else if (state != SLEEP && left == 1) begin
         state = state == DISCHARGE ? SLEEP : state_t'(state + 1);
+        draining = 1'b0;
         left = length(state, latched);
+        size = left;
         cycle = 1;
       end else begin
         left--;
@@ -220,6 +260,16 @@ module seq_check (
   logic anod_before = 1'b0;
   logic asleep_before = 1'b0;
 
+  // The first DIS after each reset is also timed at the pins alone. It must last the DISCHARGE
+  // after reset, plus the PREDISCHARGE when a pulse follows at once.
+  int   releases = 0;         // reset releases, the deck's and the checker's
+  int   drains = 0;           // DISCHARGE states after reset that passed
+  logic watching = 1'b0;      // the first DIS after the last reset has not ended
+  int   run = 0;              // cycles of that DIS so far
+
+  always @(posedge reset_n)
+    releases++;
+
   task automatic compare(int signal, string label, logic [9:0] seen, logic [9:0] wanted);
     string values;
 
@@ -231,17 +281,24 @@ module seq_check (
         values = $sformatf("%b, %b expected", seen, wanted);
       else
         values = $sformatf("%b, %b expected", seen[0], wanted[0]);
-      if (state == SLEEP)
-        $display("failed: SLEEP after pulse %0d, cycle %0d: %s is %s", pulses, cycle, label, values);
-      else
-        $display("failed: pulse %0d, %s cycle %0d of %0d: %s is %s", pulses, name(state), cycle,
-                 length(state, latched), label, values);
+      $display("failed: %s: %s is %s", place(), label, values);
     end
   endtask
+
+  function automatic string place();
+    if (draining)
+      return $sformatf("DISCHARGE after reset, cycle %0d of %0d", cycle, size);
+    if (state == SLEEP && pending)
+      return $sformatf("SLEEP after reset, cycle %0d", cycle);
+    if (state == SLEEP)
+      return $sformatf("SLEEP after pulse %0d, cycle %0d", pulses, cycle);
+    return $sformatf("pulse %0d, %s cycle %0d of %0d", pulses, name(state), cycle, size);
+  endfunction
 
   task automatic check_outputs;
     logic awake = state != SLEEP && state != PREDISCHARGE && state != DISCHARGE;
     logic [9:0] code = awake ? 10'((11'd1 << latched.amp) - 11'd1) : 10'd0;
+    int wanted;
 
     if (cycle == 1)
       visit++;
@@ -258,13 +315,31 @@ module seq_check (
       errors++;
       $display("failed: pulse %0d: DISCHARGE follows ANODIC without SETTLE", pulses);
     end
-    if (asleep_before && dis && !(at_edge.en && legal(at_edge))) begin
+    if (asleep_before && dis && watching && !legal(at_edge)) begin
+      errors++;
+      $display("failed: the DISCHARGE after reset started while the configuration was illegal");
+    end else if (asleep_before && dis && !watching && !(at_edge.en && legal(at_edge))) begin
       errors++;
       $display("failed: a pulse started while EN was %b and the configuration was %s", at_edge.en,
                legal(at_edge) ? "legal" : "illegal");
     end
     anod_before = anod;
     asleep_before = pd && !dis && !cath && !anod;
+
+    // First DIS after reset
+    if (watching && dis && pd && !cath && !anod)
+      run++;
+    else if (watching && (run > 0 || !pd || cath || anod)) begin
+      wanted = drain_length + (pd ? 0 : latched.predischarge);
+      if (run == wanted)
+        drains++;
+      else begin
+        errors++;
+        $display("failed: reset %0d is followed by DIS for %0d cycles up to %s, %0d expected",
+                 releases, run, name(state_t'(pd ? SLEEP : WAKE)), wanted);
+      end
+      watching = 1'b0;
+    end
   endtask
 
   // STIMULUS
@@ -274,6 +349,8 @@ module seq_check (
   int seed = SEED;
   int step = 0;
   int held = 0;
+  int cuts = 0;
+  int cut_left = 0;
   logic finished = 1'b0;
 
   task automatic scramble;
@@ -282,10 +359,12 @@ module seq_check (
   endtask
 
   task automatic stimulate;
-    logic due = since_start + 1 >= latched.period;
-    int span = state == SLEEP ? 50 : length(state, latched);
+    logic due = !pending && !(draining && left > 1) && since_start + 1 >= latched.period;
+    int span = state == SLEEP ? 50 : size;
 
-    if (due) begin
+    if (pending)
+      setting = cuts == 0 ? waiting[cycle < 3 ? cycle : 3] : restart;
+    else if (due) begin
       while (step < STEPS && hold[step] != 0 && held >= hold[step]) begin
         step++;
         held = 0;
@@ -303,17 +382,39 @@ module seq_check (
   endtask
 
   // FALLING EDGE
-  // The summary is printed once the last pulse has ended, so a run cut short has none.
+  // The summary is printed once the last pulse has ended, so a run cut short has none. The
+  // checker asserts reset itself for three cycles in the middle of pulse 5's DISCHARGE.
   always @(negedge clk) begin
-    if (rst_n && running && !finished) begin
+    if (!reset_n) begin
+      watching = 1'b1;
+      run = 0;
+      anod_before = 1'b0;
+      asleep_before = 1'b1;
+    end
+    if (reset_n && running && !finished) begin
       check_outputs;
       if (step == STEPS && state == SLEEP && cycle > 2) begin
         finished = 1'b1;
+        if (releases != RESETS || drains != RESETS) begin
+          errors++;
+          $display("failed: %0d resets, %0d of them followed by their DISCHARGE, %0d of %0d expected",
+                   releases, drains, RESETS, RESETS);
+        end
         $display("seq_check: %0d pulses, %0d comparisons, %0d failed", pulses, comparisons,
                  errors);
       end
     end
-    if (rst_n && !finished)
+
+    if (cut_left > 0) begin
+      cut_left--;
+      cut = cut_left != 0;
+    end else if (cuts == 0 && pulses == 5 && state == DISCHARGE && cycle == 20 && reset_n) begin
+      cuts++;
+      cut_left = 3;
+      cut = 1'b1;
+    end
+
+    if (rst_n && !cut && !finished)
       stimulate;
   end
 

@@ -1,4 +1,4 @@
-// Sequencer with its default pulse lengths and its own 1 MHz clock, for co-simulation in the whole-circuit testbenches.
+// Sequencer with the default pulse lengths but a short DISCHARGE, and its own 1 MHz clock, for co-simulation in the whole-circuit testbenches.
 // The clock toggles inside the co-simulation, so only the sequencer's output changes reach
 // ngspice as events. A coarse time unit, so that a SPICE time step that backs up by less than
 // one unit does not read as time reversal in the co-simulation.
@@ -23,6 +23,8 @@ module seq_cosim (
 
   always #50 clk = !clk;
 
+  // DISCHARGE is 40 cycles here instead of 2500, because the DISCHARGE after reset holds back
+  // the first pulse of every run by its length. The benches read the first 30 us of it only.
   seq sequencer (
       .clk,
       .rst_n,
@@ -34,7 +36,7 @@ module seq_cosim (
       .phase_cycles(10'd100),
       .gap_cycles(8'd20),
       .settle_cycles(4'd2),
-      .discharge_cycles(13'd2500),
+      .discharge_cycles(13'd40),
       .period_cycles(14'd5000),
       .pd,
       .cath,

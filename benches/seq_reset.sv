@@ -45,6 +45,7 @@ module seq_reset;
     // its type, which is local to seq, so the state register is only required to start unknown.
     {clk, rst_n, en, range_sel, amp, predischarge_cycles, settle_cycles, wake_cycles, gap_cycles,
      phase_cycles, discharge_cycles, period_cycles} = 'x;
+    force dut.reset_pending = 'x;
     force dut.remaining = 'x;
     force dut.elapsed = 'x;
     force dut.amp_q = 'x;
@@ -63,6 +64,7 @@ module seq_reset;
     force dut.therm = 'x;
     force dut.cfg_err = 'x;
     #10;
+    release dut.reset_pending;
     release dut.remaining;
     release dut.elapsed;
     release dut.amp_q;
@@ -97,7 +99,7 @@ module seq_reset;
       sample;
     end
 
-    // RELEASE INTO A PULSE
+    // RELEASE INTO THE DISCHARGE AND A PULSE
     en = 1'b1;
     amp = 4'd6;
     range_sel = 1'b1;

@@ -69,10 +69,10 @@ rshunt dl e2 25k
 pre_osdi camtide.osdi
 set num_threads=1
 
-* The checker's schedule ends at 11.07 ms, where it prints its summary. The maximum step is the
+* The checker's schedule ends at 11.13 ms, where it prints its summary. The maximum step is the
 * co-simulation's time unit, so that a rejected step never backs up past a time that Icarus has
 * already run, which it reports as a time reversal.
-tran 0.1u 11.1m 0 0.1u
+tran 0.1u 11.16m 0 0.1u
 rusage all
 
 * CHARGE OF EACH PHASE

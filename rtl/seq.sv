@@ -57,16 +57,29 @@ module seq (
 
   logic        awake;
 
+  // DISCHARGE AFTER RESET
+  // A phase cut by a loss of VDDL can leave up to 0.38 V on the double layer, which the first
+  // step of the next pulse would drive through the tissue. A whole DISCHARGE therefore runs after
+  // reset, as soon as the configuration is legal and whether EN is high or low, and no pulse
+  // starts before its last cycle. Its length goes straight from discharge_cycles into the
+  // state counter.
+  logic        reset_pending;   // the DISCHARGE after reset has not started
+  logic        drain;
+
+  assign drain = reset_pending && legal;
+
   // A pulse whose lengths fill its period leaves no SLEEP cycle, so the next one may start
   // from the last DISCHARGE cycle.
   assign period_done = elapsed >= period_q - 14'd1;
   assign start = (state == SLEEP || (state == DISCHARGE && remaining == 0)) && en && legal
-               && period_done;
+               && period_done && !reset_pending;
   assign awake = next_state != SLEEP && next_state != PREDISCHARGE && next_state != DISCHARGE;
 
   always_comb begin
     next_state = state;
-    if (start)
+    if (drain)
+      next_state = DISCHARGE;
+    else if (start)
       next_state = PREDISCHARGE;
     else if (state != SLEEP && remaining == 0)
       case (state)
@@ -82,19 +95,22 @@ module seq (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= SLEEP;
-      remaining   <= '0;
-      elapsed     <= '1;
-      amp_q       <= '0;
-      range_q     <= 1'b0;
-      wake_q      <= 8'd1;
-      phase_q     <= 10'd1;
-      gap_q       <= 8'd1;
-      settle_q    <= 4'd1;
-      discharge_q <= 13'd1;
-      period_q    <= 14'd1;
+      state         <= SLEEP;
+      reset_pending <= 1'b1;
+      remaining     <= '0;
+      elapsed       <= '1;
+      amp_q         <= '0;
+      range_q       <= 1'b0;
+      wake_q        <= 8'd1;
+      phase_q       <= 10'd1;
+      gap_q         <= 8'd1;
+      settle_q      <= 4'd1;
+      discharge_q   <= 13'd1;
+      period_q      <= 14'd1;
     end else begin
       state <= next_state;
+      if (drain)
+        reset_pending <= 1'b0;
       elapsed <= start ? 14'd0 : (elapsed == '1 ? elapsed : elapsed + 14'd1);
 
       if (start) begin
@@ -110,6 +126,8 @@ module seq (
 
       if (start)
         remaining <= 13'(predischarge_cycles) - 13'd1;
+      else if (drain)
+        remaining <= discharge_cycles - 13'd1;
       else if (next_state != state)
         case (next_state)
           WAKE:       remaining <= 13'(wake_q) - 13'd1;

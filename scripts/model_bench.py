@@ -16,9 +16,9 @@ from waveform import WaveformError
 
 PULSES = 1000
 PERIOD = 5e-3             # 5000 cycles of the 1 MHz clock
-FIRST_START = 10e-6       # first pulse of benches/model/sequence.spice
+FIRST_START = 50e-6       # first pulse of benches/model/sequence.spice
 DISCHARGE_END = 2.728e-3  # from the start of a pulse to the end of its discharge
-PULSE_STOP = 240e-6       # two microseconds past DIS rising, where the anodic charge ends
+PULSE_STOP = 280e-6       # two microseconds past DIS rising, where the anodic charge ends
 FULL_SCALE = ".param range_bit=1 amp3=1 amp2=0 amp1=1 amp0=0\n"
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 

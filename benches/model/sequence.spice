@@ -11,9 +11,10 @@ vvdac vdac 0 pwl(0 0 2u {vdd})
 vvddl vddl 0 pwl(0 0 2u {vddl})
 
 * SEQUENCE
-* The first pulse starts at 10 us, once the supplies are up. Range and code follow the awake
-* states as the sequencer gives them, high range and code 10.
-.param period=5m edge=20n start=10u
+* The first pulse starts at 50 us, as the co-simulated sequencer's does after its DISCHARGE
+* after reset. Range and code follow the awake states as the sequencer gives them, high range
+* and code 10.
+.param period=5m edge=20n start=50u
 vpd pd 0 pulse({vddl} 0 {start+3u} {edge} {edge} 225u {period})
 vawake awake 0 pulse(0 {vddl} {start+3u} {edge} {edge} 225u {period})
 vcath cath 0 pulse(0 {vddl} {start+6u} {edge} {edge} 100u {period})
