@@ -26,7 +26,8 @@ def phase(time, start, stop, amps, rise=1e-6, spike=0.0):
     return amps * shape + bump
 
 
-def make(cath=1.5e-3, anod=1.5e-3, dac=150e-6, cath_spike=0.0, anod_spike=0.0, settle_at=None, vdl_end=0.0):
+def make(cath=1.5e-3, anod=1.5e-3, dac=150e-6, cath_spike=0.0, anod_spike=0.0, settle_at=None, vdl_end=0.0,
+         discharge_first=False):
     time = np.arange(0, END, STEP)
     ie = -phase(time, CATH_RISE, CATH_FALL, cath, spike=cath_spike) + phase(time, ANOD_RISE, ANOD_FALL, anod, spike=anod_spike)
     if settle_at is not None:
@@ -39,7 +40,7 @@ def make(cath=1.5e-3, anod=1.5e-3, dac=150e-6, cath_spike=0.0, anod_spike=0.0, s
         "v(pd)": 1.2 - logic(time, [(PD_FALL, DIS_RISE)]),
         "v(cath)": logic(time, [(CATH_RISE, CATH_FALL)]),
         "v(anod)": logic(time, [(ANOD_RISE, ANOD_FALL)]),
-        "v(dis)": logic(time, [(DIS_RISE, END + 1)]),
+        "v(dis)": logic(time, [(0.5e-6, PD_FALL)] * discharge_first + [(DIS_RISE, END + 1)]),
         "ie": ie,
         "idd": np.abs(ie) + 200e-6 * awake,
         "idac": dac * awake,

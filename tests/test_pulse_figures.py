@@ -29,6 +29,13 @@ def test_balanced_full_scale_pulse():
     assert found["overhead_ua"] == [pytest.approx(351, abs=0.5)]   # 200 uA + 150 uA DAC + 1 uA
 
 
+def test_dis_before_wake_is_passed_over():
+    """DIS is high from the reset release to WAKE, through the DISCHARGE after reset and the PREDISCHARGE."""
+    wave = pulses.make(discharge_first=True)
+    assert pulse_figures.edges(wave)["dis_rise"] == pytest.approx(pulses.DIS_RISE, abs=pulses.STEP)
+    assert figures(wave) == figures(pulses.make())
+
+
 def test_dac_at_half_doubles_the_error():
     found = figures(pulses.make(dac=75e-6))
     assert found["fs_error_pct"] == [pytest.approx(100, abs=0.01)] * 2
