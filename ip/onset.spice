@@ -88,21 +88,17 @@ XMN32 PRE GOB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast reset
 XC1 PRE VSS cap_cmim w=46u l=46u $ about 0.9 us, both high-side gates on their way down
 XMP34 PREB PRE VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1 $ long to limit crowbar on the ramp
 XMN33 PREB PRE VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-* The anodic high side closes just before the cathodic one lets go of its electrode, so the
-* pair hands the current over without both switches closed across the double layer. Later,
-* E1 floats down with E2 and its catch pushes pad charge through the tissue. CAT ramps from
-* VSS at one reference unit like the released gate, and a PMOS of the switch's kind senses it,
-* so the catch follows the release over threshold, supply and bias.
+* The anodic high side closes about 0.1 us before the cathodic one lets go of its electrode.
+* In that overlap the held side still carries the first unit, and the tissue takes at most the
+* double layer's own current, about a fifth of the phase current, in the phase's direction.
+* A later catch finds E1 already floating down with E2, and pulling it back pushes pad charge
+* through the tissue on top of the phase current.
 XMP35 CAT_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XMP36 CAT PREB CAT_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN34 CAT PREB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XC2 CAT VSS cap_cmim w=20u l=20u $ about 0.8 of the released gate's load
-XMP120 CATX CAT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ threshold sense
-XMN120 CATX NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ ref unit, 5 uA
-XMP37 CATP CATX VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN35 CATP CATX VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-XMP121 CATB CATP VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN122 CATB CATP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XC2 CAT VSS cap_cmim w=18u l=18u $ about 0.2 us
+XMP37 CATB CAT VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
+XMN35 CATB CAT VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
 XMP38 STEP1_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XMP39 STEP1 CATB STEP1_S VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN36 STEP1 CATB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
