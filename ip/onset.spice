@@ -137,6 +137,16 @@ XMN50 LOW PREB LOW_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMN51 LOW_N1 HOLDLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP53 LOWB LOW VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN52 LOWB LOW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* The low switch closes with the command, under its own high side and ahead of the first
+* unit, so SNK rides up with its electrode. Closed at the handover instead, it pulled the
+* electrode down by 80 mV in a nanosecond as SNK charged, 80 uA through the tissue.
+* LSW, NAND2 and inverter
+XMP122 LSW GOB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP123 LSW HOLDLB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN123 LSW GOB LSW_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN124 LSW_N1 HOLDLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP124 LSWB LSW VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN125 LSWB LSW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * HELD HIGH SIDE
 * The cathodic high side closes with the precharge and stays closed through the interphase,
@@ -191,20 +201,20 @@ XMP119 HIGHAB HIGHAB_N VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN119 HIGHAB HIGHAB_N VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * BRIDGE OUTPUTS
-XMP54 LOWC_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP54 LOWC_P1 LSWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP55 LOWC_P2 SELB LOWC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP56 LOWC PDH LOWC_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMN53 LOWC LOWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN53 LOWC LSWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN54 LOWC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN55 LOWC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMP57 HIGHC_P1 HELDB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMP59 HIGHC PDH HIGHC_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMN56 HIGHC HELDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN58 HIGHC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMP60 LOWA_P1 LOWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP60 LOWA_P1 LSWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP61 LOWA_P2 SEL LOWA_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP62 LOWA PDH LOWA_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMN59 LOWA LOWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN59 LOWA LSWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN60 LOWA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN61 LOWA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMP63 HIGHA_P1 HIGHAB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
