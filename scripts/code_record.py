@@ -8,12 +8,13 @@ import sys
 RANGES = {"pulse_code_lo": "low", "pulse_code_hi": "high"}
 PHASES = ("cath", "anod")
 # Figures that pulse_figures.py prints once for each phase, cathodic first.
-TWICE = ("q_phase_nc", "fs_error_pct", "overshoot_pct")
+TWICE = ("q_phase_nc", "fs_error_pct", "overshoot_pct", "q_lead_pc", "e_lowest_mv", "e_above_vdd_mv")
 ONCE = ("mismatch_pct", "wakeup_us", "final_cath_ua", "idac_ua")
 COLUMNS = [("range", "{}"), ("corner", "{}"), ("code", "{}"), ("final_cath_ua", "{:.4g}"),
            ("q_cath_nc", "{:.4g}"), ("q_anod_nc", "{:.4g}"), ("mismatch_pct", "{:+.3f}"),
            ("overshoot_cath_pct", "{:.3f}"), ("overshoot_anod_pct", "{:.3f}"), ("wakeup_us", "{:.3f}"),
-           ("fs_error_cath_pct", "{:+.3f}"), ("iterations", "{}")]
+           ("fs_error_cath_pct", "{:+.3f}"), ("lead_pc", "{:.2f}"), ("e_lowest_mv", "{:.1f}"),
+           ("e_above_vdd_mv", "{:.1f}"), ("iterations", "{}")]
 FIGURE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 
 
@@ -47,6 +48,10 @@ def figures(text):
         if len(values) != 1:
             raise RecordError(f"{name} printed {len(values)} times, once expected")
         found[name] = values[0]
+    # the worst phase of the electrode and lead-charge figures
+    found["lead_pc"] = max(found["q_lead_cath_pc"], found["q_lead_anod_pc"])
+    found["e_lowest_mv"] = min(found["e_lowest_cath_mv"], found["e_lowest_anod_mv"])
+    found["e_above_vdd_mv"] = max(found["e_above_vdd_cath_mv"], found["e_above_vdd_anod_mv"])
     return found
 
 
@@ -118,7 +123,9 @@ def main(argv=None):
     print("whole circuit with the drawn core from its extracted layout, every other block from its schematic.")
     print("Charges run from each command to the next, overshoot is the peak over the final current (mean of the")
     print("last 5 us of the phase), wake-up is to within 2% of that final current from PD falling, and iterations")
-    print("are ngspice's Newton iterations of the transient.")
+    print("are ngspice's Newton iterations of the transient. lead_pc, e_lowest_mv and e_above_vdd_mv are the worse")
+    print("phase's charge through the tissue ahead of half of one unit, lowest electrode voltage and excursion above")
+    print("VDD.")
     print()
     print("\n".join(lines))
     if failed:

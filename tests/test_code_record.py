@@ -12,7 +12,8 @@ SCRIPT = ROOT / "scripts" / "code_record.py"
 LOG = "Transient iterations     = 31000\nTransient timepoints     = 10000\n"
 
 
-def printed(q_cath=14.9, q_anod=14.7, over_cath=2.0, over_anod=3.5, wakeup=6.1, fs_cath=0.4):
+def printed(q_cath=14.9, q_anod=14.7, over_cath=2.0, over_anod=3.5, wakeup=6.1, fs_cath=0.4, lead=(4.0, 6.0),
+            lowest=(-14.0, 2.0), above=(2.0, 17.0)):
     """What pulse_figures.py prints for one pulse, with every figure of one phase before the other's."""
     return "\n".join([
         f"q_phase_nc = {q_cath}", f"q_phase_nc = {q_anod}", "mismatch_pct = 1.35",
@@ -20,6 +21,8 @@ def printed(q_cath=14.9, q_anod=14.7, over_cath=2.0, over_anod=3.5, wakeup=6.1, 
         f"overshoot_pct = {over_cath}", f"overshoot_pct = {over_anod}",
         f"wakeup_us = {wakeup}", "overhead_ua = 180", "final_cath_ua = 14.95", "final_anod_ua = 14.9",
         "idac_ua = 14.9", "idd_peak_cath_off_ma = 0.1",
+        f"q_lead_pc = {lead[0]}", f"q_lead_pc = {lead[1]}", f"e_lowest_mv = {lowest[0]}", f"e_lowest_mv = {lowest[1]}",
+        f"e_above_vdd_mv = {above[0]}", f"e_above_vdd_mv = {above[1]}",
     ]) + "\n"
 
 
@@ -66,6 +69,21 @@ def test_iterations_are_read_once():
     assert code_record.iterations(LOG) == 31000
     with pytest.raises(RecordError):
         code_record.iterations("no rusage here\n")
+
+
+@pytest.mark.parametrize("lead, lowest, above", [((4.0, 6.0), (-14.0, 2.0), (2.0, 17.0)),
+                                                  ((6.0, 4.0), (2.0, -14.0), (17.0, 2.0))])
+def test_worst_phase_of_the_electrode_figures_in_either_order(lead, lowest, above):
+    found = code_record.figures(printed(lead=lead, lowest=lowest, above=above))
+    assert found["lead_pc"] == 6.0
+    assert found["e_lowest_mv"] == -14.0
+    assert found["e_above_vdd_mv"] == 17.0
+
+
+def test_missing_electrode_figure_fails():
+    text = printed().replace("e_above_vdd_mv = 17.0\n", "")
+    with pytest.raises(RecordError, match="e_above_vdd_mv printed 1 times"):
+        code_record.figures(text)
 
 
 # RECORD
