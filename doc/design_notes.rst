@@ -1901,3 +1901,93 @@ repaired in this version: holding the electrodes at the same voltage at both ons
 instance by a turn-off pull-down that does not scale with the code, changes the onset of every
 pulse and needs the whole sign-off again.
 
+
+The onset from the phase's own voltages
+---------------------------------------
+
+The code sweep of 2026-12-21 and its review traced the low-range wake-up (11.8 to 18.3 us), the
+overshoot at code 1 (22 to 26% in low range) and the electrodes beyond the rails to one cause:
+neither onset started from the voltages that its phase holds. We rebuilt the onset around the
+rule that the tissue carries only the sink's current and that every onset starts with the pair
+at the high electrode's voltage.
+
+- **Precharge.** At the rising CATH both high sides close for about 0.9 us (cell PRE of
+  ``onset``, one reference unit into 3.2 pF). Both gates fall at 5 uA against their 0.22 pF
+  Miller capacitors, so both electrodes rise together at about 20 V/us whatever their pad load,
+  and nothing crosses the tissue but the residue's own current.
+- **Cathodic handover.** E1's low switch closes with the command, under E1's own high side, so
+  SNK rides up with E1. At the end of PRE the first unit turns on and E1's high side opens
+  through its 5 uA pull-up, so the sink takes E1 down through the tissue. The segments follow.
+- **Interphase.** E2's high side stays closed (latch HELD in ``onset``), E1 floats a double-layer
+  voltage below VDD, and no current flows.
+- **Anodic handover.** The anodic phase waits out the same PRE cell, so both phases reach their
+  first unit the same time after their command. E2's low switch closes with the command under
+  E2's held high side, the first unit turns on at the end of PRE and E2's high side opens
+  through its pull-up. E1's high side closes about 0.1 us before E2's lets go (cell CAT, 0.2 us),
+  together with segment 1, so the current moves from one high side to the other while the sink
+  holds it.
+- **Turn-off.** The segments open with the command, the low switch and the first unit one step
+  later (HOLDL), and in the anodic phase E1's high side one step after that (HOLDA), through its
+  pull-up while nothing pulls on the electrodes. The wide pull-ups of ``hbridge`` act in
+  power-down alone.
+
+Schematic runs of the final circuit (``signoff sim signoff/camtide.toml pulse_hi pulse_lo
+--corner tt,ss_cold,ff_hot --schematic`` and the same for pulse_code_lo and pulse_code_hi with
+``--at code=1``, at de5fe5f):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Full scale, both ranges
+     - Code 1, both ranges
+   * - Wake-up
+     - 4.02 to 5.13 us
+     - 4.06 to 5.15 us
+   * - Onset overshoot
+     - 0.001 to 0.25%
+     - 0.001 to 0.22% low range, 4.0 to 4.7% high range
+   * - Nominal charge mismatch
+     - -0.12 to -0.01%
+     - -0.03 to +0.01%
+   * - Lowest electrode voltage
+     - -14.1 mV
+     -
+   * - Highest electrode voltage less VDD
+     - 17.7 mV (ss_cold, after the anodic turn-off)
+     -
+   * - Lead charge
+     - 0.6 to 7.2 pC
+     -
+
+The high-range overshoot at code 1 is the sink's own step response as each segment's cascode
+gate switches (156 uA against 149 uA at tt); the low range has no segment steps.
+
+The first cuts failed as follows.
+
+- **The anodic catch.** E1's high side cannot close before the sink carries the double layer's
+  current, a fifth of the phase current, or E2 is pushed above VDD, and it cannot close after E2's
+  high side has let go, because E1 then floats down with E2 and pulling it back drives pad charge
+  through the tissue on top of the phase current. A stand-in bench (the bridge with a sink
+  model and timed gate commands, not kept) held every case with the catch from 0.3 to 0.4 us after
+  the handover, against E2's release at about 0.45 us: at 0.45 us the low range overshot by 18% (full scale)
+  and 20% (code 1), at 0.2 us E2's side carried 111 uA backwards and E2 went 9.7 mV above VDD. A
+  cell of 0.3 us with segment 1 one step later put E2 137 mV above VDD in high range at tt (the
+  current was still one unit when E1 reached VDD), so segment 1 now comes with the catch. Three
+  catch timers were run against E2's release at tt, ss_cold and ff_hot: an inverter cell of 22 um
+  (catch 107 to 13 ns ahead), a ramp sensed by a PMOS of the switch's kind (29 to 159 ns late,
+  50% overshoot at low-range full scale at ss_cold) and the inverter cell of 18 um that stays
+  (133 to 32 ns ahead).
+- **The precharge dip.** Both gates fall by about a volt before their switches conduct, and the
+  Miller capacitors pull the floating electrodes below VSS: -54 mV with 0.5 pF at tt, -46 mV with
+  0.3 pF at ss_cold, -38 mV with 0.22 pF. With the low switch closed at the command, SNK loads E1
+  and the dip is -14 mV.
+- **SNK charge at the handover.** With the low switch closed at the handover, SNK charged from
+  0.1 V to 2.3 V through it in a nanosecond, E1 dipped by 80 mV and 80 uA crossed the tissue:
+  436% overshoot at code 1 in low range at tt, 504% at ss_cold. The low switch now closes with
+  the command (LSW in ``onset``).
+- **A stop.** One run of pulse_lo at tt stopped at the ANOD edge with "timestep too small" at
+  node vddlb, the signature of the entry Newton attempts that run off. It ran before the LSW
+  change, with a co-simulation build older than the sequencer's reset DISCHARGE, so its steps
+  were those of neither the earlier nor the later runs.
