@@ -13,10 +13,14 @@ Features
 --------
 
 - 1.5 mA full scale into 1 kOhm, ten thermometer-coded DAC units, two ranges (ratio 10 and 1)
-- Peak-reduced turn-on: the low side closes with the first sink unit, the high electrode
-  ramps through a current-starved gate driver, and the other nine units follow in three steps
+- Peak-reduced turn-on from the phase's own voltages: both electrodes are precharged to VDD, the
+  low electrode is handed from its own high side to the first sink unit, and the other nine
+  units follow in three steps, so only the sink's current crosses the tissue
+- Electrodes within 50 mV of the rails at every edge, and at most 30 pC through the tissue ahead
+  of the first unit
 - Passive discharge of both electrodes after each pulse, electrodes at high impedance in sleep
-- Wake-up from power-down within 10 us, reference start-up included
+- Wake-up from power-down within 10 us in either range and at every code, reference start-up
+  included
 - Safe with any state of the logic inputs and with the 1.2 V supply absent, low or lost
 - Pulse sequencer in synthesisable SystemVerilog with a 1 MHz clock, every length programmable
 - Behavioural Verilog-A model fitted from block simulations at each corner
@@ -573,12 +577,44 @@ pulse at 200 pulses per second.
      - 1
      - passive discharge, about five time constants of the electrode
 
-RANGE and T carry the latched range and code from WAKE to SETTLE and are low elsewhere. Each
-phase turns on in three steps, timed by current-starved delay cells biased from the reference:
-the low side closes with the first sink unit, the high electrode ramps through the high side's
-current-starved gate driver, and the other nine units follow in three steps one delay apart.
-The phase ends in the reverse order. In low range the first unit is the whole current and the
-high-side ramp runs four times slower.
+RANGE and T carry the latched range and code from WAKE to SETTLE and are low elsewhere. After
+reset the sequencer runs one whole DISCHARGE, once the configuration is legal and whether EN is
+high or not, before its first PREDISCHARGE, because a phase cut by a lost logic supply can leave
+up to 0.38 V on the double layer. The first pulse starts no earlier than the last cycle of that
+DISCHARGE.
+
+Each phase turns on from the voltages that it will hold, timed by current-starved delay cells
+biased from the reference:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Step
+     - Cathodic phase
+     - Anodic phase
+   * - Command rises
+     - Both high sides close (precharge, about 0.9 us), E1's low switch closes under E1's own
+       high side
+     - E2's high side is still closed from the cathodic phase; E2's low switch closes under it
+       and the phase waits out the same 0.9 us
+   * - Handover
+     - First unit on, E1's high side opens through its 5 uA pull-up, the sink takes E1 down
+     - First unit on, E2's high side opens through its pull-up, E1's high side closes about
+       0.1 us before E2's lets go
+   * - Segments
+     - Units 2 to 10 in three steps, one delay apart (high range)
+     - The same, the first step with E1's high side
+   * - Command falls
+     - Segments open, then the low switch and the first unit one step later; E2's high side
+       stays closed through the interphase
+     - Segments open, then the low switch and the first unit, then E1's high side one step
+       later through its pull-up
+
+Both phases reach their first unit the same time after their command, from the same delay
+cell, so the two onsets carry the same charge. The high sides open through a 5 uA current-starved
+pull-up, smaller than the smallest first unit (12 uA at ss_cold), and their wide pull-ups act
+in power-down only.
 
 Behavioural model
 -----------------

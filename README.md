@@ -8,13 +8,16 @@ current between the electrodes E1 and E2. Both phases use the same sink, DAC cod
 sequence, so the charge balance does not rest on two matched sources.
 
 The stimulator sleeps between pulses and wakes for each one. Each pulse starts by shorting both
-electrodes to VSS for a few microseconds, so every phase starts from the same electrode voltages,
-and the electrodes are left at high impedance in sleep. Every phase then starts with a
-peak-reduced turn-on: the low-side switch closes with the first sink unit, the high side then
-closes through a current-starved gate driver whose Miller capacitor ramps the high electrode,
-and the remaining nine units switch on in three steps, one delay apart. The delays come from
-current-starved cells biased from the reference. The ramp takes about 2 us in high range and
-runs four times slower in low range, where the first unit is already the whole current.
+electrodes to VSS for a few microseconds, and the electrodes are left at high impedance in sleep.
+Every phase then turns on from the voltages that it will hold, so only the sink's current
+crosses the tissue. The cathodic phase first closes both high sides for about 0.9 us, which
+lifts both electrodes to VDD together. It then hands E1 from its own high side to the first sink
+unit (the low switch is already closed under that high side), and the other nine units follow
+in three steps one delay apart. E2's high side stays closed through the interphase. The anodic
+phase waits out the same interval, hands E2 from its high side to the first unit and closes E1's
+high side just before E2's lets go. Every high side opens through a 5 uA current-starved
+pull-up. The delays come from current-starved cells biased from the reference, and the current
+reaches its final value about 1.5 us after the command in either range.
 
 ```
  1.2 V logic              VDD domain (sg13_hv)
@@ -31,15 +34,17 @@ runs four times slower in low range, where the first unit is already the whole c
 | `vddl_det` | ip/vddl_det.spice | VDDL-good detector, holds everything powered down while VDDL is low |
 | `idac` | ip/idac.spice | ten thermometer-switched cascoded PMOS units of 15 uA |
 | `sink` | ip/sink.spice | wide-swing cascode NMOS mirror, ratio 1 or 10 in segments of 1, 3, 3 and 3 units |
-| `hbridge` | ip/hbridge.spice | PMOS and NMOS switches with their gate drivers |
+| `hbridge` | ip/hbridge.spice | PMOS and NMOS switches with their gate drivers, the high sides current-starved both ways |
 | `discharge` | ip/discharge.spice | NMOS switches from each electrode to VSS |
-| `onset` | ip/onset.spice | current-starved delay chain, safety interlock and the range-selected ramp bias NRAMP |
+| `onset` | ip/onset.spice | precharge, handover and segment timing from current-starved delay cells, the held high side, turn-off holds, safety interlock and the ramp bias NRAMP |
 | `core` | ip/core.spice, layout/core.py | idac, sink and hbridge, drawn as one common-centroid cell |
 | `camtide` | ip/camtide.spice | top level |
 | `seq` | rtl/seq.sv | pulse sequencer, 1 MHz, 1.2 V domain |
 
 The sequencer runs each pulse through these states. Every length is a configuration input,
-latched with the code and the range when the pulse starts.
+latched with the code and the range when the pulse starts. After reset it runs one whole
+DISCHARGE before its first PREDISCHARGE, so a residue left by a phase that a lost logic supply
+cut is removed before the next precharge.
 
 | State | Cycles (default) | PD | CATH | ANOD | DIS |
 |---|---|---|---|---|---|
