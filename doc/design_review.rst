@@ -310,3 +310,67 @@ Review of the built specification
        figures of the README and the datasheet name the clean-clone run of 15f53ce, or their
        own run.
      - ``make fine-step``; the README.
+
+Review of the onset at every code
+---------------------------------
+
+The revised onset of the plan was read by hand against the specification, the whole plan, the
+built onset, bridge and discharge netlists and the code sweep, nothing simulated. The plan was
+fixed for each finding, and the built design follows the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Two channels at tt, full scale: B keeps its cathodic high side closed through its
+       interphase and A's CATH rises. A channel interlock that counts only closed or closing
+       diagonals lets A pulse, and A's sink draws about 0.6 mA through E2B, about 61 nC in A's
+       phase.
+     - high
+     - The plan's ANYPHASE line is driven by any closed or closing bridge switch, a held high
+       side and a precharge included. One channel is built so far; the held high side is the
+       HELD latch of ``onset``, whose state a second channel's interlock will read.
+     - The cross-channel safety bench of the second channel, with the other channel in its
+       interphase (not built yet, item second_channel of signoff/pending).
+   * - 27
+     - Low range, any code, tt: a precharge that delays only the cathodic first unit makes the
+       cathodic phase about 1 us shorter than the anodic one, -1.0% at every code and about
+       -1.5% at ss_cold.
+     - medium
+     - Both phases wait out the same delay cell (PRE of ``onset``) from their command to their
+       first unit: the precharge in the cathodic phase, an idle wait under the held high side in
+       the anodic one.
+     - The nominal charge mismatch of ``make codes`` at every code (doc/codes.txt) and rows
+       mismatch_hi and mismatch_lo.
+   * - 28
+     - Active loop at ff_hot, code 10: without the slow ramp a 10 us correction moves 1.7 to
+       1.9 nC, and with a 3 mV comparator offset the loop can stop 6.4 to 6.8 mV from zero.
+     - medium
+     - The plan's corrections last about 7.5 us, and their count limit is sized at ss_cold.
+     - Row active_residual of the active discharge loop (not built yet, item active_loop of
+       signoff/pending).
+   * - 29
+     - ff_hot, full scale: VDDL lost at the end of the cathodic phase leaves about 0.38 V on the
+       double layer, and the next pulse's precharge closes both high sides across it, about
+       330 uA through the tissue for 1 us.
+     - medium
+     - ``rtl/seq.sv`` runs one whole DISCHARGE after reset, before its first PREDISCHARGE.
+     - The sequencer's self-checking testbench (row sequencer_bench), which counts every reset
+       followed by its DISCHARGE and its length; the next pulse after a VDDL loss in the safety
+       benches.
+   * - 30
+     - Low range, code 1, tt: a high side that opens through a fast pull-up at a handover kicks
+       about 6 pC of Miller charge into an electrode whose partner is pinned, VDD + 0.45 V and
+       0.45 mA backwards through the tissue for about 20 ns.
+     - medium
+     - Every high side opens through a 5 uA current-starved pull-up from the reference, below
+       the smallest first unit (12 uA at ss_cold), at handovers and turn-offs. The wide
+       pull-up of ``hbridge`` acts in power-down alone, and the Miller capacitors are 0.22 pF.
+     - Rows rail_low_hi, rail_high_hi, rail_low_lo and rail_high_lo at every corner, and rows
+       overshoot_code1_lo and overshoot_code1_hi at tt, ss_cold and ff_hot.
