@@ -211,15 +211,18 @@ def report(folder, figures, circuit_cost):
     print(f"vdl_peak_mv = {max(abs(value) for value in residues) * 1e3:.6g}")
     for key in ("unit_hi", "unit_lo", "dac_unit"):
         print(f"{key}_ua = {parameters[key] * 1e6:.6g}")
-    for key in ("tau_wake", "delay_first", "tau_first", "delay", "tau_tail"):
+    for key in ("tau_wake", "delay_first", "tau_first", "delay", "tau_tail", "delay_first_lo", "tau_first_lo",
+                "tau_tail_lo"):
         print(f"{key}_us = {parameters[key] * 1e6:.6g}")
     print(f"f_onset_mhz = {parameters['f_onset'] * 1e-6:.6g}")
     print(f"zeta = {parameters['zeta']:.6g}")
-    print(f"first_unit = {parameters['first']:.6g}")
+    print(f"first_step = {parameters['first']:.6g}")
     print(f"r_discharge_ohm = {parameters['r_discharge']:.6g}")
     print(f"circuit_iterations = {circuit_cost}")
     print(f"model_iterations = {figures['model_iterations']}")
     print(f"onset_shape_rms = {details['onset']['shape_rms']:.6g}")
+    print(f"onset_lo_shape_rms = {details['onset_lo']['shape_rms']:.6g}")
+    print(f"onset_lo_q_error_pct = {details['onset_lo']['q_error_pct']:.6g}")
 
 
 if __name__ == "__main__":

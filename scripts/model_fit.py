@@ -18,6 +18,8 @@ GAIN_NAMES = ["i_hi_cath", "i_hi_anod", "i_lo_anod", "i_lo_cath", "dac_hi", "dac
 ONSET_COLUMNS = ["v(pdh)", "v(dish)", "v(cathh)", "ie", "idac", "v(e1)", "v(e2)"]
 UNITS = 10
 OPEN = 1e-9               # conductance below which the discharge switches count as open (S)
+FLAT = 0.2                # slope below which the onset counts as flat, against the first step's steepest
+PHASE = 100e-6            # phase length of the specification's pulse
 
 
 def measures(text, names):
@@ -57,14 +59,16 @@ def gains(values):
 
 
 def edges(wave):
-    """Command edges of the onset run, at half the highest command level."""
+    """Command edges of the onset run, low-range phase first, at half the highest command level."""
     time = wave["time"]
     level = 0.5 * np.max(wave["v(pdh)"])
     found = {}
     found["pd_fall"] = waveform.edge(time, wave["v(pdh)"], level, "fall", "PDH")
-    found["cath_rise"] = waveform.edge(time, wave["v(cathh)"], level, "rise", "CATHH", found["pd_fall"])
-    found["cath_fall"] = waveform.edge(time, wave["v(cathh)"], level, "fall", "CATHH", found["cath_rise"])
-    found["dis_rise"] = waveform.edge(time, wave["v(dish)"], level, "rise", "DISH", found["cath_fall"])
+    found["lo_rise"] = waveform.edge(time, wave["v(cathh)"], level, "rise", "CATHH", found["pd_fall"])
+    found["lo_fall"] = waveform.edge(time, wave["v(cathh)"], level, "fall", "CATHH", found["lo_rise"])
+    found["hi_rise"] = waveform.edge(time, wave["v(cathh)"], level, "rise", "CATHH", found["lo_fall"])
+    found["hi_fall"] = waveform.edge(time, wave["v(cathh)"], level, "fall", "CATHH", found["hi_rise"])
+    found["dis_rise"] = waveform.edge(time, wave["v(dish)"], level, "rise", "DISH", found["hi_fall"])
     return found
 
 
@@ -122,25 +126,38 @@ def areas(time, current, rise, fall, next_edge):
     return final, lost, tail
 
 
-def first_unit(grid, target):
-    """Share of the first unit, read on its plateau before the other units, the time at which it
-    starts and its rise time constant."""
-    rest = np.nonzero(target > 0.55)[0]
-    if len(rest) == 0:
-        raise WaveformError("the onset never reaches 55% of the final current")
-    half = np.nonzero(target > 0.05)[0]
-    if len(half) == 0 or half[0] >= rest[0]:
-        raise WaveformError("the onset has no first unit ahead of the others")
-    plateau = target[(grid > grid[half[0]] + 0.25e-6) & (grid < grid[rest[0]] - 0.25e-6)]
-    if len(plateau) < 5:
-        raise WaveformError("the onset has no plateau of the first unit")
-    share = float(np.median(plateau))
+def step_timing(grid, target, share):
+    """Start and rise time constant of an exponential step to share, from its 50% and 90% points."""
+    middle = waveform.crossings(grid, target, 0.5 * share, "rise")
+    most = waveform.crossings(grid, target, 0.9 * share, "rise")
+    if not middle or not most:
+        raise WaveformError(f"the onset never reaches 90% of {share:.3g} of the final current")
+    tau = max(float(most[0] - middle[0]) / math.log(5), STEP)
+    return max(float(middle[0]) - tau * math.log(2), STEP), tau
+
+
+def first_step(grid, target):
+    """Share of the first step, the units that reach the tissue together ahead of the others,
+    read on its plateau, with the time at which it starts and its rise time constant."""
+    begin = np.nonzero(target > 0.05)[0]
+    if len(begin) == 0:
+        raise WaveformError("the onset never reaches 5% of the final current")
+    slope = np.gradient(target, grid)[begin[0]:]
+    steepest = np.maximum.accumulate(np.maximum(slope, 0))
+    flat = (slope < FLAT * steepest) & (steepest > 0)
+    if not np.any(flat):
+        raise WaveformError("the onset has no plateau after its first step")
+
+    # At the fast corners the next step starts about 0.1 us after the first, before the first
+    # has quite settled, so the share is read where the plateau is flattest.
+    start = int(np.argmax(flat))
+    moving = np.nonzero(~flat[start:])[0]
+    stop = start + moving[0] if len(moving) else len(slope)
+    flattest = start + int(np.argmin(np.abs(slope[start:stop])))
+    share = float(target[begin[0] + flattest])
     if not 0.02 < share < 0.5:
-        raise WaveformError(f"the first unit carries {share:.3g} of the current")
-    middle = grid[np.nonzero(target > 0.5 * share)[0][0]]
-    most = grid[np.nonzero(target > 0.9 * share)[0][0]]
-    tau_first = max(float(most - middle) / math.log(5), STEP)
-    return share, max(float(middle) - tau_first * math.log(2), STEP), tau_first
+        raise WaveformError(f"the first step carries {share:.3g} of the current")
+    return (share,) + step_timing(grid, target, share)
 
 
 def fit_shape(grid, target, lost, share, delay_first, tau_first, omega, zeta):
@@ -157,14 +174,14 @@ def fit_shape(grid, target, lost, share, delay_first, tau_first, omega, zeta):
     return delay, error
 
 
-def fit_phase(time, current, rise, fall, next_edge):
-    """Onset and turn-off of one phase. The second-order shape is fitted on a grid of natural
-    frequency and damping. The other units stop with the command, so the first unit carries the
-    whole turn-off."""
-    final, lost, tail = areas(time, current, rise, fall, next_edge)
+def fit_phase(time, current, start, fall, next_edge):
+    """Onset and turn-off of a high-range phase. The second-order shape is fitted on a grid of
+    natural frequency and damping. The model lets the first step carry the whole turn-off, which
+    keeps its charge whatever units the circuit holds after the command."""
+    final, lost, tail = areas(time, current, start, fall, next_edge)
     grid = np.arange(int(round(SHAPE_WINDOW / STEP)) + 1) * STEP
-    target = np.interp(rise + grid, time, current / final)
-    share, delay_first, tau_first = first_unit(grid, target)
+    target = np.interp(start + grid, time, current / final)
+    share, delay_first, tau_first = first_step(grid, target)
     frequency, zeta = np.meshgrid(FREQUENCIES, DAMPINGS)
     frequency, zeta = frequency.ravel(), zeta.ravel()
     delay, error = fit_shape(grid, target, lost, share, delay_first, tau_first, 2 * math.pi * frequency, zeta)
@@ -182,6 +199,28 @@ def fit_phase(time, current, rise, fall, next_edge):
         "f_onset": float(frequency[best]),
         "zeta": float(zeta[best]),
         "shape_rms": float(error[best]),
+    }
+
+
+def fit_low_range(time, current, start, fall, next_edge, delay):
+    """Onset and turn-off of a low-range phase, where the first unit is the whole current. The
+    shape and the charge that the onset loses are compared with the model's onset, which starts
+    on the high-side ramp of the high range's delay."""
+    final, lost, tail = areas(time, current, start, fall, next_edge)
+    grid = np.arange(int(round(SHAPE_WINDOW / STEP)) + 1) * STEP
+    target = np.interp(start + grid, time, current / final)
+    delay_first, tau_first = step_timing(grid, target, 1.0)
+    trace = onset_model(grid[-1], 1.0, delay_first, tau_first, delay, 0.0, 1.0)
+    modelled = float(np.sum(STEP * (2 - trace[1:] - trace[:-1]) / 2))
+    return {
+        "final": final,
+        "lost": lost,
+        "tail": tail,
+        "delay_first": delay_first,
+        "tau_first": tau_first,
+        "tau_tail": tail,
+        "shape_rms": float(np.sqrt(np.mean((trace - target) ** 2))),
+        "q_error_pct": (lost - modelled) / (PHASE - lost + tail) * 100,
     }
 
 
@@ -203,13 +242,23 @@ def fit(gain_log, onset_wave):
     parameters = gains(measures(gain_log, GAIN_NAMES))
     found = edges(onset_wave)
     time = onset_wave["time"]
-    dac = waveform.mean(time, onset_wave["idac"], found["cath_fall"] - FINAL_WINDOW, found["cath_fall"])
-    wake = settling_time(time, onset_wave["idac"], found["pd_fall"], found["cath_fall"], dac)
+
+    # WAKE-UP
+    # The settling is read up to 0.1 us before the first command, because the command's own edge
+    # and the handover of every onset kick the DAC current out of its band for a few nanoseconds.
+    # The DAC current does not depend on the range.
+    dac = waveform.mean(time, onset_wave["idac"], found["lo_fall"] - FINAL_WINDOW, found["lo_fall"])
+    wake = settling_time(time, onset_wave["idac"], found["pd_fall"], found["lo_rise"] - 0.1e-6, dac)
     parameters["tau_wake"] = wake / math.log(1 / SETTLED)
-    onset = fit_phase(time, -onset_wave["ie"], found["cath_rise"], found["cath_fall"], found["dis_rise"])
+
+    # ONSETS
+    onset = fit_phase(time, -onset_wave["ie"], found["hi_rise"], found["hi_fall"], found["dis_rise"])
     parameters.update({key: onset[key] for key in ("first", "delay_first", "tau_first", "tau_tail", "delay", "f_onset", "zeta")})
+    low = fit_low_range(time, -onset_wave["ie"], found["lo_rise"], found["lo_fall"], found["hi_rise"], onset["delay"])
+    parameters.update({f"{key}_lo": low[key] for key in ("delay_first", "tau_first", "tau_tail")})
+
     parameters["r_discharge"] = discharge_resistance(onset_wave, time[-1])
-    return parameters, {"onset": onset}
+    return parameters, {"onset": onset, "onset_lo": low}
 
 
 def model_card(name, parameters):

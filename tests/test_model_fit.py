@@ -10,7 +10,7 @@ import waveform
 from waveform import WaveformError
 
 # EDGES OF THE SYNTHETIC ONSET RUN
-PD_FALL, CATH_RISE, CATH_FALL, DIS_RISE, END = 5e-6, 8e-6, 28e-6, 30e-6, 38e-6
+PD_FALL, LO_RISE, LO_FALL, HI_RISE, HI_FALL, DIS_RISE, END = 5e-6, 8e-6, 18e-6, 20e-6, 40e-6, 42e-6, 50e-6
 FREQUENCY = model_fit.FREQUENCIES[12]   # a point of the fit's own grid
 ZETA = 0.8
 GAIN_LOG = """
@@ -41,10 +41,31 @@ def phase(time, rise, fall, amps, delay_first, delay, tau_tail, first=0.1, tau_f
     return amps * shape
 
 
-def onset_run(cath=1.5e-3, delay=2.4e-6, tau_tail=0.5e-6, tau_wake=0.8e-6, r_low=30.0, r_high=40.0,
-              discharge=27e-6):
+def staircase(time, rise, fall, amps, steps, tau=20e-9, hold=0.4e-6, held=0.1):
+    """An onset of exponential steps, each a (start, share) pair, with held of the current kept for
+    hold after the command."""
+    shape = np.zeros_like(time)
+    for start, share in steps:
+        moment = time - rise - start
+        shape += share * (1 - np.exp(-np.maximum(moment, 0) / tau))
+    shape[time < rise] = 0
+    after = time >= fall
+    shape[after] = held * (time[after] < fall + hold)
+    return amps * shape
+
+
+def onset_run(cath=1.5e-3, delay=2.4e-6, tau_tail=0.5e-6, tau_wake=0.4e-6, r_low=30.0, r_high=40.0,
+              discharge=27e-6, low=150e-6, delay_first_lo=1.4e-6, tau_first_lo=0.2e-6, tau_tail_lo=0.3e-6,
+              low_phase=(LO_RISE, LO_FALL), high=None):
     time = np.arange(0, END, 10e-9)
-    ie = -phase(time, CATH_RISE, CATH_FALL, cath, 1.0e-6, delay, tau_tail) * (time < DIS_RISE)
+    if high is None:
+        high = phase(time, HI_RISE, HI_FALL, cath, 1.0e-6, delay, tau_tail)
+    ie = -high
+    commands = [(HI_RISE, HI_FALL)]
+    if low_phase:
+        ie -= phase(time, *low_phase, low, delay_first_lo, delay, tau_tail_lo, first=1.0, tau_first=tau_first_lo)
+        commands.insert(0, low_phase)
+    ie *= time < DIS_RISE
     late = time >= DIS_RISE + 1e-6
     ie[late] = discharge
     awake = time >= PD_FALL
@@ -53,7 +74,7 @@ def onset_run(cath=1.5e-3, delay=2.4e-6, tau_tail=0.5e-6, tau_wake=0.8e-6, r_low
         "time": time,
         "v(pdh)": logic(time, [(0, PD_FALL), (DIS_RISE, END + 1)]),
         "v(dish)": logic(time, [(2e-6, PD_FALL), (DIS_RISE, END + 1)]),
-        "v(cathh)": logic(time, [(CATH_RISE, CATH_FALL)]),
+        "v(cathh)": logic(time, commands),
         "ie": ie,
         "idac": idac,
         "v(e1)": np.where(late, -discharge * r_low if discharge else -0.03, 1.0),
@@ -70,7 +91,7 @@ def test_fit_recovers_a_known_model():
     assert parameters["anodic_gain"] == pytest.approx(1.5 / 1.49, rel=1e-6)
     assert parameters["anodic_gain_lo"] == pytest.approx(152 / 148, rel=1e-6)
     assert parameters["dac_unit"] == pytest.approx(15e-6, rel=1e-6)
-    assert parameters["tau_wake"] == pytest.approx(0.8e-6, rel=0.02)
+    assert parameters["tau_wake"] == pytest.approx(0.4e-6, rel=0.02)
     # Neighbouring points of the grid of frequency and damping give nearly the same shape.
     assert parameters["f_onset"] == pytest.approx(FREQUENCY, rel=0.2)
     assert parameters["zeta"] == pytest.approx(ZETA, abs=0.15)
@@ -99,8 +120,128 @@ def test_lost_charge_of_the_onset_is_kept_exactly():
 
 
 def test_slow_wake_doubles_its_time_constant():
-    parameters = model_fit.fit(GAIN_LOG, onset_run(tau_wake=0.4e-6))[0]
-    assert parameters["tau_wake"] == pytest.approx(0.4e-6, rel=0.03)
+    parameters = model_fit.fit(GAIN_LOG, onset_run(tau_wake=0.2e-6))[0]
+    assert parameters["tau_wake"] == pytest.approx(0.2e-6, rel=0.03)
+
+
+def test_dac_spike_at_the_handover_leaves_the_wake_up():
+    run = onset_run()
+    for start in (LO_RISE, HI_RISE):
+        spike = (run["time"] >= start + 0.9e-6) & (run["time"] < start + 0.92e-6)
+        run["idac"][spike] *= 1.06
+    assert model_fit.fit(GAIN_LOG, run)[0]["tau_wake"] == pytest.approx(0.4e-6, rel=0.02)
+
+
+def test_wake_up_past_the_first_command_fails():
+    with pytest.raises(WaveformError, match="does not settle"):
+        model_fit.fit(GAIN_LOG, onset_run(tau_wake=1.0e-6))
+
+
+# FIRST STEP OF SEVERAL UNITS
+# The first unit and the first segment reach the tissue together, and the other two segments
+# follow one step apart; only the first unit is held after the command.
+# The second staircase has the fast corners' spacing.
+STAIRS = [[(1.2e-6, 0.4), (1.45e-6, 0.3), (1.7e-6, 0.3)], [(0.95e-6, 0.4), (1.05e-6, 0.3), (1.28e-6, 0.3)]]
+
+
+@pytest.mark.parametrize("steps", STAIRS)
+def test_first_step_of_several_units_is_read_whole(steps):
+    high = staircase(np.arange(0, END, 10e-9), HI_RISE, HI_FALL, 1.5e-3, steps, tau=12e-9)
+    parameters, details = model_fit.fit(GAIN_LOG, onset_run(high=high))
+    assert parameters["first"] == pytest.approx(0.4, rel=0.01)
+    assert parameters["delay_first"] == pytest.approx(steps[0][0], abs=10e-9)
+    assert parameters["tau_first"] == pytest.approx(12e-9, rel=0.25)
+    # The first step carries the turn-off of the held unit alone, with its charge. The command edge
+    # is read half a sample early, which adds 5 ns of the whole current.
+    assert parameters["first"] * parameters["tau_tail"] == pytest.approx(0.1 * 0.4e-6, abs=3e-9)
+    found = details["onset"]
+    trace = model_fit.onset_model(model_fit.SHAPE_WINDOW, found["first"], found["delay_first"], found["tau_first"],
+                                  found["delay"], 2 * math.pi * found["f_onset"], found["zeta"])
+    lost = float(np.sum(model_fit.STEP * (2 - trace[1:] - trace[:-1]) / 2))
+    assert lost == pytest.approx(found["lost"], rel=1e-3)
+    assert found["shape_rms"] < 0.05
+
+
+def test_first_step_that_runs_into_the_next_fails():
+    steps = [(1.2e-6, 0.4), (1.21e-6, 0.3), (1.7e-6, 0.3)]
+    high = staircase(np.arange(0, END, 10e-9), HI_RISE, HI_FALL, 1.5e-3, steps)
+    with pytest.raises(WaveformError, match="first step carries 0.[67]"):
+        model_fit.fit(GAIN_LOG, onset_run(high=high))
+
+
+def test_onset_without_a_plateau_fails():
+    steps = [(1.2e-6 + 0.02e-6 * number, 0.1) for number in range(10)]
+    high = staircase(np.arange(0, END, 10e-9), HI_RISE, HI_FALL, 1.5e-3, steps)
+    with pytest.raises(WaveformError, match="first step carries"):
+        model_fit.fit(GAIN_LOG, onset_run(high=high))
+
+
+# LOW RANGE
+
+def test_low_range_onset_recovers_a_known_model():
+    parameters, details = model_fit.fit(GAIN_LOG, onset_run())
+    assert parameters["delay_first_lo"] == pytest.approx(1.4e-6, rel=0.03)
+    assert parameters["tau_first_lo"] == pytest.approx(0.2e-6, rel=0.1)
+    assert parameters["tau_tail_lo"] == pytest.approx(0.3e-6, rel=0.03)
+    assert details["onset_lo"]["shape_rms"] < 0.01
+    assert abs(details["onset_lo"]["q_error_pct"]) < 0.05
+
+
+def test_low_range_reads_an_exact_exponential():
+    time = np.arange(0, 20e-6, 1e-9)
+    start, fall = 1e-6, 11e-6
+    moment = time - start - 1.2e-6
+    current = 150e-6 * (1 - np.exp(-np.maximum(moment, 0) / 50e-9))
+    current[time >= fall] = 150e-6 * np.exp(-(time[time >= fall] - fall) / 0.25e-6)
+    found = model_fit.fit_low_range(time, current, start, fall, 19e-6, 1.5e-6)
+    assert found["delay_first"] == pytest.approx(1.2e-6, abs=2e-9)
+    assert found["tau_first"] == pytest.approx(50e-9, rel=0.02)
+    assert found["tau_tail"] == pytest.approx(0.25e-6, rel=0.01)
+    assert found["lost"] == pytest.approx(1.25e-6, rel=0.01)
+
+
+def test_low_range_follows_its_own_phase():
+    slow = model_fit.fit(GAIN_LOG, onset_run(delay_first_lo=2.8e-6, tau_first_lo=0.4e-6, tau_tail_lo=0.6e-6))[0]
+    assert slow["delay_first_lo"] == pytest.approx(2.8e-6, rel=0.03)
+    assert slow["tau_first_lo"] == pytest.approx(0.4e-6, rel=0.1)
+    # The tail is read up to the next command, 2 us on.
+    assert slow["tau_tail_lo"] == pytest.approx(0.6e-6 * (1 - math.exp(-2 / 0.6)), rel=0.01)
+    assert slow["delay_first"] == pytest.approx(1.0e-6, rel=0.05)
+    assert slow["tau_tail"] == pytest.approx(0.5e-6, rel=0.05)
+
+
+def test_low_range_lost_charge_against_the_model():
+    found = model_fit.fit(GAIN_LOG, onset_run())[1]["onset_lo"]
+    extra = 0.3e-6    # a lead of 30% of the current for 1 us ahead of the onset
+    run = onset_run()
+    lead = (run["time"] >= LO_RISE + 0.2e-6) & (run["time"] < LO_RISE + 1.2e-6)
+    run["ie"][lead] -= 0.3 * 150e-6
+    leading = model_fit.fit(GAIN_LOG, run)[1]["onset_lo"]
+    assert leading["lost"] == pytest.approx(found["lost"] - extra, rel=0.01)
+    assert leading["q_error_pct"] - found["q_error_pct"] == pytest.approx(-extra / 100e-6 * 100, rel=0.02)
+
+
+def test_run_without_a_low_range_phase_fails():
+    with pytest.raises(WaveformError, match="no fall edge of DISH|no rise edge"):
+        model_fit.fit(GAIN_LOG, onset_run(low_phase=None))
+
+
+def test_low_range_phase_in_the_wrong_direction_fails():
+    with pytest.raises(WaveformError, match="not in its direction"):
+        model_fit.fit(GAIN_LOG, onset_run(low=-150e-6))
+
+
+def test_short_low_range_phase_fails():
+    with pytest.raises(WaveformError, match="too short"):
+        model_fit.fit(GAIN_LOG, onset_run(low_phase=(LO_RISE, LO_RISE + 5e-6)))
+
+
+def test_low_range_phase_that_never_settles_fails():
+    run = onset_run()
+    ramp = (run["time"] >= LO_RISE) & (run["time"] < LO_FALL)
+    run["ie"][ramp] = -150e-6 * (run["time"][ramp] - LO_RISE) / (LO_FALL - LO_RISE)
+    with pytest.raises(WaveformError, match="never reaches 90%"):
+        model_fit.fit(GAIN_LOG, run)
 
 
 def test_phase_in_the_wrong_direction_fails():

@@ -1,8 +1,9 @@
 * REFERENCE, ONSET AND DISCHARGE
-* The analog chain below the level shifters, from power-down through a shortened cathodic phase
-* into the electrode: wake-up, onset and turn-off, then discharge with DIS and PD asserted. The
-* phase leaves about 60 mV on the double layer for the discharge switches to carry. Both phases
-* run the same onset sequence, so the anodic one is left out.
+* The analog chain below the level shifters, from power-down through two shortened cathodic
+* phases into the electrode, low range and then high range: wake-up, onset and turn-off of each,
+* then discharge with DIS and PD asserted. The high-range phase leaves about 60 mV on the double
+* layer for the discharge switches to carry. Both polarities run the same onset sequence, so the
+* anodic phase is left out.
 
 * The truncation tolerance of the co-simulated pulse benches, where XSPICE sets it to 1.
 * With the default of 7 a step can span an onset cascade and ngspice stops.
@@ -14,14 +15,17 @@ vvdac vdac 0 pwl(0 0 2u {vdd})
 
 * CONTROLS
 * VDD-level commands as the level shifters give them, through 1 kOhm with 20 ns edges:
-* predischarge from 2 us to 5 us, wake at 5 us, cathodic from 8 us to 28 us, settle, discharge
-* from 30 us.
+* predischarge from 2 us to 5 us, wake at 5 us, cathodic in low range from 8 us to 18 us, RNGH
+* high at 19 us, cathodic in high range from 20 us to 40 us, settle, discharge from 42 us.
+* The low-range phase runs first so that it starts on an empty double layer, as after a
+* discharge. After the high-range phase the precharge of E1 drives about a third of the
+* low-range current back through the tissue.
 .param tr=20n
-vpdh pdhs 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0 30u 0 {30u+tr} {vdd})
-vdish dishs 0 pwl(0 0 2u 0 {2u+tr} {vdd} 5u {vdd} {5u+tr} 0 30u 0 {30u+tr} {vdd})
-vcathh cathhs 0 pwl(0 0 8u 0 {8u+tr} {vdd} 28u {vdd} {28u+tr} 0)
-vth ths 0 pwl(0 0 5u 0 {5u+tr} {vdd} 30u {vdd} {30u+tr} 0)
-vrngh rnghs 0 pwl(0 0 5u 0 {5u+tr} {vdd} 30u {vdd} {30u+tr} 0)
+vpdh pdhs 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0 42u 0 {42u+tr} {vdd})
+vdish dishs 0 pwl(0 0 2u 0 {2u+tr} {vdd} 5u {vdd} {5u+tr} 0 42u 0 {42u+tr} {vdd})
+vcathh cathhs 0 pwl(0 0 8u 0 {8u+tr} {vdd} 18u {vdd} {18u+tr} 0 20u 0 {20u+tr} {vdd} 40u {vdd} {40u+tr} 0)
+vth ths 0 pwl(0 0 5u 0 {5u+tr} {vdd} 42u {vdd} {42u+tr} 0)
+vrngh rnghs 0 pwl(0 0 19u 0 {19u+tr} {vdd} 42u {vdd} {42u+tr} 0)
 vok oks 0 pwl(0 0 2u {vdd})
 rpdh pdhs pdh 1k
 rdish dishs dish 1k
@@ -60,7 +64,7 @@ rshunt dl e2 25k
 .save v(pdh) v(dish) v(cathh) i(vie) i(vvdac) v(e1) v(e2)
 
 .control
-tran 0.2u 38u
+tran 0.2u 50u
 rusage all
 let ie = i(vie)
 let idac = -i(vvdac)
