@@ -79,9 +79,9 @@ rusage all
 * A phase's charge is the electrode current from its command's rise to the next command's rise
 * (PD's after the anodic phase), as in the pulse testbenches. It is held to code x unit current x
 * command width, less the charge that the onset loses and plus what the turn-off gives back. In
-* high range the first unit starts after delay_first and rises with tau_first, the other units
+* high range the first step starts after delay_first and rises with tau_first, the other units
 * reach half after delay and then rise through the second-order section, which loses
-* 2 zeta / omega, and the first unit's tail lasts tau_tail. In low range the first unit is the
+* 2 zeta / omega, and the first step's tail lasts tau_tail. In low range the first unit is the
 * whole current, with delay_first_lo, tau_first_lo and tau_tail_lo.
 let unit_hi = @camtide_va[unit_hi]
 let unit_lo = @camtide_va[unit_lo]

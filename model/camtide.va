@@ -22,13 +22,13 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
     // Each is a level from 0 to 1 on 1 uF, so that time constants in microseconds give
     // currents near 1 A. Every time dependence of the model is a ddt on one of them.
     electrical bias;                        // reference and DAC bias
-    electrical cfirst, cramp, crest, crate; // cathodic first unit, high-side ramp, other units and their rate
+    electrical cfirst, cramp, crest, crate; // cathodic first step, high-side ramp, other units and their rate
     electrical afirst, aramp, arest, arate; // the same, anodic
     electrical disen;                       // discharge switch gate
 
     // GAIN
-    // Defaults down to the low range are the model bench's fit at tt on the extracted core, and
-    // the bench fits every corner anew.
+    // Defaults down to the low-range onset are the model bench's fit at tt on the extracted core,
+    // and the bench fits every corner anew.
     parameter real unit_hi = 149.3e-6 from (0:inf);     // electrode current per DAC unit, high range (A)
     parameter real unit_lo = 14.95e-6 from (0:inf);     // the same, low range (A)
     parameter real anodic_gain = 1.0 from (0.5:2.0);    // anodic over cathodic current, high range
@@ -36,25 +36,28 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
     parameter real dac_unit = 14.88e-6 from (0:inf);    // VDAC current per unit (A)
 
     // WAKE-UP
-    parameter real tau_wake = 0.77e-6 from (0:inf);     // bias after PD falls (s)
+    parameter real tau_wake = 0.13e-6 from (0:inf);     // bias after PD falls (s)
 
     // ONSET AND TURN-OFF, HIGH RANGE
-    // Both phases run the same sequence. The first unit of the sink comes on with the low side,
-    // the others once the high side has ramped, through a second-order section.
-    parameter real first = 0.109 from (0:1];            // share of the first unit
-    parameter real delay_first = 1.15e-6 from (0:inf);  // high-side ramp, to the start of the first unit (s)
-    parameter real tau_first = 0.096e-6 from (0:inf);   // first unit's rise (s)
-    parameter real tau_tail = 0.55e-6 from (0:inf);     // first unit's fall after the command (s)
-    parameter real delay = 2.62e-6 from (0:inf);        // high-side ramp, to half of the other units (s)
-    parameter real f_onset = 0.64e6 from (0:inf);       // natural frequency of the other units (Hz)
+    // Both phases run the same sequence. The first step of the sink (the first unit and the
+    // first segment, which reach the tissue together at the handover) starts on the high-side
+    // ramp, and the other units follow through a second-order section. The first step also
+    // carries the turn-off, with the charge of the first unit that the circuit holds after the
+    // command.
+    parameter real first = 0.397 from (0:1];            // share of the first step
+    parameter real delay_first = 1.17e-6 from (0:inf);  // high-side ramp, to the start of the first step (s)
+    parameter real tau_first = 0.017e-6 from (0:inf);   // first step's rise (s)
+    parameter real tau_tail = 0.104e-6 from (0:inf);    // first step's fall after the command (s)
+    parameter real delay = 1.24e-6 from (0:inf);        // high-side ramp, to half of the other units (s)
+    parameter real f_onset = 0.87e6 from (0:inf);       // natural frequency of the other units (Hz)
     parameter real zeta = 0.8 from (0.05:10);           // their damping
 
     // ONSET AND TURN-OFF, LOW RANGE
-    // The first unit is the whole range. The model bench runs high range alone, so these are
-    // read once from pulse_lo at tt on the extracted core, with the fit's own definitions.
-    parameter real delay_first_lo = 2.68e-6 from (0:inf);
-    parameter real tau_first_lo = 0.34e-6 from (0:inf);
-    parameter real tau_tail_lo = 0.48e-6 from (0:inf);
+    // The first unit is the whole range. The model bench fits these at every corner from the
+    // low-range phase of its onset block run, with the definitions of the high range's first step.
+    parameter real delay_first_lo = 1.17e-6 from (0:inf);
+    parameter real tau_first_lo = 0.011e-6 from (0:inf);
+    parameter real tau_tail_lo = 0.32e-6 from (0:inf);
 
     // SWITCHES
     // The bench fits r_discharge alone. The others are set near the design's values, and none
@@ -91,8 +94,8 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
 
         // CATHODIC ONSET
         // The low electrode carries no current until the high side starts to ramp, so the first
-        // unit starts at a level of the ramp and the other units at half of it. The first
-        // unit rises and falls with its own time constants, and the others stop with the command.
+        // step starts at a level of the ramp and the other units at half of it. The first
+        // step rises and falls with its own time constants, and the others stop with the command.
         // The ramp opens fast, so that no high side is left on into the next phase.
         rise = high * tau_first + (1.0 - high) * tau_first_lo;
         fall = high * tau_tail + (1.0 - high) * tau_tail_lo;
