@@ -44,7 +44,7 @@ module camtide_model(vdd, vdac, vddl, vss, pd, cath, anod, dis, rng,
     // ramp, and the other units follow through a second-order section. The first step also
     // carries the turn-off, with the charge of the first unit that the circuit holds after the
     // command.
-    parameter real first = 0.397 from (0:1];            // share of the first step
+    parameter real first = 0.396 from (0:1];            // share of the first step
     parameter real delay_first = 1.17e-6 from (0:inf);  // high-side ramp, to the start of the first step (s)
     parameter real tau_first = 0.017e-6 from (0:inf);   // first step's rise (s)
     parameter real tau_tail = 0.104e-6 from (0:inf);    // first step's fall after the command (s)
