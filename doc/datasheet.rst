@@ -418,12 +418,12 @@ instances, and 16 samples give the 3-sigma figure to about a quarter of itself.
 Pulse figures against code
 --------------------------
 
-Overshoot, wake-up and charge mismatch are bound at full scale, but the high-side ramp of the
-turn-on does not scale with the code. ``make codes`` runs one pulse at codes 1, 2, 3, 5 and 10 in
-both ranges at tt, ss_cold and ff_hot (benches pulse_code_lo and pulse_code_hi, the pulse
-testbench with the code set by ``--at code=N``, E) and writes the record doc/codes.txt. The
-record of 2026-12-21 (``make codes`` at 2050e52, the circuit and stimulus of the sign-off run
-above; all 30 pulses ran to their end):
+The specification binds overshoot, wake-up and charge mismatch at full scale, and the design
+holds them at every code. ``make codes`` runs one pulse at codes 1, 2, 3, 5 and 10 in both
+ranges at tt, ss_cold and ff_hot (benches pulse_code_lo and pulse_code_hi, the pulse testbench
+with the code set by ``--at code=N``, E) and writes the record doc/codes.txt. The record of
+2026-12-22 (``make codes`` at de5fe5f, the circuit of this version with the stimulus before its
+step guard at every command edge; all 30 pulses ran to their end):
 
 .. list-table::
    :header-rows: 1
@@ -436,70 +436,63 @@ above; all 30 pulses ran to their end):
      - Wake-up to within 2% (tt, ss_cold, ff_hot)
    * - Low, 1
      - 14.9 uA
-     - -0.02%, -0.76%, +0.43%
-     - 23.5%, 22.0%, 25.9%
-     - 15.0 us, 18.3 us, 11.9 us
+     - -0.04%, -0.03%, -0.04%
+     - 0.23%, 0.28%, 0.12%
+     - 4.28, 4.53, 4.00 us
    * - Low, 2
      - 29.9 uA
-     - -1.23%, -2.14%, -0.57%
-     - 11.7%, 11.0%, 12.5%
-     - 15.0 us, 18.3 us, 11.9 us
+     - -0.03%, -0.02%, -0.03%
+     - 0.22%, 0.30%, 0.10%
+     - 4.26, 4.52, 4.00 us
    * - Low, 3
      - 44.8 uA
-     - -1.67%, -2.66%, -0.94%
-     - 8.2%, 7.8%, 8.7%
-     - 15.0 us, 18.2 us, 11.9 us
+     - -0.03%, -0.01%, -0.03%
+     - 0.23%, 0.31%, 0.10%
+     - 4.26, 4.51, 3.99 us
    * - Low, 5
      - 74.7 uA
-     - -2.09%, -3.14%, -1.28%
-     - 5.1%, 4.8%, 5.5%
-     - 15.0 us, 18.2 us, 11.9 us
+     - -0.02%, -0.01%, -0.03%
+     - 0.23%, 0.32%, 0.10%
+     - 4.25, 4.50, 3.98 us
    * - Low, 10
      - 149.5 uA
-     - -0.08%, -0.09%, -0.07%
-     - 2.3%, 2.2%, 2.5%
-     - 14.7 us, 17.7 us, 11.8 us
+     - -0.02%, -0.01%, -0.03%
+     - 0.24%, 0.34%, 0.10%
+     - 4.23, 4.47, 3.97 us
    * - High, 1
      - 149.3 uA
-     - +0.13%, +0.12%, +0.12%
-     - 11.0%, 10.3%, 11.5%
-     - 6.7 us, 7.6 us, 5.8 us
+     - -0.02%, -0.01%, -0.02%
+     - 3.87%, 3.37%, 4.07%
+     - 4.76, 5.16, 4.36 us
    * - High, 2
      - 298.7 uA
-     - +0.01%, -0.01%, +0.02%
-     - 5.1%, 4.7%, 5.3%
-     - 6.6 us, 7.6 us, 5.7 us
+     - -0.02%, -0.01%, -0.02%
+     - 1.61%, 1.22%, 1.66%
+     - 4.68, 5.08, 4.29 us
    * - High, 3
      - 448.0 uA
-     - -0.03%, -0.05%, -0.01%
-     - 3.1%, 2.8%, 3.3%
-     - 6.6 us, 7.5 us, 5.7 us
+     - -0.02%, -0.01%, -0.02%
+     - 0.64%, 0.32%, 0.66%
+     - 4.69, 5.09, 4.29 us
    * - High, 5
      - 746.8 uA
-     - -0.06%, -0.09%, -0.04%
-     - 1.7%, 1.4%, 1.8%
-     - 6.3 us, 7.1 us, 5.6 us
+     - -0.02%, -0.01%, -0.03%
+     - 0.00%, 0.00%, 0.01%
+     - 4.70, 5.11, 4.30 us
    * - High, 10
      - 1.492 mA
-     - -0.08%, -0.05%, -0.09%
-     - 0.8%, 0.8%, 0.8%
-     - 6.4 us, 7.2 us, 5.6 us
+     - -0.09%, -0.05%, -0.10%
+     - 0.07%, 0.06%, 0.08%
+     - 4.75, 5.16, 4.36 us
 
-In low range the high-side ramp draws about 3.5 uA through the tissue on top of the phase
-current while it runs, about 9 us at tt, whatever the code. The overshoot therefore grows as the
-code falls, from 2.2 to 2.5% at low-range full scale to 22 to 26% at code 1, and passes 10% at
-codes 1 and 2 in low range and at code 1 in high range (10.3 to 11.5%). The wake-up is the
-length of that ramp: 5.6 to 7.6 us in high range at every code, 11.8 to 18.3 us in low range at
-every code. Both stand in signoff/pending (low_code_overshoot, low_range_wakeup).
-
-In low range at codes 2 to 5 the anodic phase carries 0.6 to 3.1% more charge than the cathodic
-one (worst -3.14% at code 5, ss_cold), against -0.76 to +0.43% at code 1, -0.1% at code 10 and
-within 0.13% at every high-range code. The cathodic turn-off leaves both electrodes at a voltage that falls with the
-code, from 3.27 V at code 1 to 1.2 V at code 10 (tt), so at low codes the anodic phase draws its
-current from the charged electrodes within 0.3 to 0.6 us of its command, while the cathodic
-phase starts from the predischarged electrodes and reaches half its current after 2.3 to 2.7 us.
-The record holds one pulse a point and no mismatch samples, and the specification's 4% limit is
-held at full scale only (design notes, Charge balance against code).
+Every code keeps the overshoot within 4.1% and the wake-up within 5.2 us at these corners, and
+the nominal charge mismatch within 0.11%. In high range the overshoot grows as the code falls
+because each segment's cascode gate steps the sink, 3 units at a time, and the sink rings by a
+few percent of a step; in low range the first unit is the whole current and there are no steps.
+Across all 30 pulses the charge ahead of the first unit is at most 5.2 pC, the lowest electrode
+voltage -14.3 mV (ff_hot, the precharge) and the largest excursion above VDD 16.7 mV (ss_cold,
+after the anodic turn-off). Rows overshoot_code1_lo, overshoot_code1_hi, wakeup_code1_lo and
+wakeup_code1_hi hold code 1 in the sign-off.
 
 Pulse sequence and timing
 -------------------------
