@@ -622,42 +622,47 @@ is an internal node integrated by ``ddt``, and the commands come from the logic 
 
 The sign-off's bench ``model`` fits it at each corner from block runs of the drawn core
 (extracted) and the schematic blocks: the reference and core in four static states for the
-gains, and the reference, onset block, core and discharge switches through wake-up, a cathodic
-phase and a discharge for the rest.
+gains, and the reference, onset block, core and discharge switches through wake-up, a low-range
+cathodic phase, a high-range cathodic phase and a discharge for the rest. In high range the
+first step that reaches the tissue is the first unit and segment 1 together, about 0.40 of the
+current, and the model's first step takes that share. The wake-up time constant is read before
+the first command.
 
-The low-range onset is not fitted by the bench. Its three parameters keep the defaults of
-model/camtide.va at every corner: the first unit's start ``delay_first_lo`` = 2.68 us, its rise
-``tau_first_lo`` = 0.34 us and its fall ``tau_tail_lo`` = 0.48 us. They were read from pulse_lo
-at tt on the extracted core, with the definitions of the bench's fit of the high-range first
-unit (start and rise from the 50% and 90% points of the onset, fall from the charge of the
-turn-off). A low-range cathodic phase added to the bench's onset run would fit them at each
-corner, but it raised that run from 14,784 to 22,960 Newton iterations at tt, where the bench's
-budget leaves room for a few thousand. The same run gave the low-range onset below (E, block
-runs of 2026-12-21), so at the extremes the model's low-range phase starts about 1.1 us early
-(ss_cold) or 0.9 us late (ff_hot). From the charge that each onset loses, the model's 100 us
-low-range phase then carries 1.0% more charge than the transistors at ss_cold and 1.1% less at
-ff_hot.
+The low-range onset is fitted at each corner from the low-range phase of the same run. From the
+bench's model runs of 2026-12-22 (``signoff sim signoff/camtide.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot``, E for the core):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 12 12 12 12 12
 
    * - Low-range onset, block run
      - ss_cold
+     - ss_hot
      - tt
+     - ff_cold
      - ff_hot
    * - Start of the first unit (us)
-     - 3.82
-     - 2.67
-     - 1.77
+     - 1.403
+     - 1.186
+     - 1.174
+     - 1.092
+     - 0.933
    * - Rise, 50% to 90%, as a time constant (us)
-     - 0.43
-     - 0.36
-     - 0.29
+     - 0.012
+     - 0.012
+     - 0.011
+     - 0.010
+     - 0.010
    * - Fall, from the turn-off's charge (us)
-     - 0.53
-     - 0.46
-     - 0.36
+     - 0.380
+     - 0.327
+     - 0.316
+     - 0.290
+     - 0.250
+
+The model's low-range onset then differs from the block run by at most 0.020% of a 100 us
+phase's charge at these corners.
 
 Curves
 ------
