@@ -32,6 +32,16 @@ xbdis dis dis_a vddlb 0 sg13g2_buf_1
 xbrng rng high_a vddlb 0 sg13g2_buf_1
 xbt t high_a vddlb 0 sg13g2_buf_1
 
+* STEP GUARDS
+* A step that spans the middle of a 5 ns pin ramp, where a kit buffer and the logic rail switch
+* within tens of picoseconds, can start a Newton attempt that runs off to NaN. Each source has
+* a corner every 0.25 ns from 1 ns before its edge to 9 ns after it, and drives only its own
+* resistor, so the corners are breakpoints that keep the steps short there.
+vguarda guarda 0 pulse(0 1m {tfall-1n} 0.25n 0.25n 0.25n 1n 10)
+rguarda guarda 0 1meg
+vguardd guardd 0 pulse(0 1m {tfall+gap-1n} 0.25n 0.25n 0.25n 1n 10)
+rguardd guardd 0 1meg
+
 * IP
 xdut vdd vdac vddl 0 pd cath anod dis rng t t t t t t t t t t e1 e2 camtide
 
