@@ -1991,3 +1991,40 @@ The first cuts failed as follows.
   node vddlb, the signature of the entry Newton attempts that run off. It ran before the LSW
   change, with a co-simulation build older than the sequencer's reset DISCHARGE, so its steps
   were those of neither the earlier nor the later runs.
+
+Stops at the command edges, and a guard at every one
+----------------------------------------------------
+
+With the revised onset, ``signoff sim signoff/camtide.toml pulse_hi pulse_lo --corner tt
+--samples 16 --seed 17`` at de5fe5f, the draw that had stopped sample 1 of both benches at
+4.736 us on the earlier onset, ran 30 of its 32 samples to their end. Sample 8 of pulse_hi
+stopped at 55.5027 us, 2.7 ns into the 5 ns ramp of the CATH bridge, naming vddlb, and sample 15
+of pulse_lo at 175.503 us in the ANOD ramp, naming pd. The statistic of the samples that ran was
+-0.085% (high range, 15 samples) and -0.021% (low range, 15 samples) for the nominal pulse.
+
+Why the attempt runs off and why ngspice never recovers were read in ngspice's own source.
+The PSP model of the kit has no Newton voltage limiting, so an attempted step that spans a kit
+buffer switching inside a bridge ramp moves its gates by tens of volts on the first iterate and
+ends in NaN. ngspice then cuts the step by 8 and tries again, but its OSDI interface evaluates
+every device at the previous Newton iterate, and the failed attempt's iterate is not replaced by
+the last accepted solution before the retry; ngspice's built-in device models start a retry from
+their own predicted state instead. Every retry of a PSP circuit therefore starts from the NaN,
+and the step shrinks to 2.5e-19 s. Neither the kit's model nor ngspice is the project's to
+change, so the cure is that no step spans the switching.
+
+Attempts on copies of the stopped sample 8, each cut at 60 us, with the stop at 55.5027 us
+reproduced first:
+
+- Bridges of 0.1 ns and of 1 ns in place of 5 ns: both stopped at 55.501 us, naming vddlb.
+- A Newton limit of 10 and of 25 iterations a time point (``itl4``): both stopped at the same
+  point with the same count.
+- Breakpoints every 0.25 ns from 55.500 to 55.520 us, from a source that drives only its own
+  resistor, as at the reset release before: the run passed the edge (14,893 iterations to 60 us).
+
+The stimulus now builds that guard from the sequencer's outputs, so it covers every command
+edge of any pulse and no time is written in the deck: each output and its copy 0.25 ns later
+feed an exclusive OR, their OR starts a pulse down a chain of 24 delays of 0.25 ns, and the
+bridge of each stage drives a resistor, which puts a breakpoint every 0.25 ns through the first
+6 ns of every edge. It replaces the literal guard at the reset release. Sample 8 with it ran to
+its end (35,124 iterations). Internal edges that no command starts, such as VDDLOK rising in the
+supply ramp, are not covered by it.
