@@ -151,7 +151,8 @@ XMN125 LSWB LSW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * HELD HIGH SIDE
 * The cathodic high side closes with the precharge and stays closed through the interphase,
 * so E2 holds VDD and E1 floats a double-layer voltage below it. It opens at the anodic
-* handover, or on DIS or power-down.
+* handover or in power-down, never on DIS alone: DISEN waits for it, and in power-down the wide
+* pull-up opens it within nanoseconds, before the discharge switches' slow gate turns them on.
 * SETHB, NAND2 of GO and SEL
 XMP101 SETHB GO VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMP102 SETHB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
@@ -162,12 +163,10 @@ XMP103 HANDA_P1 PREB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMP104 HANDA SEL HANDA_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMN103 HANDA PREB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN104 HANDA SEL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-* RESHB, NOR3 of HANDA, DISH and PDH
-XMP105 RESHB_P1 HANDA VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP106 RESHB_P2 DISH RESHB_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP107 RESHB PDH RESHB_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
+* RESHB, NOR2 of HANDA and PDH
+XMP105 RESHB_P1 HANDA VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMP107 RESHB PDH RESHB_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMN105 RESHB HANDA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN106 RESHB DISH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN107 RESHB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * SR latch, reset wins
 XMP108 HELD SETHB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1

@@ -97,15 +97,22 @@ foreach case 1 2 3
 
   * CHARGE DRIVEN ONCE DISEN RISES
   * As in anod_to_discharge, the tissue current less the double layer's own discharge through it.
-  meas tran disen_top max v(xdut.disen)
-  let disen_half = disen_top / 2
-  meas tran t_enabled when v(xdut.disen)=$&disen_half rise=1 td=$&t_dis
-  let driven = ie + (v(dl) - v(e2)) / 1k
-  meas tran q_disen integ driven from=$&t_enabled to=$&t_end
-  let q_disen_pc = abs(q_disen) * 1e12
-  let disen_delay_us = (t_enabled - t_dis) * 1e6
+  * A held high side keeps DISEN low until power-down, and switches that never close drive
+  * nothing, so that case reads zero.
+  meas tran disen_top max v(xdut.disen) from=$&t_dis to=$&t_end
+  if disen_top > 1
+    let disen_half = disen_top / 2
+    meas tran t_enabled when v(xdut.disen)=$&disen_half rise=1 td=$&t_dis
+    let driven = ie + (v(dl) - v(e2)) / 1k
+    meas tran q_disen integ driven from=$&t_enabled to=$&t_end
+    let q_disen_pc = abs(q_disen) * 1e12
+    let disen_delay_us = (t_enabled - t_dis) * 1e6
+    print disen_delay_us
+  else
+    let q_disen_pc = 0
+    echo DISEN stays low
+  end
   echo q_disen_pc = $&q_disen_pc
-  print disen_delay_us
 
   rusage time totiter traniter tranpoints accept rejected
   destroy all
