@@ -160,9 +160,8 @@ worst-case passives, 3.0 V, 0 and 70 C) and ff_cold and ff_hot (fast MOS, best-c
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run that .ci/run made on a clean clone of the
-repository at commit 15f53ce on 2026-12-21 (``signoff run signoff/camtide.toml``), unless its
-row names another run. The range runs over the five corners unless the corner column says
+Every figure below comes from the local sign-off run of 2026-12-22 at commit a36cf2e (``make
+test``: ``signoff run`` on both configurations, SIGNOFF PASS), unless its row names another run. The range runs over the five corners unless the corner column says
 otherwise. The source is E for the whole circuit with the drawn core simulated from its
 extraction and every other block from its schematic, S for a schematic alone and M for the
 model.
@@ -179,43 +178,43 @@ model.
      - Row
    * - Charge of each phase, high-range full scale, typical
      - 135 to 165 nC
-     - 145.13 to 145.24 nC
+     - 147.23 to 147.36 nC
      - tt
      - E
      - phase_charge_typ
    * - Charge of each phase, high-range full scale
      - 75 to 225 nC
-     - 118.24 to 186.12 nC
+     - 120.43 to 188.14 nC
      - ss_cold to ff_hot
      - E
      - phase_charge
    * - High-range full-scale current against ten times the DAC current, at 3.0 V
      - within 3%
-     - +0.015 to +0.303%
+     - +0.015 to +0.304%
      - every corner at 3.0 V
      - E
      - fullscale_hi
    * - Cathodic-to-anodic charge mismatch, high-range full scale, mean and 3 sigma of 16 samples
      - within 4%
-     - -0.091 to -0.061%
+     - -0.098 to -0.075%
      - tt
      - E
      - mismatch_hi
    * - Cathodic-to-anodic charge mismatch, low-range full scale, mean and 3 sigma of 16 samples
      - within 4%
-     - -0.52 to +0.26%
+     - -0.097 to +0.048%
      - tt
      - E
      - mismatch_lo
    * - Wake-up from power-down to within 2% of the final current, reference start-up included
      - at most 10 us
-     - 5.61 to 7.20 us
+     - 4.35 to 5.16 us
      - ff_hot to ss_cold
      - E
      - wakeup
    * - Onset overshoot, high-range full scale
      - 0 to 10%
-     - 0.50 to 0.87%
+     - 0.022 to 0.084%
      - every corner
      - E
      - overshoot
@@ -233,7 +232,7 @@ model.
      - overhead
    * - Model against transistors, charge of each phase
      - within 3%
-     - -0.032 to +0.066%
+     - -0.047 to +0.073%
      - every corner
      - M against E
      - model_charge
@@ -245,7 +244,7 @@ model.
      - fullscale_lo
    * - Power-down supply current (stretch)
      - below 0.5 uA
-     - 0.047 uA
+     - 0.049 uA
      - ff_hot
      - E
      - powerdown
@@ -257,14 +256,56 @@ model.
      - startup
    * - Onset overshoot, low-range full scale
      - 0 to 10%
-     - 2.15 to 2.47%
+     - 0.002 to 0.35%
      - every corner
      - E
      - overshoot_lo
+   * - Wake-up from power-down to within 2% of the final current, low-range full scale
+     - at most 10 us
+     - 3.97 to 4.47 us
+     - ff_hot to ss_cold
+     - E
+     - wakeup_lo
+   * - Lowest electrode voltage in each phase, full scale, either range
+     - at least -50 mV
+     - -14.45 mV
+     - ff_cold
+     - E
+     - rail_low_hi, rail_low_lo
+   * - Excursion of either electrode above VDD in each phase, full scale, either range
+     - at most 50 mV
+     - 16.67 mV
+     - ss_cold
+     - E
+     - rail_high_hi, rail_high_lo
+   * - Charge through the tissue ahead of the first unit, each phase, high-range full scale
+     - at most 30 pC
+     - 0.52 to 5.17 pC
+     - every corner
+     - E
+     - lead_charge_hi
+   * - Charge through the tissue ahead of the first unit, each phase, low-range full scale
+     - at most 30 pC
+     - 2.05 to 5.13 pC
+     - every corner
+     - E
+     - lead_charge_lo
+   * - Onset overshoot at code 1, low range and high range
+     - 0 to 10%
+     - 0.002 to 0.28% and 3.35 to 4.07%
+     - tt, ss_cold, ff_hot
+     - E
+     - overshoot_code1_lo, overshoot_code1_hi
+   * - Wake-up at code 1, low range and high range
+     - at most 10 us
+     - 4.01 to 4.53 us and 4.35 to 5.16 us
+     - tt, ss_cold, ff_hot
+     - E
+     - wakeup_code1_lo, wakeup_code1_hi
    * - Model against transistors, charge of each phase, typical corner alone (the row that the
-       planted model fault must fail; clean-clone run of fe91364)
+       planted model fault must fail)
      - within 3%
-     - -0.023 to +0.055%
+     - -0.034 to +0.063%
      - tt
      - M against E
      - model_charge_tt
@@ -276,7 +317,7 @@ model.
      - core_fullscale
    * - Sequencer testbench around the model, failed checks
      - 0
-     - 0 of 77,469 output comparisons and 24 held phase charges
+     - 0 of 77,875 output comparisons and 26 held phase charges
      - RTL
      - M
      - sequencer_bench
@@ -294,22 +335,22 @@ model.
      - flow_violations
    * - Worst setup slack, 1 MHz, 5% derate
      - at least 0
-     - 792.55 ns
+     - 792.95 ns
      - slow and fast Liberty
-     -
      - flow_setup
    * - Worst hold slack, 5% derate
      - at least 0
-     - 0.097 ns
+     - 0.091 ns
      - slow and fast Liberty
      -
      - flow_hold
 
 The rows marked S in the specification (mismatch, wake-up and overhead) are held here on the
 extracted core as well, because the whole circuit runs with it. Every mismatch sample runs to
-its end: the pulse stimulus holds ngspice's steps short through the reset release, where one or
-two samples in sixteen used to stop with a Newton attempt of the kit's MOS model ending in NaN. Two
-further seeds of both rows are in doc/design_notes.rst (Mismatch samples that stop). The
+its end: the pulse stimulus holds ngspice's steps short through the first 6 ns of every command
+edge, where one or two samples in sixteen used to stop with a Newton attempt of the kit's MOS
+model ending in NaN. Further seeds of both rows are in the design notes (Stops at the command
+edges, and a guard at every one). The
 power-down current includes about 5 nA that ngspice's 1 pS shunt on every node adds; the
 circuit's own is about 42 nA at ff_hot.
 
@@ -629,8 +670,7 @@ current, and the model's first step takes that share. The wake-up time constant 
 the first command.
 
 The low-range onset is fitted at each corner from the low-range phase of the same run. From the
-bench's model runs of 2026-12-22 (``signoff sim signoff/camtide.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot``, E for the core):
+model bench of the local sign-off run of 2026-12-22 at a36cf2e (``make test``, E for the core):
 
 .. list-table::
    :header-rows: 1
@@ -655,14 +695,15 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot``, E for the core):
      - 0.010
      - 0.010
    * - Fall, from the turn-off's charge (us)
-     - 0.380
-     - 0.327
-     - 0.316
-     - 0.290
-     - 0.250
+     - 0.382
+     - 0.328
+     - 0.318
+     - 0.291
+     - 0.251
 
-The model's low-range onset then differs from the block run by at most 0.020% of a 100 us
-phase's charge at these corners.
+The model's low-range onset then differs from the block run by at most 0.017% of a 100 us
+phase's charge at these corners, and its high-range first step is 0.395 to 0.397 of the
+current.
 
 Curves
 ------
