@@ -59,86 +59,89 @@ cut is removed before the next precharge.
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-21, `signoff run signoff/camtide.toml`
-and `signoff run signoff/core.toml` as .ci/run made them on a clean clone of commit fe91364
-(SIGNOFF PASS on both); the clean-clone run of 15f53ce, with the same circuits and benches,
-gave the same figures, and the drawn core alone the same to the digits given on Magic's
-finger-by-finger netlist. The datasheet, doc/datasheet.rst, gives every row with its source and
-run, and the curves. The whole circuit simulates the drawn core from its extracted layout
-(capacitance only, each device's fingers as one instance) and every other block from its
-schematic. The
-range is over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says
-otherwise. E marks the rows that the specification holds on the extracted core, S those that it
-holds on the schematic, and M those of the model.
+The figures below come from the local sign-off run of 2026-12-22 at commit a36cf2e (`make test`:
+`signoff run signoff/camtide.toml` and `signoff run signoff/core.toml`, SIGNOFF PASS on both,
+every mismatch sample finished). Its circuits are those of this version but for the held latch of
+e5b822f, which changes nothing in a pulse, and it ran before the safety benches held_to_discharge
+and vddl_loss_next joined the configuration; their figures are from their own runs below. The
+datasheet, doc/datasheet.rst, gives every row with its source and run, and the curves. The whole
+circuit simulates the drawn core from its extracted layout (capacitance only, each device's
+fingers as one instance) and every other block from its schematic. The range is over the five
+locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a row says otherwise. E marks the
+rows that the specification holds on the extracted core, S those that it holds on the
+schematic, and M those of the model.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Charge per phase, high-range full scale, typical | 135 to 165 nC | 145.13 to 145.24 nC | tt |
-| Charge per phase, high-range full scale | 75 to 225 nC | 118.2 to 186.1 nC | ss_cold to ff_hot |
-| High-range full-scale error against ten times the DAC current (E) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
-| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.091 to -0.061% | tt |
-| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.52 to +0.26% | tt |
-| Wake-up to within 2% (S) | at most 10 us | 5.61 to 7.20 us | ff_hot to ss_cold |
-| Onset overshoot, high-range full scale (E) | 0 to 10% | 0.50 to 0.87% | every corner |
+| Charge per phase, high-range full scale, typical | 135 to 165 nC | 147.23 to 147.36 nC | tt |
+| Charge per phase, high-range full scale | 75 to 225 nC | 120.4 to 188.1 nC | ss_cold to ff_hot |
+| High-range full-scale error against ten times the DAC current (E) | within 3% | +0.01 to +0.30% | every corner at 3.0 V |
+| Charge mismatch, high range, mean and 3 sigma of 16 samples (S) | within 4% | -0.098 to -0.075% | tt |
+| Charge mismatch, low range, mean and 3 sigma of 16 samples (S) | within 4% | -0.097 to +0.048% | tt |
+| Wake-up to within 2%, high range (S) | at most 10 us | 4.35 to 5.16 us | ff_hot to ss_cold |
+| Wake-up to within 2%, low range (S) | at most 10 us | 3.97 to 4.47 us | ff_hot to ss_cold |
+| Onset overshoot, high-range full scale (E) | 0 to 10% | 0.022 to 0.084% | every corner |
 | Quiescent overhead, high-range full scale (S) | at most 400 uA | 180 uA | tt |
 | Reference current after start-up (slow ramp, power-down release), schematic reference | 1 to 30 uA | 4.09 to 6.34 uA | ss_cold to ff_hot |
 | Low-range full-scale error (stretch) | within 2% | +0.32 to +0.64% | every corner |
-| Power-down supply current (stretch) | below 0.5 uA | 0.047 uA | ff_hot |
-| Onset overshoot, low-range full scale (the project's own row) | 0 to 10% | 2.15 to 2.47% | every corner |
+| Power-down supply current (stretch) | below 0.5 uA | 0.049 uA | ff_hot |
+| Onset overshoot, low-range full scale (the project's own row) | 0 to 10% | 0.002 to 0.35% | every corner |
+| Lowest electrode voltage in each phase, full scale, both ranges (own rows) | at least -50 mV | -14.45 mV | ff_cold |
+| Excursion above VDD in each phase, full scale, both ranges (own rows) | at most 50 mV | 16.67 mV | ss_cold |
+| Charge through the tissue ahead of the first unit, full scale, both ranges (own rows) | at most 30 pC | 0.52 to 5.17 pC | every corner |
+| Onset overshoot at code 1, low and high range (own rows) | 0 to 10% | 0.002 to 0.28%, 3.35 to 4.07% | tt, ss_cold, ff_hot |
+| Wake-up at code 1, low and high range (own rows) | at most 10 us | 4.01 to 4.53 us, 4.35 to 5.16 us | tt, ss_cold, ff_hot |
 | Drawn core alone, high-range full-scale error (E, signoff/core.toml) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
 | Double-layer voltage after 1000 pulses (M) | within 10 mV | +0.016 to +0.025 mV | every corner |
-| Model against transistors, charge per phase (M) | within 3% | -0.032 to +0.066% | every corner |
-| Model against transistors at tt alone, the row of the planted model fault (the project's own row) | within 3% | -0.023 to +0.055% | tt |
+| Model against transistors, charge per phase (M) | within 3% | -0.047 to +0.073% | every corner |
+| Model against transistors at tt alone, the row of the planted model fault (the project's own row) | within 3% | -0.034 to +0.063% | tt |
 | Sequencer testbench around the model, failed checks | 0 | 0 | RTL |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | RTL |
 | Sequencer through the stock OpenROAD flow, violations | 0 | 0 | slow and fast Liberty |
-| Worst setup and hold slack, 5% derate | at least 0 | 792.55 ns and 0.097 ns | slow and fast Liberty |
+| Worst setup and hold slack, 5% derate | at least 0 | 792.95 ns and 0.091 ns | slow and fast Liberty |
 
 Full scale follows the untrimmed reference: 1.22 mA at ss_cold and 1.90 mA at ff_hot against
-1.49 mA at tt. The pulse benches also print the peak supply current at each turn-off, the
-highest electrode voltage of each phase and the electrode voltages 30 us into discharge, which
-the design review asks for. `make fine-step` repeats pulse_hi at tt with a ten times finer
-maximum time step. On 2026-12-21 (`signoff sim signoff/camtide.toml pulse_hi_fine --corner tt`
-at commit 023b0e3, the merged netlist of this version, before the step guard at the reset
-release, which leaves every figure of pulse_hi at tt the same to the digits printed) it gave
-overshoots of 0.750587% and 0.785319% against 0.750621% and 0.786286% at the normal step
-(`signoff sim` of pulse_hi at tt, same commit), phase charges of 145.128 and 145.231 nC against
-145.128 and 145.237 nC, and a wake-up of 6.38537 us against 6.38536 us.
+1.49 mA at tt. The pulse benches also print the peak supply current at each turn-off and the
+electrode voltages 30 us into discharge, which the design review asks for. `make codes` repeats
+the pulse at codes 1, 2, 3, 5 and 10 in both ranges at tt, ss_cold and ff_hot; its record
+(doc/codes.txt, at de5fe5f) keeps the overshoot within 4.1%, the wake-up within 5.2 us and the
+nominal charge mismatch within 0.11% at every one of those 30 pulses.
 
-A pulse_hi run at tt costs 33,489 Newton iterations in ngspice, against an aim of 15,000.
-`make test` ends by printing the Newton iterations of every ngspice run of both sign-off
-runs, also weighted by each run's MOS count over the 513 of the camtide schematic
-(scripts/newton_sum.py). In the clean-clone run of fe91364 on 2026-12-21 (`HOME=<empty> .ci/run`
-with the lock beside it, 8 cores), `make test` took 995 s wall and 6,179 s of user CPU: 963 s
-for signoff/camtide.toml (rows 855 s, planted faults 107 s), 14 s for signoff/core.toml and 14 s
-for the tests; the whole .ci/run took 16 min 40 s. It counted 88 transistor runs with 2.27
-million Newton iterations, 2,207,079 weighted: 48.2% of the 4.58 million estimated for the
-review's run of 2e504b9 by the same measure, whose whole-circuit pulses held 1,103 MOS. The
-clean-clone run of 136dfd0 had taken 4,689 s and 28,676 s of CPU. The iterations themselves are
-not cut, and the architecture's budget of about 1.1 million weighted, which took a pulse run to
-hold one channel's 513 MOS, is not met; the design notes give the attempts (CPU time of a pulse,
-Logic rail and pin loads of the pulse stimulus, Sign-off work, Fingers of the extracted core),
-and the cost stands in signoff/pending.
+A pulse_hi run at tt costs 34,841 Newton iterations in ngspice, against an aim of 15,000. The
+local run of a36cf2e counted 94 transistor runs with 2.60 million Newton iterations, 2.74
+million weighted by each run's MOS count over the 513 of the camtide schematic
+(scripts/newton_sum.py, the last stage of `make test`), against the architecture's budget of 2.6
+million; the two safety benches added after it bring about 0.17 million more. A pulse run now
+evaluates 612 MOS instead of 573, and the six code-1 pulses add about 0.24 million. The excess
+stands in signoff/pending (signoff_work), with the attempts at a cheaper pulse in the design
+notes (CPU time of a pulse, Sign-off work).
 
 ![One pulse at tt](doc/pulse_tt.png)
 
 The plot is written by `make pulse` (scripts/plot_pulse.py on the pulse_hi run at tt, extracted
-core); the one committed is the same script on the pulse_hi run at tt of the clean-clone run of
-15f53ce. The middle panel shows the predischarge before the pulse, and the lower panel the stepped
-onset: the first unit with the low side, the high electrode's ramp, then three steps of three
-units.
+core); the one committed is the same script on the pulse_hi run at tt of the local run of
+a36cf2e. The middle panel shows the predischarge before the pulse and the precharge that lifts
+both electrodes to VDD, and the lower panel the stepped onset: the handover of the low
+electrode, then three steps of three units.
 
 ### Safety
 
 The sign-off configuration also holds rows of the project's own on what no row of the
-specification covers, each on a bench in benches/safety/. Every one was met in the same run.
+specification covers, each on a bench in benches/safety/. Every one was met.
 
 | Bench | Cases | Worst figure against its bound | Corners |
 |---|---|---|---|
-| interlock | every combination of the shifted PD, CATH, ANOD, DIS and VDDLOK bits | leakage 2.6 pA (0.1 uA), legal phase 1.49 mA (0.75 mA), overhead 180 uA (400 uA), shoot-through 1.78 mA (10 mA) | tt |
-| supply_order | VDD before VDDL, VDDL at 0 V and 0.6 V, every shifter forced to 1 and to 0, and a 1 ms VDDL ramp | leakage 0.028 uA (0.1 uA), VDD current 9.73 uA at 0.6 V and ss_cold (10 uA), VDDLOK 236 us after CATH clears (after it) | tt, ss_cold, ff_hot |
-| vddl_loss | VDDL lost in a cathodic phase | current off after 82 ns (1 us), leakage 9.5 pA after | tt, ss_cold, ff_hot |
-| anod_to_discharge | ANODIC into DISCHARGE with and without SETTLE | shoot-through 1.42 mA (5 mA), charge after DISEN 20 pC (50 pC) | tt |
+| interlock | every combination of the shifted PD, CATH, ANOD, DIS and VDDLOK bits | leakage 0.18 pA (0.1 uA), legal phase 1.49 mA (0.75 mA), overhead 180 uA (400 uA), shoot-through 1.96 mA (10 mA) | tt |
+| supply_order | VDD before VDDL, VDDL at 0 V and 0.6 V, every shifter forced to 1 and to 0, and a 1 ms VDDL ramp | leakage 0.024 uA (0.1 uA), VDD current 9.73 uA at 0.6 V and ss_cold (10 uA), VDDLOK 236 us after CATH clears (after it) | tt, ss_cold, ff_hot |
+| vddl_loss | VDDL lost in a cathodic phase | current off after 45 ns (1 us), leakage 6.0 pA after | tt, ss_cold, ff_hot |
+| vddl_loss_next | VDDL lost late in a cathodic phase and back, then the sequencer's DISCHARGE after reset and the next onset | lead charge of the next phase 5.54 pC (30 pC), 0.29 to 0.37 V on the double layer at the loss and 1.7 to 2.7 mV at the next CATH | tt, ss_cold, ff_hot |
+| anod_to_discharge | ANODIC into DISCHARGE with and without SETTLE | shoot-through 1.84 mA (5 mA), charge after DISEN 18 pC (50 pC) | tt |
+| held_to_discharge | DIS in the cathodic precharge, DIS in the interphase with the cathodic high side held, and DIS with PD there | shoot-through 1.68 mA (5 mA), charge after DISEN 7.9 pC (50 pC); without PD the held side keeps DISEN low | tt |
+
+The first four rows and anod_to_discharge come from the local run of a36cf2e; vddl_loss_next,
+held_to_discharge and anod_to_discharge again come from `signoff sim signoff/camtide.toml
+vddl_loss_next --corner tt,ss_cold,ff_hot` and `signoff sim signoff/camtide.toml
+held_to_discharge anod_to_discharge --corner tt` at 348a23d.
 
 ### Crossings
 
@@ -155,19 +158,19 @@ signoff/core.toml of kind analog, checks the cell alone: DRC in the kit's KLayou
 against ip/core.spice with idac, sink and hbridge, and row core_fullscale on the extracted
 netlist. Both configurations simulate the core from Magic's extraction with each device's
 fingers as one instance of m fingers and the 80 shorted dummies dropped (`make extracted`,
-scripts/reduce_extracted.py): 128 MOS instances instead of 658, with all of Magic's
+scripts/reduce_extracted.py): 136 MOS instances instead of 586 fingers, with all of Magic's
 capacitance, while the lvs check still matches Magic's own netlist. That row's bench,
 benches/core_fullscale.sp, biases the drawn core from a copy of the schematic reference and
 drives the electrode through one cathodic and one anodic phase at high-range full scale. In
-the run `signoff run signoff/core.toml` that .ci/run made on a clean clone of fe91364 on
-2026-12-21, which ended SIGNOFF PASS:
+the run `signoff run signoff/core.toml` of the local sign-off run of a36cf2e on 2026-12-22,
+which ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 132 devices and 26 ports match |
-| Size | 250 by 132.8 um (33,200 um2) |
-| Wiring capacitance | 1,541 fF (extracted) |
+| LVS | 140 devices and 26 ports match |
+| Size | 250 by 117.0 um (29,250 um2) |
+| Wiring capacitance | 1,525 fF (extracted) |
 | Full-scale error of the core alone, 3.0 V (E) | +0.02 to +0.30% over the five corners (extracted layout) |
 | Planted fault sink_segment_swap | caught by LVS |
 
@@ -195,9 +198,9 @@ planted faults and the rows that catch them:
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_sense_latch | the reference's start-up sense pull-down gated by the kick | row startup |
-| shifter_outputs_swapped | the outputs of the T9 level shifter swapped in the top level | row model_charge_tt, the model against the transistors at tt (+11.13%; +11.04 to +11.14% at every corner in the run of 15f53ce) |
+| shifter_outputs_swapped | the outputs of the T9 level shifter swapped in the top level | row model_charge_tt, the model against the transistors at tt (+11.06 to +11.14% in the local run of a36cf2e) |
 | sink_segment_swap | two sink segments swapped in the drawn core | LVS of signoff/core.toml |
-| anodic_length_unlatched | the anodic length taken from the live input instead of the latched one | row sequencer_bench (243 failed checks) |
+| anodic_length_unlatched | the anodic length taken from the live input instead of the latched one | row sequencer_bench (240 failed checks) |
 
 ## Sequencer flow
 
@@ -209,11 +212,13 @@ slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The scri
 the final database at each corner alone with the flow's extracted parasitics, checks its DRC,
 antennas and unrouted nets again, and prints `violations`, `setup_slack_ns` and
 `hold_slack_ns` as the worst of the two corners. Everything it builds stays in build/flow, or
-in the sign-off's own folder. The figures below come from two runs of flow/run.sh on
+in the sign-off's own folder. The table below comes from two runs of flow/run.sh on
 2026-12-21 at commit ff779e5, started together into separate folders, which wrote identical
-databases at every stage and the same figures as the sign-off run of f49902b. Figures recorded
-before then, with 1,179 cells after synthesis and hold slacks of 0.400 ns and 0.145 ns, came
-from an earlier rtl/seq.sv (Design notes, Sequencer flow).
+databases at every stage. The sequencer has since gained its DISCHARGE after reset: one run of
+flow/run.sh at bc561eb gave no violation, setup slacks of 792.95 ns and 797.05 ns, hold slacks of
+0.254 ns and 0.091 ns and 18,823 um2 of cells after routing, and the local sign-off run of
+a36cf2e printed the same worst slacks (792.95 ns, 0.091 ns); its cell counts were not read
+again.
 
 | Figure | Result |
 |---|---|
