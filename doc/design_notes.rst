@@ -2028,3 +2028,60 @@ bridge of each stage drives a resistor, which puts a breakpoint every 0.25 ns th
 6 ns of every edge. It replaces the literal guard at the reset release. Sample 8 with it ran to
 its end (35,124 iterations). Internal edges that no command starts, such as VDDLOK rising in the
 supply ramp, are not covered by it.
+
+Safety benches of the revised onset
+-----------------------------------
+
+The four safety benches met every row on the revised onset at tt (``signoff sim
+signoff/camtide.toml interlock supply_order vddl_loss anod_to_discharge --corner tt`` at
+818f966), except that the case of anod_to_discharge without SETTLE stopped at 20.0015 us, 1.5 ns
+into its 5 ns ANOD ramp, naming vddlb. Its sources now carry step guards through each command
+edge, as the pulse stimulus does, and it met its three rows.
+
+Two states are new: the precharge and the cathodic high side held through the interphase. Deck
+held_to_discharge reaches both and then asserts DIS, in the precharge with CATH falling, in the
+interphase with PD low, and in the interphase with PD rising on the same edge. On the first cut,
+whose held latch opened on DIS alone, the interphase case drove 309.8 pC against 50 pC at tt.
+DISEN senses the onset's outputs, so it rose 2 ns after DIS, while E2's gate was still rising
+from 0 V on its 5 uA pull-up. The discharge switches pulled E1 down while E2 was still held,
+E2's fall stalled its own gate at about 1.85 V through its Miller capacitor, and up to 1.96 mA
+crossed the tissue. A slower discharge gate (a weak pull-down on its driver's input with
+0.34 pF) cured it with 0.05 to 0.1 us to spare and raised anod_to_discharge's charge to 24 to
+36 pC, and a pull-up four times longer raised it to 35 to 39 pC; neither was adopted. The latch
+now opens only at the anodic handover or in power-down. DIS alone then leaves DISEN low, because
+a high side is still closed, and in power-down the wide pull-up opens the gate within
+nanoseconds, well ahead of the discharge switches' 0.5 us gate. ``signoff sim
+signoff/camtide.toml held_to_discharge anod_to_discharge --corner tt`` at 348a23d: 0.75, 0.33
+and 1.68 mA of supply peak and 0, 0 and 7.9 pC for the three cases.
+
+Deck vddl_loss_next drops VDDL 99 us into a cathodic phase, which leaves the most charge on the
+double layer (-290 mV at tt, -371 mV at ff_hot), brings it back 20 us later and then plays what
+the sequencer does after its reset: 2.5 ms of DISCHARGE, PREDISCHARGE, WAKE and a cathodic
+phase, cut 3 us in. ``signoff sim signoff/camtide.toml vddl_loss_next --corner
+tt,ss_cold,ff_hot`` at 348a23d: 1.7 to 2.6 mV left on the double layer at the next CATH, and a
+lead charge of 4.7 to 5.5 pC against 0.5 pC in a pulse after a normal discharge. Its runs take
+about 30,000 Newton iterations a corner: the quiet discharge runs at a 20 us maximum step, and
+both the guards at its edges and a 0.2 us window at VDDLOK's return are needed, since without
+them runs stopped at the CATH edge (11.0015 us) and at VDDLOK's return (137.10 us).
+
+The cathodic command now closes E1's low switch at once, on E1 floating near VSS, and the
+switch's gate lifts E1 by 64 mV through its overlap capacitance: 71 uA flows through the tissue
+in the anodic direction for about 10 ns at tt, 0.6 pC, which the lead-charge rows count.
+
+Model of the revised onset
+--------------------------
+
+The model bench's fit of the high-range onset failed on the revised onset ("the onset has no
+plateau of the first unit"), because the first step that reaches the tissue is the first unit
+and segment 1 together, 0.40 of the current, and the next two steps follow 0.2 to 0.3 us apart.
+The fit now reads the share where the onset is flattest after its first rise, and the model's
+first step takes it (0.395 to 0.397 at every corner). Its wake-up fit read a 1 ns spike of the
+DAC current at the handover and gave 0.99 us at tt; it now reads before the first command
+(0.12 to 0.14 us).
+
+The bench's onset run now carries a low-range cathodic phase ahead of the high-range one, so
+the low-range onset is fitted at every corner. The low-range phase runs first, because after
+the high-range phase E1's precharge drives about 35% of the low-range current backwards
+through the tissue for 0.85 us. The run went from about 15,100 to 22,660 Newton iterations at
+tt, the low-range phase costing about what the high-range one does. In the local sign-off run
+of a36cf2e the model's charge was within -0.047 to +0.073% of the transistors' at every corner.
