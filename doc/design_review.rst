@@ -247,21 +247,22 @@ Review of the built specification
      - The high electrode reaches VDD + 0.23 V when the high side opens, and the low electrode
        -0.30 V at the anodic onset (tt), forward-biasing junctions of the electrode net.
      - medium
-     - Not repaired in this version. An onset order that closes each phase's low switch
-       under its own high electrode first and opens the high side slowly kept both electrodes
-       within 10.2 mV of the rails at every corner, but under the planted fault
-       shifter_outputs_swapped the model bench's transistor pulse then stopped at tt with a
-       Newton run-off, so the fault could not be judged and the order was withdrawn (Design
-       notes, Electrodes beyond the rails).
-     - Item electrode_rails of signoff/pending.
+     - Repaired by the onset from the phase's own voltages: both electrodes are precharged to
+       VDD, every high side opens through a 5 uA starved pull-up while the sink holds its
+       electrode, and the cathodic high side stays closed through the interphase. The lowest
+       electrode voltage is -14.45 mV and the largest excursion above VDD 16.67 mV (local
+       sign-off run of a36cf2e). The planted fault shifter_outputs_swapped ran to its end and
+       was caught there (Design notes, The onset from the phase's own voltages).
+     - Rows rail_low_hi, rail_high_hi, rail_low_lo and rail_high_lo, every corner.
    * - 16
      - Every anodic onset carries a pulse of 58 to 90 uA for 150 ns (0.47 of full scale in low
        range).
      - medium
-     - Not repaired in this version. The pulse is E1's capacitance discharging through the
-       tissue while the first unit pulls E2 to VSS. The withdrawn onset order of row 15
-       removed it and held the charge ahead of the first unit to 8.0 to 27.6 pC.
-     - Item anodic_onset_charge of signoff/pending.
+     - Repaired by the same onset: the anodic phase starts with E2 held at VDD and E1 floating
+       a double-layer voltage below it, and hands E2 to the sink while E1's high side closes,
+       so no electrode swings before the first unit. The charge ahead of the first unit is
+       0.52 to 5.17 pC in either range (local sign-off run of a36cf2e).
+     - Rows lead_charge_hi and lead_charge_lo, every corner.
    * - 17
      - The DAC's INL and DNL were shown for nominal devices only, under 0.003 LSB, which says
        nothing about a unit array whose accuracy is its matching.
@@ -283,25 +284,21 @@ Review of the built specification
      - The model's low-range onset is not fitted at each corner; its defaults come from
        pulse_lo at tt.
      - low
-     - Not repaired. A low-range phase in the onset block run costs 8,200 Newton iterations
-       a corner, more than the halved budget allows. The datasheet gives where the low-range
-       onset comes from and its error at the corner extremes (about 1% of a phase).
-     - Item model_low_range_onset of signoff/pending; the datasheet's model section.
+     - Repaired. Without the slow low-range ramp, the low-range phase of the onset block run
+       costs about what the high-range one does, and the bench fits the low-range onset at
+       every corner (Design notes, Model of the revised onset).
+     - Rows model_charge and double_layer; tests of scripts/model_fit.py.
    * - 24
      - The specification's onset and wake-up limits speak of every pulse, but only full
        scale was run. At code 1 in low range the overshoot is 23.5%, and at low-range full
        scale the wake-up is 14.7 us at tt and 17.7 us at ss_cold.
      - high
-     - Not repaired. ``make codes`` ran one pulse at codes 1, 2, 3, 5 and 10 in both ranges
-       at tt, ss_cold and ff_hot (doc/codes.txt, all 30 pulses finished): the overshoot
-       passes 10% at codes 1 and 2 in low range and at code 1 in high range (10.3 to 11.5%),
-       and the low-range wake-up is 11.8 to 18.3 us at every code. The pad and electrode
-       capacitance must be charged through the tissue at every onset; holding that current
-       within 10% of a low code needs a slower ramp, which lengthens the wake-up further, so
-       a fix needs a ramp that follows the code. The sweep also shows the anodic phase 0.6 to
-       3.1% larger than the cathodic one at low-range codes 2 to 5, not yet traced.
-     - Items low_code_overshoot and low_range_wakeup of signoff/pending; the datasheet's
-       figures against code.
+     - Repaired by the onset from the phase's own voltages, which charges no pad through the
+       tissue and has no slow ramp. ``make codes`` at de5fe5f (doc/codes.txt, all 30 pulses
+       finished) keeps the overshoot within 4.1%, the wake-up within 5.2 us and the nominal
+       charge mismatch within 0.11% at every code, range and corner of the sweep.
+     - Rows wakeup_lo, overshoot_code1_lo, overshoot_code1_hi, wakeup_code1_lo and
+       wakeup_code1_hi; the record of ``make codes``.
    * - 25
      - The README's fine-step figures predate the pulse stimulus that the benches use now.
      - low
