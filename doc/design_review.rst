@@ -236,9 +236,10 @@ Review of the built specification
      - high
      - Repaired. With the core's fingers merged every stop of three seeds came at 9.513 us,
        where the buffers switch inside the bridges' 5 ns ramps as the sequencer leaves reset
-       and a step of about 1.7 ns spans that switching. The pulse stimulus now holds the steps
-       to 0.25 ns from 9.510 to 9.520 us with breakpoints from a source that drives only its
-       resistor. Three earlier cures (a logic block's rail and pin loads, breakpoints at the
+       and a step of about 1.7 ns spans that switching. With the revised onset the same stop
+       came at the CATH and ANOD edges, so the pulse stimulus now puts a breakpoint every
+       0.25 ns through the first 6 ns of every command edge, built from the sequencer's outputs
+       (Design notes, Stops at the command edges, and a guard at every one). Three earlier cures (a logic block's rail and pin loads, breakpoints at the
        command edge of single samples, an RC before each buffer) moved the stops and are
        recorded (Design notes, Mismatch samples that stop).
      - Rows mismatch_hi and mismatch_lo in the sign-off, all 16 samples of each; two further
@@ -359,8 +360,8 @@ fixed for each finding, and the built design follows the fixes.
      - medium
      - ``rtl/seq.sv`` runs one whole DISCHARGE after reset, before its first PREDISCHARGE.
      - The sequencer's self-checking testbench (row sequencer_bench), which counts every reset
-       followed by its DISCHARGE and its length; the next pulse after a VDDL loss in the safety
-       benches.
+       followed by its DISCHARGE and its length; row vddl_loss_next_lead, the lead charge of the
+       next pulse after a VDDL loss (4.7 to 5.5 pC at tt, ss_cold and ff_hot).
    * - 30
      - Low range, code 1, tt: a high side that opens through a fast pull-up at a handover kicks
        about 6 pC of Miller charge into an electrode whose partner is pinned, VDD + 0.45 V and
