@@ -2085,3 +2085,19 @@ the high-range phase E1's precharge drives about 35% of the low-range current ba
 through the tissue for 0.85 us. The run went from about 15,100 to 22,660 Newton iterations at
 tt, the low-range phase costing about what the high-range one does. In the local sign-off run
 of a36cf2e the model's charge was within -0.047 to +0.073% of the transistors' at every corner.
+
+Sign-off work of the revised onset
+----------------------------------
+
+The local sign-off run of a36cf2e (``make test``, 2026-12-22, 8 cores shared with other
+simulations) ended SIGNOFF PASS on both configurations, 48 of 48 rows and 3 of 3 faults of
+signoff/camtide.toml. ``make newton`` counted 94 transistor runs with 2,603,874 iterations,
+2,736,218 weighted, against the architecture's budget of 2.6 million after the onset revision.
+By bench, weighted: the 32 mismatch samples 1,297,711, the other pulse_hi and pulse_lo runs
+516,194, the model bench's transistor pulses 203,521 (and 41,379 for its planted fault), the
+six code-1 pulses 235,697, the safety benches 302,542 and the rest about 140,000. A pulse run
+evaluates 612 MOS instead of 573 (the bridge's starved pull-ups and power-down inverters, the
+onset's precharge, handover and hold logic) and takes 34,841 iterations at tt for pulse_hi,
+about 1,000 of them in the guards at the command edges. The safety benches held_to_discharge
+and vddl_loss_next joined the configuration after that run and add about 0.17 million. The
+budget is therefore not met; signoff/pending holds it (signoff_work) with the figure.
