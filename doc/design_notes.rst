@@ -2095,7 +2095,7 @@ signoff/camtide.toml. ``make newton`` counted 94 transistor runs with 2,603,874 
 2,736,218 weighted, against the architecture's budget of 2.6 million after the onset revision.
 By bench, weighted: the 32 mismatch samples 1,297,711, the other pulse_hi and pulse_lo runs
 516,194, the model bench's transistor pulses 203,521 (and 41,379 for its planted fault), the
-six code-1 pulses 235,697, the safety benches 302,542 and the rest about 140,000. A pulse run
+six code-1 pulses 235,697, the safety benches and powerdown 302,542 and the rest about 140,000. A pulse run
 evaluates 612 MOS instead of 573 (the bridge's starved pull-ups and power-down inverters, the
 onset's precharge, handover and hold logic) and takes 34,841 iterations at tt for pulse_hi,
 about 1,000 of them in the guards at the command edges. The safety benches held_to_discharge
