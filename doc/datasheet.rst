@@ -715,19 +715,19 @@ names. E marks the extracted core in the whole circuit, and M the model.
    :width: 700
 
 One full-scale pulse at tt (E). Written by ``make pulse`` (scripts/plot_pulse.py on the pulse_hi
-run at tt); the plot here is the same script on the pulse_hi run at tt of the clean-clone
-sign-off run of 15f53ce. The middle panel shows the predischarge before the pulse, and the lower panel the
-stepped onset.
+run at tt); the plot here is the same script on the pulse_hi run at tt of the local sign-off
+run of a36cf2e. The middle panel shows the predischarge before the pulse, the precharge that
+lifts both electrodes to VDD and the held high side through the interphase, and the lower panel
+the stepped onset.
 
 .. image:: onsets.png
    :width: 700
 
 One pulse at tt in both ranges, and the onset of each phase at the five corners in both ranges
-(E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of the clean-clone sign-off
-run of 15f53ce. Each
-onset is normalised to the mean current of the last 5 us of its phase. Each anodic onset also
-carries a pulse of 58 to 90 uA, about 150 ns wide, 0.3 to 0.5 us after ANOD, which stays below
-the final current.
+(E). Written by ``make curves`` from the pulse_hi and pulse_lo runs of the local sign-off run
+of a36cf2e. Each onset is normalised to the mean current of the last 5 us of its phase. At each
+cathodic command the low switch's gate lifts the floating E1 by about 64 mV, and 71 uA flows the
+other way through the tissue for about 10 ns (0.6 pC), which shows at time 0.
 
 .. image:: fullscale_corners.png
    :width: 700
@@ -751,4 +751,4 @@ the mean and three standard deviations at each code.
 
 Double-layer voltage at the end of each discharge over the 1000-pulse train, and over the last
 pulse, at the five corners (M). Written by ``make model-curve`` from the model bench's runs of
-the clean-clone sign-off run of 15f53ce.
+the local sign-off run of a36cf2e.

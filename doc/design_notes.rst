@@ -1964,6 +1964,12 @@ Schematic runs of the final circuit (``signoff sim signoff/camtide.toml pulse_hi
 The high-range overshoot at code 1 is the sink's own step response as each segment's cascode
 gate switches (156 uA against 149 uA at tt); the low range has no segment steps.
 
+The onset order that keeps the electrodes within the rails had been withdrawn once because the
+model bench's transistor pulse stopped under the planted fault shifter_outputs_swapped. With
+this onset and the stimulus's guard at every command edge, that pulse ran to its end at tt in
+the local sign-off run of a36cf2e, and row model_charge_tt caught the fault at +11.06 to
++11.14%, so the fault's bench needed no other change.
+
 The first cuts failed as follows.
 
 - **The anodic catch.** E1's high side cannot close before the sink carries the double layer's
