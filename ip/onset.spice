@@ -41,10 +41,10 @@ XMN14 ENA ENAB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * IDLE, NOR3
 XMP15 IDLE_P1 GO VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP16 IDLE_P2 LOW IDLE_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
-XMP100 IDLE HOLDA IDLE_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XMP100 IDLE HOLDAP IDLE_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMN15 IDLE GO VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN16 IDLE LOW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMN100 IDLE HOLDA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN100 IDLE HOLDAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * set and reset, NAND2
 XMP17 SETB ENC VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMP18 SETB IDLE VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
@@ -130,6 +130,8 @@ XMN48 HOLDA PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XC7 HOLDA VSS cap_cmim w=21u l=23u
 XMP50 HOLDAB HOLDA VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
 XMN49 HOLDAB HOLDA VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+XMP125 HOLDAP HOLDAB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN126 HOLDAP HOLDAB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * LOW, NAND2 and inverter
 XMP51 LOW PREB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMP52 LOW HOLDLB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
@@ -186,11 +188,11 @@ XMP114 PRECB PREB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN112 PRECB GO PRECB_N1 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
 XMN113 PRECB_N1 SEL PRECB_N2 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
 XMN114 PRECB_N2 PREB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
-* ANHB, NAND2 of SELB and HOLDA: the anodic phase and its hold
+* ANHB, NAND2 of SELB and HOLDAP: the anodic phase and its hold
 XMP115 ANHB SELB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMP116 ANHB HOLDA VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP116 ANHB HOLDAP VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN115 ANHB SELB ANHB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN116 ANHB_N1 HOLDA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN116 ANHB_N1 HOLDAP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * HIGHAB, AND2 of PRECB and ANHB
 XMP117 HIGHAB_N PRECB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMP118 HIGHAB_N ANHB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
