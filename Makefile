@@ -96,7 +96,7 @@ CROSSINGS := ss_cold_3v0 ff_hot_3v0 ss_bcs_hot_3v0 ff_wcs_cold_3v6
 CROSSING_BENCHES := $(BLOCKS) pulse_hi
 
 crossings: rtl layout extracted
-	{ $(SIGNOFF) sim benches/blocks/crossings.toml $(CROSSING_BENCHES) -j 2 --samples 0 --out build/signoff/crossings 2>&1; \
+	{ $(SIGNOFF) sim benches/blocks/crossings.toml $(CROSSING_BENCHES) -j 4 --samples 0 --out build/signoff/crossings 2>&1; \
 	  echo "signoff sim exit status $$?"; } > build/crossings.log
 	$(MAKE) --no-print-directory crossings-record
 
