@@ -2107,3 +2107,74 @@ onset's precharge, handover and hold logic) and takes 34,841 iterations at tt fo
 about 1,000 of them in the guards at the command edges. The safety benches held_to_discharge
 and vddl_loss_next joined the configuration after that run and add about 0.17 million. The
 budget is therefore not met; signoff/pending holds it (signoff_work) with the figure.
+
+Crossings of the revised onset
+------------------------------
+
+``make crossings`` ran again with the bridge and onset testbenches rewritten for the revised
+onset (doc/crossings.txt, 2026-12-22, the circuit of 6728c14): all 36 runs finished, and the
+blocks whose netlists did not change gave the figures of the earlier record. The figures of the
+changed blocks and of pulse_hi:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ss, 0 C, 3.0 V
+     - ff, 70 C, 3.0 V
+     - ss, bcs, 70 C, 3.0 V
+     - ff, wcs, 0 C, 3.6 V
+   * - Bridge on-resistance, PMOS and NMOS (Ohm; budget 45 and 35)
+     - 35.0, 21.5
+     - 26.1, 24.0
+     - 39.6, 28.0
+     - 22.6, 18.6
+   * - Precharge rise of an electrode, 10% to 90% (us)
+     - 0.129
+     - 0.110
+     - 0.110
+     - 0.153
+   * - High-side gate release on its 5 uA pull-up (us)
+     - 0.38
+     - 0.37
+     - 0.35
+     - 0.48
+   * - Anodic catch ahead of the release (us)
+     - 0.071
+     - 0.106
+     - 0.069
+     - 0.193
+   * - Onset, SEG0 and SEG3 after the command (us)
+     - 1.09, 2.00
+     - 0.59, 1.08
+     - 0.60, 1.10
+     - 1.20, 2.24
+   * - pulse_hi wake-up (us)
+     - 5.16
+     - 4.27
+     - 4.35
+     - 5.32
+   * - pulse_hi overshoot, larger phase (%)
+     - 0.056
+     - 0.110
+     - 0.118
+     - 0.345
+
+pulse_hi kept its charge (120 to 186 nC) and full-scale error (-0.05 to +0.56%) at every
+crossing, and its electrodes within -14.3 mV and VDD + 16.7 mV. The catch lead grows at 3.6 V,
+where the released gate has further to go.
+
+One case failed: with CATHH and ANODH rising together, fast MOS at 0 C and 3.6 V, both enables
+reached VDD for about 0.4 ns before the inverters of the opposite commands caught up, GO carried a
+2.2 V glitch, and the glitch set the held latch, so HIGHC stayed closed after both commands fell.
+The same run at the locked corner ff_cold did it too, tt, ff_hot and the other crossings did not.
+Nothing else closed, so no current flowed and the interlock bench, which judges the electrode
+current, could not see it; the latch would have opened at the next anodic handover or in
+power-down. The latch is now set from GO filtered by about 50 ns (cell GOF of ``onset``, one
+reference unit into 0.1 pF), while the precharge drives HIGHC through its own term, as it drives
+HIGHA. A first cure that set the latch at the cathodic handover instead left the precharge
+unlatched, so DIS with CATH falling 0.4 us into a precharge opened both high sides on their slow
+pull-ups while DISEN rose, and held_to_discharge's supply peak went from 0.75 mA to 4.41 mA; with
+the filter it is 1.77 mA (``signoff sim signoff/camtide.toml held_to_discharge interlock --corner
+tt`` at 359c906, every row met).
