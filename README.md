@@ -147,8 +147,11 @@ held_to_discharge anod_to_discharge --corner tt` at 348a23d.
 
 `make crossings` runs every block testbench and pulse_hi at four corners that the locked ones
 leave out: slow and cold at 3.0 V, fast and hot at 3.0 V, slow MOS with best-case passives and
-fast MOS with worst-case passives. No block stopped working there. The record of 2026-12-21 is
-doc/crossings.txt, and doc/design_notes.rst sums it up.
+fast MOS with worst-case passives. The record of 2026-12-22 is doc/crossings.txt, on the circuit
+of 6728c14. Every block kept working and within its budget except one case of the onset bench:
+CATHH and ANODH rising together at fast MOS, 0 C and 3.6 V (and at ff_cold) glitched the held
+latch set. The latch is now set from a filtered GO; the design notes (Crossings of the revised
+onset) give the figures and the cure.
 
 ## Layout
 
