@@ -20,9 +20,9 @@ CGN NBIAS VSS 0.2p $ gate load of the other blocks, estimate
 * COMMANDS
 * Supply and PDH come up together in the first microsecond. A high-range cathodic phase, its
 * interphase and the anodic phase are followed by a discharge with PDH high. A low-range
-* cathodic phase then leaves HIGHC held until DIS alone releases it, and CATHH and ANODH
-* finally rise together in high range.
-VPD PD_SRC 0 PWL(0 0 1u {vdd} 5u {vdd} {5u+e} 0 233u 0 {233u+e} {vdd} 270u {vdd} {270u+e} 0)
+* cathodic phase then leaves HIGHC held, DIS alone must not release it, a PD pulse does, and
+* CATHH and ANODH finally rise together in high range.
+VPD PD_SRC 0 PWL(0 0 1u {vdd} 5u {vdd} {5u+e} 0 233u 0 {233u+e} {vdd} 270u {vdd} {270u+e} 0 292.5u 0 {292.5u+e} {vdd} 293.5u {vdd} {293.5u+e} 0)
 VCA CA_SRC 0 PWL(0 0 10u 0 {10u+e} {vdd} 110u {vdd} {110u+e} 0 275u 0 {275u+e} {vdd} 285u {vdd} {285u+e} 0 295u 0 {295u+e} {vdd} 305u {vdd} {305u+e} 0)
 VAN AN_SRC 0 PWL(0 0 130u 0 {130u+e} {vdd} 230u {vdd} {230u+e} 0 295u 0 {295u+e} {vdd} 305u {vdd} {305u+e} 0)
 VDI DI_SRC 0 PWL(0 0 233u 0 {233u+e} {vdd} 260u {vdd} {260u+e} 0 290u 0 {290u+e} {vdd} 292u {vdd} {292u+e} 0)
@@ -154,14 +154,15 @@ let seg0_on_lo_us = (lo_seg0_on - tc_lo_rise)*us
 print seg0_on_lo_us lo_seg0_max lo_seg1_max lo_seg2_max lo_seg3_max
 
 * DIS DURING A HELD INTERPHASE
-* PDH stays low, so DIS alone has to release HIGHC before DISEN may rise.
+* DIS alone must leave HIGHC closed and DISEN low. The PD pulse after it opens HIGHC, so the
+* next case starts with the bridge open.
 meas tran lo_highc_held min v(HIGHC) from=285.1u to=290u
-meas tran t_dis_held when v(DISH)=h rise=2
-meas tran t_highc_release when v(HIGHC)=h fall=1 from=290u
-meas tran t_disen_held when v(DISEN)=h rise=2
-let highc_off_dish_us = (t_highc_release - t_dis_held)*us
-let disen_after_highc_us = (t_disen_held - t_highc_release)*us
-print lo_highc_held highc_off_dish_us disen_after_highc_us
+meas tran highc_dis_min min v(HIGHC) from=290u to=292.4u
+meas tran disen_dis_max max v(DISEN) from=290u to=292.4u
+meas tran t_pd_pulse when v(PDH)=h rise=3
+meas tran t_highc_pd when v(HIGHC)=h fall=1 from=292.4u
+let highc_off_pd_us = (t_highc_pd - t_pd_pulse)*us
+print lo_highc_held highc_dis_min disen_dis_max highc_off_pd_us
 
 * BOTH COMMANDS
 meas tran both_lowc_max max v(LOWC) from=294u to=315u
