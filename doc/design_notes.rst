@@ -2178,3 +2178,12 @@ unlatched, so DIS with CATH falling 0.4 us into a precharge opened both high sid
 pull-ups while DISEN rose, and held_to_discharge's supply peak went from 0.75 mA to 4.41 mA; with
 the filter it is 1.77 mA (``signoff sim signoff/camtide.toml held_to_discharge interlock --corner
 tt`` at 359c906, every row met).
+
+The onset testbench was then changed for the latch that opens in power-down and not on DIS: DIS
+alone in the held interphase must leave HIGHC closed and DISEN low, and a PD pulse then opens
+HIGHC before both commands rise. ``signoff sim benches/blocks/crossings.toml onset --corner
+ff_wcs_cold_3v6,ss_cold_3v0`` with the filtered latch: HIGHC stays at 3.60 V and DISEN below
+0.1 mV under DIS alone, PD opens HIGHC in 0.5 to 0.6 ns, and with both commands no output is
+latched; HIGHC and HIGHA show a glitch of at most 1.66 V for under a nanosecond, far too short
+for the 5 uA gate drivers to move a bridge gate. doc/crossings.txt keeps the earlier run of the
+onset bench, so its onset figures are those of the latch set from GO.
