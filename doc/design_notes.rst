@@ -2170,14 +2170,18 @@ reached VDD for about 0.4 ns before the inverters of the opposite commands caugh
 2.2 V glitch, and the glitch set the held latch, so HIGHC stayed closed after both commands fell.
 The same run at the locked corner ff_cold did it too, tt, ff_hot and the other crossings did not.
 Nothing else closed, so no current flowed and the interlock bench, which judges the electrode
-current, could not see it; the latch would have opened at the next anodic handover or in
-power-down. The latch is now set from GO filtered by about 50 ns (cell GOF of ``onset``, one
-reference unit into 0.1 pF), while the precharge drives HIGHC through its own term, as it drives
-HIGHA. A first cure that set the latch at the cathodic handover instead left the precharge
+current, could not see it; the latch opens at the next anodic handover or in power-down. We
+tried setting the latch from GO filtered by about 50 ns (a cell of one reference unit into
+0.1 pF), with the precharge driving HIGHC through its own term, as it drives HIGHA. A first cure that set the latch at the cathodic handover instead left the precharge
 unlatched, so DIS with CATH falling 0.4 us into a precharge opened both high sides on their slow
 pull-ups while DISEN rose, and held_to_discharge's supply peak went from 0.75 mA to 4.41 mA; with
 the filter it is 1.77 mA (``signoff sim signoff/camtide.toml held_to_discharge interlock --corner
-tt`` at 359c906, every row met).
+tt`` at 359c906, every row met). In the clean-clone run of .ci/run at 359c906, though, ngspice
+stopped the nominal pulse_hi and pulse_lo at tt at 4.93 us in the supply ramp, where VDDLOK
+rises and nothing is commanded, with "timestep too small" naming e1, the stop of entry Stops at
+the command edges, and a guard at every one, which no command edge's guard reaches. The filter
+is therefore not in this version, the onset is that of 841192c, and the glitch stands in
+signoff/pending (held_latch_glitch).
 
 The onset testbench was then changed for the latch that opens in power-down and not on DIS: DIS
 alone in the held interphase must leave HIGHC closed and DISEN low, and a PD pulse then opens
@@ -2185,5 +2189,6 @@ HIGHC before both commands rise. ``signoff sim benches/blocks/crossings.toml ons
 ff_wcs_cold_3v6,ss_cold_3v0`` with the filtered latch: HIGHC stays at 3.60 V and DISEN below
 0.1 mV under DIS alone, PD opens HIGHC in 0.5 to 0.6 ns, and with both commands no output is
 latched; HIGHC and HIGHA show a glitch of at most 1.66 V for under a nanosecond, far too short
-for the 5 uA gate drivers to move a bridge gate. doc/crossings.txt keeps the earlier run of the
-onset bench, so its onset figures are those of the latch set from GO.
+for the 5 uA gate drivers to move a bridge gate. With the latch of this version the same bench
+keeps the DIS-alone and PD figures, and with both commands HIGHC latches at ff_wcs_cold_3v6 as
+above. doc/crossings.txt keeps the earlier run of the onset bench.

@@ -155,21 +155,11 @@ XMN125 LSWB LSW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * so E2 holds VDD and E1 floats a double-layer voltage below it. It opens at the anodic
 * handover or in power-down, never on DIS alone: DISEN waits for it, and in power-down the wide
 * pull-up opens it within nanoseconds, before the discharge switches' slow gate turns them on.
-* The latch is set from GO filtered by about 50 ns, because CATHH and ANODH rising together
-* give GO a sub-nanosecond glitch that set it at ff_cold.
-XMP101 GOF_S PBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ ref unit, 5 uA charge current
-XMP102 GOF GOB GOF_S VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ cell switch
-XMN101 GOF GOB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast reset
-XC8 GOF VSS cap_cmim w=8u l=8u $ about 50 ns
-XMP127 GOFB GOF VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1
-XMN127 GOFB GOF VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-XMP131 GOFP GOFB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN131 GOFP GOFB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-* SETHB, NAND2 of GOFP and SEL
-XMP132 SETHB GOFP VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMP133 SETHB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN132 SETHB GOFP SETHB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN133 SETHB_N1 SEL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* SETHB, NAND2 of GO and SEL
+XMP101 SETHB GO VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMP102 SETHB SEL VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMN101 SETHB GO SETHB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN102 SETHB_N1 SEL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * HANDA, NOR2 of PREB and SEL: the anodic handover
 XMP103 HANDA_P1 PREB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMP104 HANDA SEL HANDA_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
@@ -211,15 +201,6 @@ XMN118 HIGHAB_N1 ANHB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMP119 HIGHAB HIGHAB_N VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMN119 HIGHAB HIGHAB_N VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* CATHODIC HIGH SIDE
-* HIGHCB, AND2 of PRECB and HELDB
-XMP128 HIGHCB_N PRECB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMP129 HIGHCB_N HELDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN128 HIGHCB_N PRECB HIGHCB_N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMN129 HIGHCB_N1 HELDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMP130 HIGHCB HIGHCB_N VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMN130 HIGHCB HIGHCB_N VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-
 * BRIDGE OUTPUTS
 XMP54 LOWC_P1 LSWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP55 LOWC_P2 SELB LOWC_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
@@ -227,9 +208,9 @@ XMP56 LOWC PDH LOWC_P2 VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMN53 LOWC LSWB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN54 LOWC SELB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN55 LOWC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMP57 HIGHC_P1 HIGHCB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMP57 HIGHC_P1 HELDB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMP59 HIGHC PDH HIGHC_P1 VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMN56 HIGHC HIGHCB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMN56 HIGHC HELDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN58 HIGHC PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMP60 LOWA_P1 LSWB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XMP61 LOWA_P2 SEL LOWA_P1 VDD sg13_hv_pmos w=3u l=0.45u ng=1
@@ -312,7 +293,6 @@ CwSEL SEL VSS 30f
 CwSELB SELB VSS 30f
 CwPREB PREB VSS 30f
 CwHELDB HELDB VSS 20f
-CwHIGHCB HIGHCB VSS 20f
 CwHIGHAB HIGHAB VSS 20f
 CwPDH PDH VSS 50f
 CwPBIAS PBIAS VSS 50f

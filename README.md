@@ -149,9 +149,11 @@ held_to_discharge anod_to_discharge --corner tt` at 348a23d.
 leave out: slow and cold at 3.0 V, fast and hot at 3.0 V, slow MOS with best-case passives and
 fast MOS with worst-case passives. The record of 2026-12-22 is doc/crossings.txt, on the circuit
 of 6728c14. Every block kept working and within its budget except one case of the onset bench:
-CATHH and ANODH rising together at fast MOS, 0 C and 3.6 V (and at ff_cold) glitched the held
-latch set. The latch is now set from a filtered GO; the design notes (Crossings of the revised
-onset) give the figures and the cure.
+CATHH and ANODH rising together at fast MOS, 0 C and 3.6 V (and at ff_cold) glitch the held
+latch set, so HIGHC stays closed, with no current, until the next anodic handover or power-down.
+A filtered set cured it but made ngspice stop the nominal pulse in the supply ramp, so it stands
+in signoff/pending (held_latch_glitch); the design notes (Crossings of the revised onset) give
+the figures.
 
 ## Layout
 
