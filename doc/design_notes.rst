@@ -2035,6 +2035,19 @@ bridge of each stage drives a resistor, which puts a breakpoint every 0.25 ns th
 its end (35,124 iterations). Internal edges that no command starts, such as VDDLOK rising in the
 supply ramp, are not covered by it.
 
+They still stop runs. The local sign-off run of a36cf2e ran all 32 samples of the default draw
+to their end, but the clean-clone run of .ci/run at 841192c, whose only change in a pulse was an
+inverter of the anodic hold, stopped sample 3 of both benches at 5.093 us, naming vddlb, and
+the one at 359c906 stopped the nominal pulse_hi and pulse_lo at tt at 4.93 us, naming e1. Both
+times lie in the supply ramp, where VDDLOK rises about 3 us after VDDL and the VDDL detector's
+Schmitt trigger snaps; nothing is commanded there and the electrodes float. The stop follows the
+step history, which every change of the netlist moves, so it comes and goes with unrelated
+edits. A guard through the whole window in which VDDLOK can rise (about 1.5 us over the corners
+and the mismatch samples) at 0.25 ns would cost about 6,000 time points a pulse, a sixth more
+than a whole pulse, and was not built. Rows mismatch_hi and mismatch_lo stand in
+signoff/pending with reasons that start with 'tool:', with the statistic of the 15 samples that
+ran in the run of 841192c: -0.100 to -0.074% in high range and -0.098 to +0.043% in low range.
+
 Safety benches of the revised onset
 -----------------------------------
 
