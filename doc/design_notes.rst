@@ -2043,8 +2043,8 @@ times lie in the supply ramp, where VDDLOK rises about 3 us after VDDL and the V
 Schmitt trigger snaps; nothing is commanded there and the electrodes float. The stop follows the
 step history, which every change of the netlist moves, so it comes and goes with unrelated
 edits. A guard through the whole window in which VDDLOK can rise (about 1.5 us over the corners
-and the mismatch samples) at 0.25 ns would cost about 6,000 time points a pulse, a sixth more
-than a whole pulse, and was not built. Rows mismatch_hi and mismatch_lo stand in
+and the mismatch samples) at 0.25 ns would cost about 6,000 time points a pulse, half as many
+again as the 11,000 of a whole pulse, and was not built. Rows mismatch_hi and mismatch_lo stand in
 signoff/pending with reasons that start with 'tool:', with the statistic of the 15 samples that
 ran in the run of 841192c: -0.100 to -0.074% in high range and -0.098 to +0.043% in low range.
 
