@@ -346,11 +346,14 @@ model.
      - flow_hold
 
 The rows marked S in the specification (mismatch, wake-up and overhead) are held here on the
-extracted core as well, because the whole circuit runs with it. Every mismatch sample runs to
-its end: the pulse stimulus holds ngspice's steps short through the first 6 ns of every command
-edge, where one or two samples in sixteen used to stop with a Newton attempt of the kit's MOS
-model ending in NaN. Further seeds of both rows are in the design notes (Stops at the command
-edges, and a guard at every one). The
+extracted core as well, because the whole circuit runs with it. The pulse stimulus holds
+ngspice's steps short through the first 6 ns of every command edge, where one or two samples in
+sixteen used to stop with a Newton attempt of the kit's MOS model ending in NaN, and every sample
+of the run of a36cf2e ran to its end. In the clean-clone runs of this version's circuit, sample 3
+of both benches stops in the supply ramp, where VDDLOK rises and no command edge's guard
+reaches; its other 15 samples give -0.100 to -0.074% (high range) and -0.098 to +0.043% (low
+range), and both rows stand in signoff/pending as faults of the simulator (design notes, Stops
+at the command edges, and a guard at every one). The
 power-down current includes about 5 nA that ngspice's 1 pS shunt on every node adds; the
 circuit's own is about 42 nA at ff_hot.
 

@@ -62,8 +62,12 @@ cut is removed before the next precharge.
 The figures below come from the local sign-off run of 2026-12-22 at commit a36cf2e (`make test`:
 `signoff run signoff/camtide.toml` and `signoff run signoff/core.toml`, SIGNOFF PASS on both,
 every mismatch sample finished). Its circuits are those of this version but for the held latch of
-e5b822f, which changes nothing in a pulse, and it ran before the safety benches held_to_discharge
-and vddl_loss_next joined the configuration; their figures are from their own runs below. The
+e5b822f and the inverter of the anodic hold of 841192c, which change nothing in a pulse's
+figures, and it ran before the safety benches held_to_discharge and vddl_loss_next joined the
+configuration; their figures are from their own runs below. With this version's netlist ngspice
+stops sample 3 of both mismatch benches in the supply ramp, so rows mismatch_hi and mismatch_lo
+stand in signoff/pending with a reason that starts with 'tool:' and the statistic of the other 15
+samples. The
 datasheet, doc/datasheet.rst, gives every row with its source and run, and the curves. The whole
 circuit simulates the drawn core from its extracted layout (capacitance only, each device's
 fingers as one instance) and every other block from its schematic. The range is over the five
