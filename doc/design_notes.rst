@@ -2121,6 +2121,12 @@ about 1,000 of them in the guards at the command edges. The safety benches held_
 and vddl_loss_next joined the configuration after that run and add about 0.17 million. The
 budget is therefore not met; signoff/pending holds it (signoff_work) with the figure.
 
+The clean-clone run of .ci/run at 629299e (2026-12-22, 8 cores, nothing else running for most of
+it) took 24 min 7 s; ``make test`` took 1,443 s wall and 9,365 s of user CPU, so a machine of two
+cores needs about 80 minutes of it. ``make newton`` counted 98 transistor runs with 2,713,472
+iterations, 2,855,268 weighted, with both new safety benches in, and pulse_hi at tt took 35,116
+iterations.
+
 Crossings of the revised onset
 ------------------------------
 

@@ -62,12 +62,14 @@ cut is removed before the next precharge.
 The figures below come from the local sign-off run of 2026-12-22 at commit a36cf2e (`make test`:
 `signoff run signoff/camtide.toml` and `signoff run signoff/core.toml`, SIGNOFF PASS on both,
 every mismatch sample finished). Its circuits are those of this version but for the held latch of
-e5b822f and the inverter of the anodic hold of 841192c, which change nothing in a pulse's
-figures, and it ran before the safety benches held_to_discharge and vddl_loss_next joined the
+e5b822f and the inverter of the anodic hold of 841192c, and it ran before the safety benches held_to_discharge and vddl_loss_next joined the
 configuration; their figures are from their own runs below. With this version's netlist ngspice
 stops sample 3 of both mismatch benches in the supply ramp, so rows mismatch_hi and mismatch_lo
 stand in signoff/pending with a reason that starts with 'tool:' and the statistic of the other 15
-samples. The
+samples. The clean-clone run of .ci/run at 629299e, this version's circuits and benches, ended
+SIGNOFF OPEN on signoff/camtide.toml with those two rows alone open (49 of 51 met, 3 of 3 faults
+caught) and SIGNOFF PASS on signoff/core.toml; its figures differ from those below in the third
+significant digit at most (the model's charge error reads -0.046 to +0.068%). The
 datasheet, doc/datasheet.rst, gives every row with its source and run, and the curves. The whole
 circuit simulates the drawn core from its extracted layout (capacitance only, each device's
 fingers as one instance) and every other block from its schematic. The range is over the five
@@ -111,14 +113,14 @@ the pulse at codes 1, 2, 3, 5 and 10 in both ranges at tt, ss_cold and ff_hot; i
 (doc/codes.txt, at de5fe5f) keeps the overshoot within 4.1%, the wake-up within 5.2 us and the
 nominal charge mismatch within 0.11% at every one of those 30 pulses.
 
-A pulse_hi run at tt costs 34,841 Newton iterations in ngspice, against an aim of 15,000. The
-local run of a36cf2e counted 94 transistor runs with 2.60 million Newton iterations, 2.74
-million weighted by each run's MOS count over the 513 of the camtide schematic
-(scripts/newton_sum.py, the last stage of `make test`), against the architecture's budget of 2.6
-million; the two safety benches added after it bring about 0.17 million more. A pulse run now
-evaluates 612 MOS instead of 573, and the six code-1 pulses add about 0.24 million. The excess
-stands in signoff/pending (signoff_work), with the attempts at a cheaper pulse in the design
-notes (CPU time of a pulse, Sign-off work).
+A pulse_hi run at tt costs 35,116 Newton iterations in ngspice, against an aim of 15,000. In the
+clean-clone run of .ci/run at 629299e (2026-12-22, `HOME=<empty>`, 8 cores), `make test` took
+1,443 s wall and 9,365 s of user CPU, the whole .ci/run 24 min 7 s, and `make newton` counted 98
+transistor runs with 2.71 million Newton iterations, 2.86 million weighted by each run's MOS
+count over the 513 of the camtide schematic, against the architecture's budget of 2.6 million.
+A pulse run now evaluates 612 MOS instead of 573, and the six code-1 pulses and two new safety
+benches add about 0.4 million. The excess stands in signoff/pending (signoff_work), with the
+attempts at a cheaper pulse in the design notes (CPU time of a pulse, Sign-off work).
 
 ![One pulse at tt](doc/pulse_tt.png)
 
