@@ -2048,6 +2048,27 @@ again as the 11,000 of a whole pulse, and was not built. Rows mismatch_hi and mi
 signoff/pending with reasons that start with 'tool:', with the statistic of the 15 samples that
 ran in the run of 841192c: -0.100 to -0.074% in high range and -0.098 to +0.043% in low range.
 
+Further draws on this version's netlist (629299e), ``signoff sim signoff/camtide.toml pulse_hi
+pulse_lo --corner tt --samples 16 --seed N``, once each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Seed
+     - Samples finished
+     - High range, mean and 3 sigma
+     - Low range, mean and 3 sigma
+   * - default (clean-clone run)
+     - 15 of 16 in each range; sample 3 stops at 5.093 us
+     - -0.100 to -0.074% (15 samples)
+     - -0.098 to +0.043% (15 samples)
+   * - 17
+     - 16 of 16 in each range
+     - -0.096 to -0.073%
+     - -0.090 to +0.050%
+
+
 Safety benches of the revised onset
 -----------------------------------
 
