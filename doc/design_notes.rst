@@ -2067,6 +2067,17 @@ pulse_lo --corner tt --samples 16 --seed N``, once each:
      - 16 of 16 in each range
      - -0.096 to -0.073%
      - -0.090 to +0.050%
+   * - 2
+     - 16 of 16 in each range
+     - -0.096 to -0.074%
+     - -0.076 to +0.039%
+   * - 3
+     - 16 of 16 in each range
+     - -0.099 to -0.070%
+     - -0.070 to +0.038%
+
+Of the 128 samples of the four draws, the two of the default draw's sample 3 stopped, both in the
+supply ramp.
 
 
 Safety benches of the revised onset
