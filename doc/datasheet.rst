@@ -15,7 +15,7 @@ Features
 - 1.5 mA full scale into 1 kOhm, ten thermometer-coded DAC units, two ranges (ratio 10 and 1)
 - Peak-reduced turn-on from the phase's own voltages: both electrodes are precharged to VDD, the
   low electrode is handed from its own high side to the first sink unit, and the other nine
-  units follow in three steps, so only the sink's current crosses the tissue
+  units follow in three steps
 - Electrodes within 50 mV of the rails at every edge, and at most 30 pC through the tissue ahead
   of the first unit
 - Passive discharge of both electrodes after each pulse, electrodes at high impedance in sleep
@@ -290,13 +290,13 @@ model.
      - every corner
      - E
      - lead_charge_lo
-   * - Onset overshoot at code 1, low range and high range
+   * - Onset overshoot at code 1, low range and high range, nominal devices
      - 0 to 10%
      - 0.002 to 0.28% and 3.35 to 4.07%
      - tt, ss_cold, ff_hot
      - E
      - overshoot_code1_lo, overshoot_code1_hi
-   * - Wake-up at code 1, low range and high range
+   * - Wake-up at code 1, low range and high range, nominal devices
      - at most 10 us
      - 4.01 to 4.53 us and 4.35 to 5.16 us
      - tt, ss_cold, ff_hot
@@ -462,12 +462,12 @@ instances, and 16 samples give the 3-sigma figure to about a quarter of itself.
 Pulse figures against code
 --------------------------
 
-The specification binds overshoot, wake-up and charge mismatch at full scale, and the design
-holds them at every code. ``make codes`` runs one pulse at codes 1, 2, 3, 5 and 10 in both
-ranges at tt, ss_cold and ff_hot (benches pulse_code_lo and pulse_code_hi, the pulse testbench
-with the code set by ``--at code=N``, E) and writes the record doc/codes.txt. The record of
-2026-12-22 (``make codes`` at de5fe5f, the circuit of this version with the stimulus before its
-step guard at every command edge; all 30 pulses ran to their end):
+The specification binds overshoot, wake-up and charge mismatch at full scale, and with nominal
+devices the design holds them at every code. ``make codes`` runs one pulse at codes 1, 2, 3, 5
+and 10 in both ranges at tt, ss_cold and ff_hot (benches pulse_code_lo and pulse_code_hi, the
+pulse testbench with the code set by ``--at code=N``, E) and writes the record doc/codes.txt.
+The record of 2026-12-22 (``make codes`` at de5fe5f, the circuit of this version with the
+stimulus before its step guard at every command edge; all 30 pulses ran to their end):
 
 .. list-table::
    :header-rows: 1
@@ -537,6 +537,11 @@ Across all 30 pulses the charge ahead of the first unit is at most 5.2 pC, the l
 voltage -14.3 mV (ff_hot, the precharge) and the largest excursion above VDD 16.7 mV (ss_cold,
 after the anodic turn-off). Rows overshoot_code1_lo, overshoot_code1_hi, wakeup_code1_lo and
 wakeup_code1_hi hold code 1 in the sign-off.
+
+These rows and ``make codes`` run nominal devices. With device mismatch the two high sides of
+the precharge lift the electrodes at slightly different rates, and the current that this drives
+through the tissue ahead of the first unit exceeds the set current at low-range code 1 in some
+samples. The low-range overshoot at code 1 then fails 10%. The lead charge stays within 30 pC.
 
 Pulse sequence and timing
 -------------------------

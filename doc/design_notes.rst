@@ -1914,7 +1914,7 @@ at the high electrode's voltage.
 - **Precharge.** At the rising CATH both high sides close for about 0.9 us (cell PRE of
   ``onset``, one reference unit into 3.2 pF). Both gates fall at 5 uA against their 0.22 pF
   Miller capacitors, so both electrodes rise together at about 20 V/us whatever their pad load,
-  and nothing crosses the tissue but the residue's own current.
+  and with nominal devices nothing crosses the tissue but the residue's own current.
 - **Cathodic handover.** E1's low switch closes with the command, under E1's own high side, so
   SNK rides up with E1. At the end of PRE the first unit turns on and E1's high side opens
   through its 5 uA pull-up, so the sink takes E1 down through the tissue. The segments follow.

@@ -308,6 +308,12 @@ Review of the built specification
        figures of the README and the datasheet name the clean-clone run of 15f53ce, or their
        own run.
      - ``make fine-step``; the README.
+   * - 31
+     - Low range, code 1, tt, mismatch samples: the precharge's high sides lift the
+       electrodes at different rates and the overshoot fails 10%.
+     - low
+     - None, since no specification row binds there. The documents say nominal devices.
+     - Item code1_mismatch_lo of signoff/pending.
 
 Review of the onset at every code
 ---------------------------------

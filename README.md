@@ -8,16 +8,16 @@ current between the electrodes E1 and E2. Both phases use the same sink, DAC cod
 sequence, so the charge balance does not rest on two matched sources.
 
 The stimulator sleeps between pulses and wakes for each one. Each pulse starts by shorting both
-electrodes to VSS for a few microseconds, and the electrodes are left at high impedance in sleep.
-Every phase then turns on from the voltages that it will hold, so only the sink's current
-crosses the tissue. The cathodic phase first closes both high sides for about 0.9 us, which
-lifts both electrodes to VDD together. It then hands E1 from its own high side to the first sink
-unit (the low switch is already closed under that high side), and the other nine units follow
-in three steps one delay apart. E2's high side stays closed through the interphase. The anodic
-phase waits out the same interval, hands E2 from its high side to the first unit and closes E1's
-high side just before E2's lets go. Every high side opens through a 5 uA current-starved
-pull-up. The delays come from current-starved cells biased from the reference, and the current
-reaches its final value about 1.5 us after the command in either range.
+electrodes to VSS for a few microseconds, and the electrodes are left at high impedance in
+sleep. Every phase then turns on from the voltages that it will hold, and at most 30 pC crosses
+the tissue ahead of the first unit. The cathodic phase first closes both high sides for about
+0.9 us, which lifts both electrodes to VDD together. It then hands E1 from its own high side to
+the first sink unit (the low switch is already closed under that high side), and the other nine
+units follow in three steps one delay apart. E2's high side stays closed through the interphase.
+The anodic phase waits out the same interval, hands E2 from its high side to the first unit and
+closes E1's high side just before E2's lets go. Every high side opens through a 5 uA
+current-starved pull-up. The delays come from current-starved cells biased from the reference,
+and the current reaches its final value about 1.5 us after the command in either range.
 
 ```
  1.2 V logic              VDD domain (sg13_hv)
@@ -95,8 +95,8 @@ schematic, and M those of the model.
 | Lowest electrode voltage in each phase, full scale, both ranges (own rows) | at least -50 mV | -14.45 mV | ff_cold |
 | Excursion above VDD in each phase, full scale, both ranges (own rows) | at most 50 mV | 16.67 mV | ss_cold |
 | Charge through the tissue ahead of the first unit, full scale, both ranges (own rows) | at most 30 pC | 0.52 to 5.17 pC | every corner |
-| Onset overshoot at code 1, low and high range (own rows) | 0 to 10% | 0.002 to 0.28%, 3.35 to 4.07% | tt, ss_cold, ff_hot |
-| Wake-up at code 1, low and high range (own rows) | at most 10 us | 4.01 to 4.53 us, 4.35 to 5.16 us | tt, ss_cold, ff_hot |
+| Onset overshoot at code 1, low and high range, nominal devices (own rows) | 0 to 10% | 0.002 to 0.28%, 3.35 to 4.07% | tt, ss_cold, ff_hot |
+| Wake-up at code 1, low and high range, nominal devices (own rows) | at most 10 us | 4.01 to 4.53 us, 4.35 to 5.16 us | tt, ss_cold, ff_hot |
 | Drawn core alone, high-range full-scale error (E, signoff/core.toml) | within 3% | +0.02 to +0.30% | every corner at 3.0 V |
 | Double-layer voltage after 1000 pulses (M) | within 10 mV | +0.016 to +0.025 mV | every corner |
 | Model against transistors, charge per phase (M) | within 3% | -0.047 to +0.073% | every corner |
